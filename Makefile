@@ -1,0 +1,27 @@
+PYTHON ?= python3
+CONFIG := signoff/fibsar.toml
+
+.PHONY: all rtl tables test levels signoff clean
+
+all: rtl
+
+rtl: build/rtl/sar_cosim.vvp
+
+build/rtl/sar_cosim.vvp: rtl/sar_ctrl.sv rtl/sar_cosim.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ $^
+
+tables:
+	$(PYTHON) tools/tables.py
+
+test: rtl
+	$(PYTHON) -m pytest -q tests
+
+levels: rtl
+	signoff sim $(CONFIG) levels --corner tt
+
+signoff: rtl
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

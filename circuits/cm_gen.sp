@@ -1,0 +1,60 @@
+* Sized from doc/tables/delays.csv. The PMOS is drawn at l=0.2 to keep its power-down leakage
+* under 1 nA at ff_hot.
+.subckt cm_gen_inv vdd vss in out wn=1 wp=2
+xmp out in vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.2 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xmn out in vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+.ends cm_gen_inv
+
+.subckt cm_gen vdd vss pd pre vcm
+
+* control buffers
+xpd_inv vdd vss pd pd_b cm_gen_inv wn=0.42 wp=1
+xpd_buf vdd vss pd_b pd_buf cm_gen_inv wn=0.42 wp=1
+xpre_inv vdd vss pre pre_a cm_gen_inv wn=2 wp=4
+xpre_buf vdd vss pre_a pre_buf cm_gen_inv wn=1 wp=2
+
+* The precharge switches must open together, because each half left on alone pulls vcm by about
+* 30 mV/ns. The pass gate stands in for the inverter delay of the foot switch drive.
+xpass_n pre_a vdd pre_b vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpass_p pre_a vss pre_b vdd sky130_fd_pr__pfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* main divider, 10 uA at tt
+* The header is off while pd is high, and vcm then falls to vss through the lower leg.
+* At l=0.3 it leaks under 1 pA/um at ff_hot with vdd across it (doc/tables/leakage.csv).
+xheader main_top pd_buf vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xupper1 main_top main_upper vss sky130_fd_pr__res_high_po_0p35 l=40
+xupper2 main_upper vcm vss sky130_fd_pr__res_high_po_0p35 l=40
+xlower1 vcm main_lower vss sky130_fd_pr__res_high_po_0p35 l=40
+xlower2 main_lower vss vss sky130_fd_pr__res_high_po_0p35 l=40
+
+* precharge divider, 30 times the main current
+* The top switch is the header scaled by 30, so both dividers shift alike over corners. The lower
+* resistor is drawn 0.15 um short to cancel the foot switch, which the main divider lacks, and the
+* small difference in current density of the two top switches. This holds the two levels within
+* 1 mV of each other at every corner.
+xpre_top pre_top pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.3 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xpre_upper pre_top vcm vss sky130_fd_pr__res_high_po_1p41 l=12
+xpre_lower vcm pre_bottom vss sky130_fd_pr__res_high_po_1p41 l=11.85
+xpre_foot pre_bottom pre_buf vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* decoupler, 16 units
+xdecouple0 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xdecouple1 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xdecouple2 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xdecouple3 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xdecouple4 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xdecouple5 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xdecouple6 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xdecouple7 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xdecouple8 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xdecouple9 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xdecouple10 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xdecouple11 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xdecouple12 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xdecouple13 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xdecouple14 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xdecouple15 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+
+* vcm wiring to 26 reset switches, estimated at 40 fF of met2
+cwire vcm vss 40f
+.ends cm_gen

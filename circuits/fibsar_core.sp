@@ -1,0 +1,44 @@
+* fibsar converter core
+.include sampler.sp
+.include fib_dac.sp
+.include comparator.sp
+.include cm_gen.sp
+
+.subckt fibsar_core vdd vss vref vinp vinn pd pre trk rst clkc
++ up10 up9 up8 up7 up6 up5 up4 up3 up2 up1 up0
++ dn10 dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 cmp cmpb
+
+xsampler vdd vss vinp vinn trk bpp7 bpp6 bpp5 bpp4 bpp3 bpp2 bpp1 bpp0
++ bpn7 bpn6 bpn5 bpn4 bpn3 bpn2 bpn1 bpn0 sampler
+
+xdac vdd vss vref vcm trk rst up10 up9 up8 up7 up6 up5 up4 up3 up2 up1 up0
++ dn10 dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
++ bpp7 bpp6 bpp5 bpp4 bpp3 bpp2 bpp1 bpp0 bpn7 bpn6 bpn5 bpn4 bpn3 bpn2 bpn1 bpn0
++ topp topn fib_dac
+
+* the residue is inverted at the summing nodes, so topn goes to the positive input
+xcomparator vdd vss topn topp clkc cmp cmpb comparator
+
+xcm vdd vss pd pre vcm cm_gen
+
+* bottom-plate wiring between sampler and ladder, about 20 um of met2 each
+cwire_p7 bpp7 vss 3f
+cwire_p6 bpp6 vss 3f
+cwire_p5 bpp5 vss 3f
+cwire_p4 bpp4 vss 3f
+cwire_p3 bpp3 vss 3f
+cwire_p2 bpp2 vss 3f
+cwire_p1 bpp1 vss 3f
+cwire_p0 bpp0 vss 3f
+cwire_n7 bpn7 vss 3f
+cwire_n6 bpn6 vss 3f
+cwire_n5 bpn5 vss 3f
+cwire_n4 bpn4 vss 3f
+cwire_n3 bpn3 vss 3f
+cwire_n2 bpn2 vss 3f
+cwire_n1 bpn1 vss 3f
+cwire_n0 bpn0 vss 3f
+
+* vcm distribution to the reset switches, about 300 um of met2
+cwire_vcm vcm vss 30f
+.ends fibsar_core

@@ -1,0 +1,183 @@
+#!/usr/bin/env python3
+"""Figures of the converter benches, from the waveforms that their decks write with wrdata."""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+FULL_SCALE_CODES = 256
+CODE_LIMIT_LSB = 2.0
+DATA_BITS = [f"v(q{bit})" for bit in range(7, -1, -1)]
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_table(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by vector name."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    lines = [line for line in path.read_text().split("\n") if line.strip() and not line.lstrip().startswith("#")]
+    if len(lines) < 3:
+        raise MeasureError(f"{path} holds no waveform")
+    names = lines[0].split()
+    columns = {name: [] for name in names}
+    for number, line in enumerate(lines[1:], start=2):
+        words = line.split()
+        if len(words) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(words)} values for {len(names)} vectors")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number in '{line.strip()}'") from None
+        if not all(map(math.isfinite, values)):
+            raise MeasureError(f"{path}:{number}: a value is not finite")
+        for name, value in zip(names, values):
+            columns[name].append(value)
+    time = columns.get("time")
+    if time is None or any(later <= earlier for earlier, later in zip(time, time[1:])):
+        raise MeasureError(f"{path}: no rising time column")
+    return columns
+
+
+def need(columns, *names):
+    if missing := [name for name in names if name not in columns]:
+        raise MeasureError(f"vectors missing: {', '.join(missing)}")
+    return [columns[name] for name in names]
+
+
+def crossings(time, values, level, rising):
+    """Times at which values cross level in one direction, linearly interpolated."""
+    found = []
+    for index in range(1, len(time)):
+        before, after = values[index - 1] - level, values[index] - level
+        if (before < 0 <= after) if rising else (before >= 0 > after):
+            fraction = before / (before - after)
+            found.append(time[index - 1] + fraction * (time[index] - time[index - 1]))
+    return found
+
+
+def value_at(time, values, when):
+    if not time[0] <= when <= time[-1]:
+        raise MeasureError(f"{when:.4g} s lies outside the run")
+    low, high = 0, len(time) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if time[middle] <= when:
+            low = middle
+        else:
+            high = middle
+    span = time[high] - time[low]
+    return values[low] + (values[high] - values[low]) * (when - time[low]) / span
+
+
+def average(time, values, start, stop):
+    """Time average over [start, stop] by the trapezoid rule on the simulator's own points."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s lies outside the run")
+    points = [(start, value_at(time, values, start))]
+    points += [(moment, value) for moment, value in zip(time, values) if start < moment < stop]
+    points.append((stop, value_at(time, values, stop)))
+    area = sum((later[0] - earlier[0]) * (later[1] + earlier[1]) / 2 for earlier, later in zip(points, points[1:]))
+    return area / (stop - start)
+
+
+def supply_current(columns):
+    """Current drawn from vdd and vref together; ngspice gives a source's delivered current as negative."""
+    time, supply, reference = need(columns, "time", "i(vsupply)", "i(vreference)")
+    return time, [-(first + second) for first, second in zip(supply, reference)]
+
+
+def ideal_code(difference, lsb):
+    return min(FULL_SCALE_CODES - 1, max(0, math.floor(difference / lsb + 0.5) + FULL_SCALE_CODES // 2))
+
+
+def conversions(columns, vdd, lsb):
+    """(sampling instant, ideal code, code, valid edge) of every conversion, in order.
+
+    The input is read at the source when rst opens, and the code from the data bits in the middle of the
+    cycle that valid marks."""
+    time, rst, valid, plus, minus = need(columns, "time", "v(rst)", "v(valid)", "v(vinp_source)", "v(vinn_source)")
+    bits = need(columns, *DATA_BITS)
+    samples = crossings(time, rst, vdd / 2, rising=False)
+    edges = crossings(time, valid, vdd / 2, rising=True)
+    found = []
+    for sample in samples:
+        later = [edge for edge in edges if edge > sample]
+        if not later:
+            break
+        edge = later[0]
+        reading = edge + 30e-9
+        code = sum(1 << (7 - index) for index, bit in enumerate(bits) if value_at(time, bit, reading) > vdd / 2)
+        difference = value_at(time, plus, sample) - value_at(time, minus, sample)
+        found.append((sample, ideal_code(difference, lsb), code, edge))
+    if not found:
+        raise MeasureError("no conversion completed")
+    return found
+
+
+def levels(columns, vdd, vref, expected=8):
+    lsb = 2 * vref / FULL_SCALE_CODES
+    done = conversions(columns, vdd, lsb)
+    if len(done) != expected:
+        raise MeasureError(f"{len(done)} conversions completed, not {expected}")
+    figures = {f"code{index}": code for index, (_, _, code, _) in enumerate(done)}
+    figures |= {f"ideal{index}": ideal for index, (_, ideal, _, _) in enumerate(done)}
+    figures["code_error_lsb"] = max(abs(code - ideal) for _, ideal, code, _ in done)
+    time, current = supply_current(columns)
+    figures["supply_current_ua"] = average(time, current, done[0][3], done[-1][3]) * 1e6
+    return figures
+
+
+def wake(columns, vdd, vref, expected=2):
+    lsb = 2 * vref / FULL_SCALE_CODES
+    time, power = need(columns, "time", "v(pd)")
+    releases = crossings(time, power, vdd / 2, rising=False)
+    if len(releases) != 1:
+        raise MeasureError(f"{len(releases)} power-down releases, not one")
+    done = [one for one in conversions(columns, vdd, lsb) if one[0] > releases[0]]
+    if len(done) != expected:
+        raise MeasureError(f"{len(done)} conversions completed after release, not {expected}")
+    good = [edge for _, ideal, code, edge in done if abs(code - ideal) <= CODE_LIMIT_LSB]
+    figures = {"code_error_lsb": abs(done[0][2] - done[0][1]), "first_code": done[0][2], "ideal_code": done[0][1]}
+    # with no good code the figure is left unprinted, so the row reads as missed rather than met
+    if good:
+        figures["first_code_ns"] = (good[0] - releases[0]) * 1e9
+    return figures
+
+
+def sleep(columns, window=1e-6):
+    time, current = supply_current(columns)
+    return {"pd_current_ua": average(time, current, time[-1] - window, time[-1]) * 1e6}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=["levels", "wake", "sleep"])
+    parser.add_argument("--file", help="the wrdata file (default: BENCH.dat in $SIGNOFF_DIR)")
+    parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
+    parser.add_argument("--vref", type=float, default=float(os.environ.get("SIGNOFF_VREF", "nan")))
+    args = parser.parse_args(argv)
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    path = Path(args.file) if args.file else Path(folder) / f"{args.bench}.dat"
+    try:
+        if not (math.isfinite(args.vdd) and math.isfinite(args.vref)):
+            raise MeasureError("vdd and vref must be given (SIGNOFF_VDD and SIGNOFF_VREF, or --vdd and --vref)")
+        columns = read_table(path)
+        figures = {"levels": lambda: levels(columns, args.vdd, args.vref),
+                   "wake": lambda: wake(columns, args.vdd, args.vref),
+                   "sleep": lambda: sleep(columns)}[args.bench]()
+    except MeasureError as error:
+        print(f"measure {args.bench}: error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
