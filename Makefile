@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/fibsar.toml
 
-.PHONY: all rtl tables test levels signoff clean
+.PHONY: all setup rtl tables test levels signoff clean
 
 all: rtl
 
@@ -14,7 +14,10 @@ build/rtl/sar_cosim.vvp: rtl/sar_ctrl.sv rtl/sar_cosim.sv
 tables:
 	$(PYTHON) tools/tables.py
 
-test: rtl
+setup:
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+
+test: setup rtl
 	$(PYTHON) -m pytest -q tests
 
 levels: rtl

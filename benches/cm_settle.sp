@@ -93,6 +93,7 @@ let settle_ns = (settled - release)*1e9
 let vcm_error_mv = abs(sample - final)*1e3
 let vcm_v = final
 print settle_ns vcm_error_mv vcm_v
+rusage time
 .endc
 
 .end

@@ -53,6 +53,7 @@ if fall_time > rise_time
   let decision_ns = 1e9*fall_time
 end
 print decision_ns
+rusage time
 .endc
 
 .end

@@ -97,6 +97,7 @@ noise v(xdut.drain_p, xdut.drain_n) vprobe dec 10 1k $bandwidth
 let ratio = $dc_gain*$rise_time/$gain
 let noise_mv = 1000*inoise_total*sqrt(ratio)
 print ratio noise_mv
+rusage time
 .endc
 
 .end

@@ -45,6 +45,7 @@ meas tran input_low find input_difference at=$&previous_time
 let offset_signed_mv = 500*(input_high + input_low)
 let offset_mv = abs(offset_signed_mv)
 print offset_signed_mv offset_mv
+rusage time
 .endc
 
 .end

@@ -82,6 +82,7 @@ let gain = abs(residue[start]/input[start])
 let lsb = gain*2*v(reference)[0]/256
 let droop_lsb = abs(residue[stop] - residue[start])/lsb
 print gain droop_lsb
+rusage time
 .endc
 
 .end

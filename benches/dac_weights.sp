@@ -149,6 +149,7 @@ let worst_sum_lsb = mean(error)*length(error)
 print weight_144 weight_89 weight_55 weight_34 weight_21 weight_13
 print weight_8 weight_5 weight_3 weight_2 weight_1
 print gain weight_error_lsb worst_sum_lsb
+rusage time
 .endc
 
 .end

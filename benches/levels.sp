@@ -34,5 +34,6 @@ set wr_singlescale
 set wr_vecnames
 wrdata levels.dat v(pd) v(rst) v(valid) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0) v(vinp_source) v(vinn_source) i(vsupply) i(vreference)
 meas tran top_spread pp v(xcore.topp) from=400n to=8200n
+rusage time
 .endc
 .end

@@ -23,5 +23,6 @@ set wr_vecnames
 wrdata sleep.dat i(vsupply) i(vreference)
 meas tran vcm_sleep avg v(xcore.vcm) from=1000n to=2000n
 meas tran top_sleep avg v(xcore.topp) from=1000n to=2000n
+rusage time
 .endc
 .end

@@ -25,5 +25,6 @@ set wr_vecnames
 wrdata wake.dat v(pd) v(rst) v(valid) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0) v(vinp_source) v(vinn_source) i(vsupply) i(vreference)
 meas tran vcm_release find v(xcore.vcm) at=310n
 meas tran vcm_sample find v(xcore.vcm) at=604n
+rusage time
 .endc
 .end

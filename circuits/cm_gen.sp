@@ -22,10 +22,10 @@ xpass_p pre_a vss pre_b vdd sky130_fd_pr__pfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd
 * The header is off while pd is high, and vcm then falls to vss through the lower leg.
 * At l=0.3 it leaks under 1 pA/um at ff_hot with vdd across it (doc/tables/leakage.csv).
 xheader main_top pd_buf vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xupper1 main_top main_upper vss sky130_fd_pr__res_high_po_0p35 l=40
-xupper2 main_upper vcm vss sky130_fd_pr__res_high_po_0p35 l=40
-xlower1 vcm main_lower vss sky130_fd_pr__res_high_po_0p35 l=40
-xlower2 main_lower vss vss sky130_fd_pr__res_high_po_0p35 l=40
+xupper1 main_top main_upper vss sky130_fd_pr__res_high_po w=0.35 l=40
+xupper2 main_upper vcm vss sky130_fd_pr__res_high_po w=0.35 l=40
+xlower1 vcm main_lower vss sky130_fd_pr__res_high_po w=0.35 l=40
+xlower2 main_lower vss vss sky130_fd_pr__res_high_po w=0.35 l=40
 
 * precharge divider, 30 times the main current
 * The top switch is the header scaled by 30, so both dividers shift alike over corners. The lower
@@ -33,8 +33,8 @@ xlower2 main_lower vss vss sky130_fd_pr__res_high_po_0p35 l=40
 * small difference in current density of the two top switches. This holds the two levels within
 * 1 mV of each other at every corner.
 xpre_top pre_top pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.3 ad=17.4 as=17.4 pd=120.58 ps=120.58
-xpre_upper pre_top vcm vss sky130_fd_pr__res_high_po_1p41 l=12
-xpre_lower vcm pre_bottom vss sky130_fd_pr__res_high_po_1p41 l=11.85
+xpre_upper pre_top vcm vss sky130_fd_pr__res_high_po w=1.41 l=12
+xpre_lower vcm pre_bottom vss sky130_fd_pr__res_high_po w=1.41 l=11.85
 xpre_foot pre_bottom pre_buf vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * decoupler, 16 units

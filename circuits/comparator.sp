@@ -28,7 +28,8 @@ xclock_buf vdd vss clock_b clock comparator_inv wn=1 wp=2
 xtail tail clock vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * input pair
-* WL = 40 um2 gives 0.75 mV of pair sigma at 3.356 mV.um per device.
+* WL = 40 um2 gives 0.75 mV of pair sigma at 3.356 mV.um per device. Integration starts near
+* vgs = 0.5 V, where doc/tables/gmid.csv gives gm/ID of about 25, so the pair works in weak inversion.
 xinput_p drain_p inp tail vss sky130_fd_pr__nfet_01v8 w=32 l=1.25 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xinput_n drain_n inn tail vss sky130_fd_pr__nfet_01v8 w=32 l=1.25 ad=9.28 as=9.28 pd=64.58 ps=64.58
 

@@ -92,3 +92,20 @@ def test_command_prints_figures():
     done = subprocess.run([sys.executable, str(ROOT / "tools" / "measure.py"), "sleep", "--file", str(CASES / "sleep_steps.dat"),
                            "--vdd", "1.8", "--vref", "1.2"], capture_output=True, text=True)
     assert done.returncode == 0 and done.stdout.strip() == "pd_current_ua = 0.3"
+
+
+def test_cpu_times(tmp_path):
+    import cpu_times
+
+    for bench, point, text in [("levels", "tt", "x\nTotal analysis time (seconds) = 91.5\n"),
+                               ("levels", "ss_cold", "Total analysis time (seconds) = 120\n"),
+                               ("wake", "tt", "Total analysis time (seconds) = 20.25\n")]:
+        folder = tmp_path / "spec" / bench / point
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text(text)
+    found, missing = cpu_times.times(tmp_path)
+    assert found == {("levels", "tt"): 91.5, ("levels", "ss_cold"): 120.0, ("wake", "tt"): 20.25}
+    assert missing == []
+    (tmp_path / "spec" / "wake" / "ff_hot").mkdir()
+    (tmp_path / "spec" / "wake" / "ff_hot" / "run.log").write_text("the run stopped\n")
+    assert cpu_times.main(["cpu_times.py", str(tmp_path)]) == 1

@@ -53,7 +53,7 @@ def gmid(folder):
             name = f"x{device}_{index}"
             inner = f"@m.{name}.msky130_fd_pr__{device}"
             if device.startswith("n"):
-                lines.append(f"{name} dn g 0 0 sky130_fd_pr__{device} w={WIDTH} l={length}")
+                lines.append(f"{name} d{device}_{index} g 0 0 sky130_fd_pr__{device} w={WIDTH} l={length}")
                 lines.append(f"v{device}_{index} dn d{device}_{index} 0")
             else:
                 lines.append(f"eg{device}_{index} gp{device}_{index} 0 vdd g 1")
@@ -63,7 +63,6 @@ def gmid(folder):
     wanted = " ".join(f"abs({current}) {gm} {gds} abs({cgg})" for _, _, current, gm, gds, cgg in probes)
     saves = " ".join(f"{gm} {gds} {cgg}" for _, _, _, gm, gds, cgg in probes)
     deck = "* gm/ID sweep\n" + "\n".join(lines) + f"""
-vnd dn d 0
 .control
 set num_threads=1
 save all {saves}
@@ -123,13 +122,17 @@ xlp2 0 vdd lp2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3
 vlp2 vdd lp2 0
 xlp3 0 vdd lp3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5
 vlp3 vdd lp3 0
+xlp4 0 vdd lp4 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.2
+vlp4 vdd lp4 0
+xlp5 0 vdd lp5 vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+vlp5 vdd lp5 0
 .control
 set num_threads=1
 dc vx 0 {vdd} 0.05
 set wr_singlescale
 wrdata {folder}/sw_{corner}.dat abs(i(vdn)) abs(i(vdp)) abs(i(vdnl)) abs(i(vdpl))
 op
-print abs(i(vln)) abs(i(vlp)) abs(i(vln2)) abs(i(vlp2)) abs(i(vlp3))
+print abs(i(vln)) abs(i(vlp)) abs(i(vln2)) abs(i(vlp2)) abs(i(vlp3)) abs(i(vlp4)) abs(i(vlp5))
 .endc
 .end
 """
@@ -140,7 +143,8 @@ print abs(i(vln)) abs(i(vlp)) abs(i(vln2)) abs(i(vlp2)) abs(i(vlp3))
                 ron = 0.01 / current / 1e3 if current > 1e-12 else float("inf")
                 out.append(f"{corner},{device},{node:.3f},{ron:.4g}")
         found = dict(re.findall(r"abs\(i\(vl([np]\d?)\)\)\s*=\s*(\S+)", text))
-        names = {"n": ("nfet_01v8", 0.15), "p": ("pfet_01v8", 0.15), "n2": ("nfet_01v8", 0.3), "p2": ("pfet_01v8", 0.3), "p3": ("pfet_01v8", 0.5)}
+        names = {"n": ("nfet_01v8", 0.15), "p": ("pfet_01v8", 0.15), "n2": ("nfet_01v8", 0.3), "p2": ("pfet_01v8", 0.3), "p3": ("pfet_01v8", 0.5),
+                 "p4": ("pfet_01v8", 0.2), "p5": ("pfet_01v8_hvt", 0.15)}
         if set(found) != set(names):
             sys.exit(f"no leakage printed at {corner}")
         leaks += [f"{corner},{device},{length},{float(found[key]) * 1e9:.4g}" for key, (device, length) in names.items()]

@@ -1,0 +1,85 @@
+Design review
+=============
+
+The plan of the converter was reviewed against the specification by working concrete cases through it (headroom, range, stability and start-up at the worst corner, the logic's sequences, and the CPU time of the longest run). Each finding below has its failing case, its severity, the fix taken into the design, and the test or run that covers it. Where the covering test is not built yet, the entry says so, and the item stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - R1. A comparator pair sized for 1 mV of offset loads the summing node with 3.6 units of a 34 fF cell, the input gain falls to 0.23 and the worst of 5 mismatch samples reaches 0.74 LSB
+     - serious
+     - Unit cell of 8 um by 8 um (133 fF), regular-Vt input pair of W/L 32/1.25 (40 um2), its gate counted in the summing node. The schematic gives an input gain of 0.44 against a one-unit comparator estimate.
+     - comp_offset (5 fixed-seed samples), comp_noise (.noise estimate), dc_levels_mismatch
+   * - R2. With 3 fF on every ladder node each weight sits at the 0.4 LSB limit, the errors share a sign and the worst code moves by up to 1.75 LSB
+     - serious
+     - Equal estimated parasitic p on every ladder node, with the series capacitors, the even termination and the even coupling drawn p larger and the odd coupling p/2 larger. On the schematic this took the worst signed sum from 1.24 LSB to 0.014 LSB at the typical corner.
+     - dac_weights (weight_error_lsb, worst_sum_lsb) on the schematic. The extracted ladder bench and the model's sndr row are not built yet (pending).
+   * - R3. The residue is inverted at the summing nodes, so with topp on the positive input every code pins at 0 or 255
+     - serious
+     - d(k) = 1 when topn > topp, with topn wired to the comparator's positive input, in the logic and in the core netlist.
+     - levels at negative and positive levels. The logic bench is not built yet (pending).
+   * - R4. The levels deck runs 11 times in CI, and at 3 CPU-minutes each CI misses 30 minutes on a 2-core runner
+     - serious
+     - The levels deck uses KLU and a transient tolerance of 7 for the XSPICE devices and starts its first conversion 322.5 ns after time zero. It took 1.5 CPU-minutes at the typical corner.
+     - CPU time of every bench run, printed by .ci/run
+   * - R5. A far-end series capacitor of 1 u leaves the model at 48.4 dB, and a patch to the schematic of a drawn block moves no simulation
+     - serious
+     - The circuit fault that must move a model figure goes into the comparator, and the ladder fault into the layout script.
+     - The four planted faults are not written yet (pending).
+   * - The first sampling instant is 293.75 ns after release, and ss_cold stretches the vcm settling
+     - minor
+     - vcm settling is held to 293 ns at every corner.
+     - cm_settle at tt, ss_cold and ff_hot
+   * - An unaligned start moves the first code by up to 62.5 ns
+     - minor
+     - The wake bench releases pd exactly 200 ns before the clk edge on which start is seen. start has no synchroniser.
+     - wake
+   * - The input common mode was not stated
+     - minor
+     - 0.6 V in every bench.
+     - levels, wake, sleep
+   * - up and dn must return to mid-scale after a conversion, or the previous code lands on the next sample
+     - minor
+     - sar_ctrl clears up and dn at cycle 14.
+     - levels (back-to-back conversions across the full scale)
+   * - With the code registered at cycle 14, decision 12 must reach the adder from cmp directly
+     - minor
+     - The adder takes cmp as the last decision. The flow's input delay on cmp comes with the flow.
+     - levels. The flow is not built yet (pending).
+   * - The precharge must settle to its own level and not be a timed pull to a rail, and start must be held off while it is on
+     - minor
+     - A switched res_high_po divider to the same level as the main divider, within 0.6 mV at every corner. sar_ctrl ignores start until pre has fallen.
+     - cm_settle, wake
+   * - An input of exactly 0 V differential can leave a noiseless comparator metastable
+     - minor
+     - No bench uses it.
+     - levels, wake
+   * - Bridges below the corner's vdd leave buffer PMOS devices half on in the sleep bench
+     - minor
+     - Every dac_bridge drives the corner's vdd.
+     - sleep at ff_hot
+   * - Hold leakage on the large-weight nodes at ff_hot was not budgeted
+     - minor
+     - nfet_01v8_lvt reset switches and no LVT PMOS anywhere off in hold. The droop is 6e-5 LSB at ff_hot on the schematic.
+     - dac_droop at ff_hot
+   * - The supply row counts transistors only while the logic draws about 25 uA
+     - minor
+     - The datasheet will quote analog plus logic from the flow's power report.
+     - The datasheet and the flow are not built yet (pending).
+   * - The flow's slow and fast libraries are ss_n40C_1v60 and ff_100C_1v95
+     - minor
+     - The flow script will use them.
+     - The flow is not built yet (pending).
+   * - The levels stop short of the end codes
+     - minor
+     - The logic bench covers over-range inputs and the clip at 0 and 255.
+     - The logic bench is not built yet (pending).
+   * - The golden-ratio argument for equal odd and even unit weights did not prove it
+     - minor
+     - Nodal analysis of both ladders gives 1/377 of the drive per unit and 2.0 u at the summing node.
+     - dac_weights

@@ -1,0 +1,41 @@
+#!/usr/bin/env python3
+"""Prints the ngspice analysis time of every bench run below a sign-off folder."""
+
+import re
+import sys
+from pathlib import Path
+
+PATTERN = re.compile(r"(?m)^Total analysis time \(seconds\) = (\S+)")
+
+
+def times(folder):
+    """{(bench, point): seconds} of every run.log of a bench run; a log without the line is an error."""
+    found, missing = {}, []
+    for log in sorted(Path(folder).glob("**/spec/*/*/run.log")):
+        matches = PATTERN.findall(log.read_text(errors="replace"))
+        if not matches:
+            missing.append(str(log))
+            continue
+        found[(log.parent.parent.name, log.parent.name)] = sum(float(value) for value in matches)
+    return found, missing
+
+
+def main(argv):
+    if len(argv) != 2:
+        print("usage: cpu_times.py FOLDER", file=sys.stderr)
+        return 2
+    found, missing = times(argv[1])
+    if not found:
+        print(f"no bench run with an analysis time below {argv[1]}", file=sys.stderr)
+        return 1
+    for (bench, point), seconds in sorted(found.items()):
+        print(f"{bench:14s} {point:24s} {seconds:8.1f} s")
+    for bench in sorted({bench for bench, _ in found}):
+        print(f"{bench:14s} {'longest':24s} {max(value for (name, _), value in found.items() if name == bench):8.1f} s")
+    for log in missing:
+        print(f"no analysis time in {log}", file=sys.stderr)
+    return 1 if missing else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
