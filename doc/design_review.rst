@@ -83,3 +83,11 @@ The plan of the converter was reviewed against the specification by working conc
      - minor
      - Nodal analysis of both ladders gives 1/377 of the drive per unit and 2.0 u at the summing node.
      - dac_weights
+   * - The planted cm_gen fault names a divider gate driven by pd in place of its inverse. With a lone NMOS foot switch vcm would sit at vdd in power-down rather than discharged, and with switches at both ends the slip draws no current
+     - minor
+     - The divider has one PMOS header driven by the buffered pd, and vcm discharges through the lower leg in power-down. The slip that the fault will plant is the header driven from the inverted pd, which draws the divider current in power-down (about 13 uA at ff_hot in a trial run outside the project).
+     - sleep at ff_hot. The planted fault is not written yet (pending).
+   * - The plan counts about one unit of comparator gate on each summing node, while an input pair of 40 um2 loads it with 1.7 to 2.5 units, depending on the comparator's phase
+     - minor
+     - None in the design. The lower input gain costs offset margin in LSB, and the weights stay ratios of the ladder. The weight and droop benches load each summing node with one unit as the comparator's estimate, and the converter benches carry the real comparator.
+     - levels, dc_levels_mismatch, wake
