@@ -3,7 +3,7 @@ fibsar levels: eight back-to-back conversions of DC levels at 1 MS/s
 .param vdd=1.8 vref=1.2
 .param lsb={2*vref/256}
 
-* KLU and the usual trtol for A devices keep this run near two CPU minutes
+* KLU, and trtol 7 in place of the 1 that ngspice sets for XSPICE devices, to cut the CPU time
 .option klu xtrtol=7
 
 * clock, power-down and start: rising clk edges at 10 ns + n * 62.5 ns, start seen at 322.5 ns
