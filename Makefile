@@ -28,3 +28,15 @@ signoff: rtl
 
 clean:
 	rm -rf build
+
+.PHONY: layout
+layout: setup
+	$(PYTHON) layout/draw.py build/gds
+
+.PHONY: crossings mismatch
+
+crossings: rtl
+	$(PYTHON) tools/records.py crossings
+
+mismatch: rtl
+	$(PYTHON) tools/records.py mismatch

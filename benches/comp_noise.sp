@@ -1,4 +1,4 @@
-* comparator input-referred noise from .noise
+* comparator input-referred noise at the integration phase
 
 .param vdd=1.8 vref=1.2
 .include ../circuits/comparator.sp
@@ -28,75 +28,126 @@ xdut vdd 0 inp sum_n clkc outp outn comparator
 cwire_p outp 0 5f
 cwire_n outn 0 5f
 
-* Method. The input pair integrates its noise current on the drain nodes from the clock edge
-* until the latch PMOS turn on, taken as the latch nodes falling to 3/4 of vdd (Tint). For white
-* noise the input-referred variance is then S/(2 Tint), with S the density at the pair's bias in
-* the decision. .noise can only bias the pair at a DC point, here a clock level that leaves the
-* reset PMOS slightly on and the drains 0.3 V below vdd. S is taken there, integrated from 1 kHz to
-* 1/(2 Tint), and scaled by gm_dc/gm. That ratio is the drain slope for a 10 mV step at the DC point
-* over the mean drain slope per volt in a transient decision with a 2 mV input. The reset PMOS are
-* counted although they are off in a decision, so the estimate is high.
+* operating-point holds
+* Open (1 POhm) in the transient. For .noise the resistors drop to 1 mOhm, so the drains sit at
+* their mid-window level through 1 GH, which leaves them free above a few hertz, and the latch
+* nodes are held at theirs, which keeps the cross-coupled pair from regenerating.
+vhold_dp hold_dp 0 dc 0
+vhold_dn hold_dn 0 dc 0
+vhold_lp hold_lp 0 dc 0
+vhold_ln hold_ln 0 dc 0
+rhold_dp hold_dp feed_dp 1e15 noisy=0
+rhold_dn hold_dn feed_dn 1e15 noisy=0
+lhold_dp feed_dp xdut.drain_p 1e9
+lhold_dn feed_dn xdut.drain_n 1e9
+rhold_lp hold_lp xdut.latch_p 1e15 noisy=0
+rhold_ln hold_ln xdut.latch_n 1e15 noisy=0
+
+* one input device for gamma
+* Biased at the pair's mid-window point for .noise, with its drain current read through a 1 Ohm
+* transresistance.
+vgamma_gate gamma_gate 0 dc 0 ac 1
+vgamma_source gamma_source 0 dc 0
+vgamma_drain gamma_drain 0 dc 0
+hgamma gamma_current 0 vgamma_drain 1
+xgamma gamma_drain gamma_gate gamma_source 0 sky130_fd_pr__nfet_01v8 w=32 l=1.25 ad=9.28 as=9.28 pd=64.58 ps=64.58
+
+* temperature in kelvin
+btemperature kelvin 0 v=temper+273.15
+
 .control
 set num_threads=1
 
-* integration window and gain
-save supply xdut.clock xdut.latch_p xdut.drain_p xdut.drain_n inp sum_n
+* integration window
+* It runs from the clock edge until the latch nodes fall to 3/4 of vdd, where the latch PMOS turn
+* on and regeneration takes over.
+save supply kelvin xdut.clock xdut.latch_p xdut.latch_n xdut.drain_p xdut.drain_n
++ @m.xdut.xinput_p.msky130_fd_pr__nfet_01v8[gm] @m.xdut.xinput_n.msky130_fd_pr__nfet_01v8[gm]
 tran 10p 110n
 let supply_level = v(supply)[0]
 let half = 0.5*supply_level
 let three_quarters = 0.75*supply_level
-let drain_level = supply_level - 0.3
+let kelvin = v(kelvin)[0]
+set kelvin = "$&kelvin"
 meas tran window_start when v(xdut.clock)=$&half rise=2
 meas tran window_end when v(xdut.latch_p)=$&three_quarters fall=2
-let input_difference = v(inp) - v(sum_n)
-let drain_difference = v(xdut.drain_n) - v(xdut.drain_p)
-meas tran input_start find input_difference at=$&window_start
-meas tran drain_start find drain_difference at=$&window_start
-meas tran drain_peak max drain_difference from=$&window_start to=$&window_end
-let peak_level = 0.99*drain_peak
-meas tran peak_time when drain_difference=$&peak_level from=$&window_start
-let gain = (peak_level - drain_start)/input_start
-let rise_time = peak_time - window_start
 let window = window_end - window_start
+let middle = window_start + 0.5*window
+let gm_p = @m.xdut.xinput_p.msky130_fd_pr__nfet_01v8[gm]
+let gm_n = @m.xdut.xinput_n.msky130_fd_pr__nfet_01v8[gm]
+meas tran gm_p_mean avg gm_p from=$&window_start to=$&window_end
+meas tran gm_n_mean avg gm_n from=$&window_start to=$&window_end
+meas tran drain_p_middle find v(xdut.drain_p) at=$&middle
+meas tran drain_n_middle find v(xdut.drain_n) at=$&middle
+meas tran latch_p_middle find v(xdut.latch_p) at=$&middle
+meas tran latch_n_middle find v(xdut.latch_n) at=$&middle
+let gm_mean = 0.5*(gm_p_mean + gm_n_mean)
+let drain_level = 0.5*(drain_p_middle + drain_n_middle)
+let latch_level = 0.5*(latch_p_middle + latch_n_middle)
 let bandwidth = 0.5/window
+let window_ns = 1e9*window
+let gm_mean_us = 1e6*gm_mean
+set window = "$&window"
+set gm_mean = "$&gm_mean"
 set bandwidth = "$&bandwidth"
-set rise_time = "$&rise_time"
-set gain = "$&gain"
 set drain_level = "$&drain_level"
+set half = "$&half"
+print window_ns gm_mean_us drain_level latch_level
+
+* mid-window operating point
+* The feed resistors drop to 1 mOhm as well, so the probe drives the gate fully and the density is
+* referred to a static input like the residue, not through the summing capacitor's divider.
 alter vinput_p dc = half
 alter vinput_n dc = half
+alter rinput_p = 1m
+alter rinput_n = 1m
+alter vclock dc = supply_level
+alter @vclock[pulse] = [ $&supply_level $&supply_level 0 1n 1n 1u 2u ]
+alter vhold_dp dc = drain_level
+alter vhold_dn dc = drain_level
+alter vhold_lp dc = latch_level
+alter vhold_ln dc = latch_level
+alter rhold_dp = 1m
+alter rhold_dn = 1m
+alter rhold_lp = 1m
+alter rhold_ln = 1m
 delete all
 
-* DC point
-save xdut.drain_p
-dc vclock 0 $&supply_level 1m
-meas dc coarse when v(xdut.drain_p)=$drain_level fall=1
-let from = coarse - 1m
-let to = coarse + 1m
-dc vclock $&from $&to 1u
-meas dc fine when v(xdut.drain_p)=$drain_level fall=1
-alter vclock dc = fine
+* hold check
+* A hold that missed the subcircuit node would leave the pair's own drain free.
+op
+let tail_level = v(xdut.tail)
+let hold_error_mv = 1000*abs(@m.xdut.xinput_p.msky130_fd_pr__nfet_01v8[vds] + tail_level - $drain_level)
+let gm_hold_us = 1e6*@m.xdut.xinput_p.msky130_fd_pr__nfet_01v8[gm]
+print hold_error_mv gm_hold_us
+if hold_error_mv > 1
+  echo "error: the drain hold does not reach the comparator"
+  quit 1
+end
+alter vgamma_gate dc = $half
+alter vgamma_source dc = tail_level
+alter vgamma_drain dc = $drain_level
 delete all
 
-* transconductance at the DC point
-save xdut.drain_p xdut.drain_n
-let clock_level = fine
-alter @vclock[pulse] = [ $&clock_level $&clock_level 0 1n 1n 1u 2u ]
-alter @vprobe[pulse] = [ 0 -10m 1n 10p 10p 1u 2u ]
-tran 5p 3n
-let drain_difference = v(xdut.drain_n) - v(xdut.drain_p)
-meas tran slope_start find drain_difference at=1.2n
-meas tran slope_end find drain_difference at=2n
-let dc_gain = (slope_end - slope_start)/0.8n/10m
-set dc_gain = "$&dc_gain"
-alter @vprobe[pulse] = [ 0 0 1n 10p 10p 1u 2u ]
-delete all
+* density over the window bandwidth
+* ngspice has no periodic noise analysis, so this figure is an estimate from .noise at one frozen
+* point of the decision, integrated from 1 kHz to 1/(2 Tint).
+noise v(xdut.drain_p, xdut.drain_n) vprobe dec 20 1k $bandwidth
+let noise_mv = 1000*inoise_total
+set noise_mv = "$&noise_mv"
 
-* density, scaled
-noise v(xdut.drain_p, xdut.drain_n) vprobe dec 10 1k $bandwidth
-let ratio = $dc_gain*$rise_time/$gain
-let noise_mv = 1000*inoise_total*sqrt(ratio)
-print ratio noise_mv
+* integration-window estimate
+* sigma^2 = 4 k T gamma / (gm Tint), with gm of one input device averaged over the window, because
+* the signal charge and the variance of the noise charge both grow with the integral of gm. gamma is
+* the kit model's own drain noise of an input device at the mid-window point, read at 1/(2 Tint).
+* The model gives about 2 there, against 0.7 to 0.9 for a long device in moderate inversion in
+* textbooks, and the estimate must predict the kit's devices.
+noise v(gamma_current) vgamma_gate lin 1 $bandwidth $bandwidth
+let gamma = mean(onoise_spectrum)^2/(4*1.380649e-23*$kelvin*mean(onoise_spectrum/inoise_spectrum))
+let window_noise_mv = 1000*sqrt(4*1.380649e-23*$kelvin*gamma/($gm_mean*$window))
+let noise_mv = $noise_mv
+let noise_ratio = noise_mv/window_noise_mv
+print gamma noise_mv window_noise_mv noise_ratio
 rusage time
 .endc
 

@@ -205,24 +205,11 @@ xseries_o5p_2 o4p o5p sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xseries_o6p_1 o5p o6p sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xseries_o6p_2 o5p o6p sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
-* The small pieces add p to every series capacitor, the even coupling and the even termination,
-* and p/2 to the odd coupling, so an equal parasitic p on every node keeps the weights exact.
-* p is about 6.2 fF at tt (the node estimate below plus the reset switch junction and overlap).
-
-* p side compensation
-xextra_e1p topp e1p sky130_fd_pr__cap_mim_m3_1 w=1 l=2.55
-xextra_e2p e1p e2p sky130_fd_pr__cap_mim_m3_1 w=1 l=2.55
-xextra_e3p e2p e3p sky130_fd_pr__cap_mim_m3_1 w=1 l=2.55
-xextra_e4p e3p e4p sky130_fd_pr__cap_mim_m3_1 w=1 l=2.55
-xextra_e5p e4p e5p sky130_fd_pr__cap_mim_m3_1 w=1 l=2.55
-xextra_e6p e5p e6p sky130_fd_pr__cap_mim_m3_1 w=1 l=2.55
-xextra_endp e6p vss sky130_fd_pr__cap_mim_m3_1 w=1 l=2.55
-xextra_o1p topp o1p sky130_fd_pr__cap_mim_m3_1 w=1 l=1.2
-xextra_o2p o1p o2p sky130_fd_pr__cap_mim_m3_1 w=1 l=2.55
-xextra_o3p o2p o3p sky130_fd_pr__cap_mim_m3_1 w=1 l=2.55
-xextra_o4p o3p o4p sky130_fd_pr__cap_mim_m3_1 w=1 l=2.55
-xextra_o5p o4p o5p sky130_fd_pr__cap_mim_m3_1 w=1 l=2.55
-xextra_o6p o5p o6p sky130_fd_pr__cap_mim_m3_1 w=1 l=2.55
+* Every ladder node carries a wiring parasitic p to ground that the layout cannot remove. The layout
+* adds p to every series capacitor, the even coupling and the even termination, and p/2 to the odd
+* coupling, as met1 and met2 finger capacitors, so the weights stay exact. They follow the wiring
+* over corners where a MIM piece would not, and they exist in the extracted netlist only, where
+* their counterpart p lives too.
 
 * n side shunt halves
 xshunt_e1n_a e1n bpn7 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
@@ -279,21 +266,6 @@ xseries_o5n_2 o4n o5n sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xseries_o6n_1 o5n o6n sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xseries_o6n_2 o5n o6n sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
-* n side compensation
-xextra_e1n topn e1n sky130_fd_pr__cap_mim_m3_1 w=1 l=2.55
-xextra_e2n e1n e2n sky130_fd_pr__cap_mim_m3_1 w=1 l=2.55
-xextra_e3n e2n e3n sky130_fd_pr__cap_mim_m3_1 w=1 l=2.55
-xextra_e4n e3n e4n sky130_fd_pr__cap_mim_m3_1 w=1 l=2.55
-xextra_e5n e4n e5n sky130_fd_pr__cap_mim_m3_1 w=1 l=2.55
-xextra_e6n e5n e6n sky130_fd_pr__cap_mim_m3_1 w=1 l=2.55
-xextra_endn e6n vss sky130_fd_pr__cap_mim_m3_1 w=1 l=2.55
-xextra_o1n topn o1n sky130_fd_pr__cap_mim_m3_1 w=1 l=1.2
-xextra_o2n o1n o2n sky130_fd_pr__cap_mim_m3_1 w=1 l=2.55
-xextra_o3n o2n o3n sky130_fd_pr__cap_mim_m3_1 w=1 l=2.55
-xextra_o4n o3n o4n sky130_fd_pr__cap_mim_m3_1 w=1 l=2.55
-xextra_o5n o4n o5n sky130_fd_pr__cap_mim_m3_1 w=1 l=2.55
-xextra_o6n o5n o6n sky130_fd_pr__cap_mim_m3_1 w=1 l=2.55
-
 * resets
 xreset_topp topp rst_buf vcm vss fib_dac_reset
 xreset_e1p e1p rst_buf vcm vss fib_dac_reset
@@ -322,85 +294,4 @@ xreset_o4n o4n rst_buf vcm vss fib_dac_reset
 xreset_o5n o5n rst_buf vcm vss fib_dac_reset
 xreset_o6n o6n rst_buf vcm vss fib_dac_reset
 
-* Each ladder node carries the met3 bottom plates of two unit cells (about 4.4 fF from the
-* kit's area and fringe coefficients) and about 0.6 fF of wire to its reset switch. The odd
-* coupling is one unit, so o1 gets a dummy plate to match.
-cnode_e1p e1p vss 5f
-cnode_e2p e2p vss 5f
-cnode_e3p e3p vss 5f
-cnode_e4p e4p vss 5f
-cnode_e5p e5p vss 5f
-cnode_e6p e6p vss 5f
-cnode_o1p o1p vss 5f
-cnode_o2p o2p vss 5f
-cnode_o3p o3p vss 5f
-cnode_o4p o4p vss 5f
-cnode_o5p o5p vss 5f
-cnode_o6p o6p vss 5f
-cnode_e1n e1n vss 5f
-cnode_e2n e2n vss 5f
-cnode_e3n e3n vss 5f
-cnode_e4n e4n vss 5f
-cnode_e5n e5n vss 5f
-cnode_e6n e6n vss 5f
-cnode_o1n o1n vss 5f
-cnode_o2n o2n vss 5f
-cnode_o3n o3n vss 5f
-cnode_o4n o4n vss 5f
-cnode_o5n o5n vss 5f
-cnode_o6n o6n vss 5f
-
-* summing node wire to the comparator and across the top plates, about 5 fF
-cwire_topp topp vss 5f
-cwire_topn topn vss 5f
-
-* shunt bottom plates, one unit plate (about 2.2 fF) and its wire to the driver, about 3 fF
-cplate_bpp7 bpp7 vss 3f
-cplate_bpp6 bpp6 vss 3f
-cplate_bpp5 bpp5 vss 3f
-cplate_bpp4 bpp4 vss 3f
-cplate_bpp3 bpp3 vss 3f
-cplate_bpp2 bpp2 vss 3f
-cplate_bpp1 bpp1 vss 3f
-cplate_bpp0 bpp0 vss 3f
-cplate_e2p_a e2p_a vss 3f
-cplate_e2p_b e2p_b vss 3f
-cplate_o2p_a o2p_a vss 3f
-cplate_o2p_b o2p_b vss 3f
-cplate_o3p_a o3p_a vss 3f
-cplate_o3p_b o3p_b vss 3f
-cplate_e4p_a e4p_a vss 3f
-cplate_e4p_b e4p_b vss 3f
-cplate_o4p_a o4p_a vss 3f
-cplate_o4p_b o4p_b vss 3f
-cplate_e5p_a e5p_a vss 3f
-cplate_e5p_b e5p_b vss 3f
-cplate_e6p_a e6p_a vss 3f
-cplate_e6p_b e6p_b vss 3f
-cplate_o6p_a o6p_a vss 3f
-cplate_o6p_b o6p_b vss 3f
-cplate_bpn7 bpn7 vss 3f
-cplate_bpn6 bpn6 vss 3f
-cplate_bpn5 bpn5 vss 3f
-cplate_bpn4 bpn4 vss 3f
-cplate_bpn3 bpn3 vss 3f
-cplate_bpn2 bpn2 vss 3f
-cplate_bpn1 bpn1 vss 3f
-cplate_bpn0 bpn0 vss 3f
-cplate_e2n_a e2n_a vss 3f
-cplate_e2n_b e2n_b vss 3f
-cplate_o2n_a o2n_a vss 3f
-cplate_o2n_b o2n_b vss 3f
-cplate_o3n_a o3n_a vss 3f
-cplate_o3n_b o3n_b vss 3f
-cplate_e4n_a e4n_a vss 3f
-cplate_e4n_b e4n_b vss 3f
-cplate_o4n_a o4n_a vss 3f
-cplate_o4n_b o4n_b vss 3f
-cplate_e5n_a e5n_a vss 3f
-cplate_e5n_b e5n_b vss 3f
-cplate_e6n_a e6n_a vss 3f
-cplate_e6n_b e6n_b vss 3f
-cplate_o6n_a o6n_a vss 3f
-cplate_o6n_b o6n_b vss 3f
 .ends fib_dac

@@ -1,3 +1,4 @@
+import math
 import subprocess
 import sys
 from pathlib import Path
@@ -109,3 +110,104 @@ def test_cpu_times(tmp_path):
     (tmp_path / "spec" / "wake" / "ff_hot").mkdir()
     (tmp_path / "spec" / "wake" / "ff_hot" / "run.log").write_text("the run stopped\n")
     assert cpu_times.main(["cpu_times.py", str(tmp_path)]) == 1
+
+
+def track(case):
+    return measure.sampler_track(measure.read_table(CASES / case), 1.8, 1.2)
+
+
+def test_track_exact_plates():
+    found = track("track_exact.dat")
+    assert found["tracking_error_lsb"] == pytest.approx(0, abs=1e-9)
+    assert found["instants"] == 32
+
+
+@pytest.mark.parametrize("case, level", [("track_worst_first.dat", 0.3518), ("track_worst_last.dat", -1.1073)])
+def test_track_worst_in_either_order(case, level):
+    found = track(case)
+    assert found["tracking_error_lsb"] == pytest.approx(0.3, rel=1e-6)
+    assert found["worst_input_v"] == pytest.approx(level, abs=1e-3)
+
+
+def test_track_weighs_plates_as_the_ladder():
+    assert track("track_one_plate.dat")["tracking_error_lsb"] == pytest.approx(144 / 512, rel=1e-6)
+
+
+@pytest.mark.parametrize("case, message", [("track_short.dat", "31 sampling instants"),
+                                           ("track_half_scale.dat", "both ends"),
+                                           ("track_slow_edge.dat", "already falling")])
+def test_track_refuses_bad_runs(case, message):
+    with pytest.raises(measure.MeasureError, match=message):
+        track(case)
+
+
+def test_track_missing_plate_fails(tmp_path):
+    lines = (CASES / "track_exact.dat").read_text().split("\n")
+    names = lines[1].split()
+    column = names.index("v(bpn3)")
+    cut = [" ".join(word for number, word in enumerate(line.split()) if number != column) for line in lines[1:] if line]
+    (tmp_path / "cut.dat").write_text("\n".join(cut) + "\n")
+    with pytest.raises(measure.MeasureError, match="v\\(bpn3\\)"):
+        measure.sampler_track(measure.read_table(tmp_path / "cut.dat"), 1.8, 1.2)
+
+
+def sine(case):
+    return measure.sine(measure.codes(measure.read_table(CASES / case), 1.8))
+
+
+def test_sine_ideal_quantiser():
+    found = sine("sine_ideal.dat")
+    assert found["amplitude_dbfs"] == pytest.approx(-0.4, abs=0.02)
+    assert 6.02 * 8 + 1.76 - 0.4 - 1 < found["sndr_db"] < 6.02 * 8 + 1.76 - 0.4 + 1
+
+
+def test_sine_known_harmonic():
+    found = sine("sine_third.dat")
+    assert found["sndr_db"] == pytest.approx(20.0, abs=0.05)
+    assert found["sfdr_db"] == pytest.approx(20.0, abs=0.05)
+    assert found["amplitude_dbfs"] == pytest.approx(20 * math.log10(100 / 128), abs=0.02)
+
+
+def test_sine_nyquist_bin_counts_once():
+    found = sine("sine_nyquist.dat")
+    assert found["sndr_db"] == pytest.approx(10 * math.log10(100 ** 2 / 2 / 10 ** 2), abs=0.1)
+    assert found["sfdr_db"] == pytest.approx(found["sndr_db"], abs=0.1)
+
+
+@pytest.mark.parametrize("case", ["sine_worst_low_bin.dat", "sine_worst_high_bin.dat"])
+def test_sine_worst_spur_in_either_bin(case):
+    found = sine(case)
+    assert found["sfdr_db"] == pytest.approx(20.0, abs=0.1)
+    assert found["sndr_db"] == pytest.approx(10 * math.log10(100 ** 2 / (10 ** 2 + 5 ** 2)), abs=0.1)
+
+
+@pytest.mark.parametrize("case, message", [("sine_short.dat", "63 codes"),
+                                           ("sine_off_bin.dat", "not coherent"),
+                                           ("sine_silent.dat", "not in bin 31")])
+def test_sine_refuses_bad_records(case, message):
+    with pytest.raises(measure.MeasureError, match=message):
+        sine(case)
+
+
+def test_sine_missing_bit_fails(tmp_path):
+    lines = (CASES / "sine_ideal.dat").read_text().split("\n")
+    column = lines[1].split().index("v(q3)")
+    cut = [" ".join(word for number, word in enumerate(line.split()) if number != column) for line in lines[1:] if line]
+    (tmp_path / "cut.dat").write_text("\n".join(cut) + "\n")
+    with pytest.raises(measure.MeasureError, match="v\\(q3\\)"):
+        measure.codes(measure.read_table(tmp_path / "cut.dat"), 1.8)
+
+
+def test_sine_garbled_file_fails(tmp_path):
+    lines = (CASES / "sine_ideal.dat").read_text().split("\n")
+    lines[40] = lines[40].replace("e", "?", 1)
+    (tmp_path / "garbled.dat").write_text("\n".join(lines))
+    done = subprocess.run([sys.executable, str(ROOT / "tools" / "measure.py"), "sine", "--file", str(tmp_path / "garbled.dat"),
+                           "--vdd", "1.8", "--vref", "1.2"], capture_output=True, text=True)
+    assert done.returncode != 0 and "not a number" in done.stderr and "sndr_db" not in done.stdout
+
+
+def test_sine_command_prints_figures():
+    done = subprocess.run([sys.executable, str(ROOT / "tools" / "measure.py"), "sine", "--file", str(CASES / "sine_third.dat"),
+                           "--vdd", "1.8", "--vref", "1.2"], capture_output=True, text=True)
+    assert done.returncode == 0 and "sndr_db = 19.97" in done.stdout

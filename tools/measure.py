@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Figures of the converter benches, from the waveforms that their decks write with wrdata."""
+"""Figures of the converter and sampler benches, from the waveforms that their decks write with wrdata."""
 
 import argparse
 import math
@@ -10,6 +10,13 @@ from pathlib import Path
 FULL_SCALE_CODES = 256
 CODE_LIMIT_LSB = 2.0
 DATA_BITS = [f"v(q{bit})" for bit in range(7, -1, -1)]
+
+# sampled halves and the ladder weights of their nodes (144, 89, 21 and 2)
+PLATE_WEIGHTS = {7: 144, 6: 144, 5: 89, 4: 89, 3: 21, 2: 21, 1: 2, 0: 2}
+TRACK_INSTANTS = 32
+TRACK_LEAD = 1e-9
+SINE_CONVERSIONS = 64
+SINE_CYCLES = 31
 
 
 class MeasureError(Exception):
@@ -155,9 +162,124 @@ def sleep(columns, window=1e-6):
     return {"pd_current_ua": average(time, current, time[-1] - window, time[-1]) * 1e6}
 
 
+def held(columns, side, when):
+    """Input as the sampled halves of one side hold it, weighted as the ladder weighs them."""
+    time = columns["time"]
+    plates = need(columns, *[f"v(bp{side}{index})" for index in PLATE_WEIGHTS])
+    total = sum(PLATE_WEIGHTS.values())
+    return sum(weight * value_at(time, plate, when) for weight, plate in zip(PLATE_WEIGHTS.values(), plates)) / total
+
+
+def sampler_track(columns, vdd, vref, expected=TRACK_INSTANTS, lead=TRACK_LEAD):
+    """Worst differential error of the sampled halves against the sampler's pins, in LSB.
+
+    Each instant is where rst falls through vdd/2, and the plates and pins are read lead seconds
+    earlier, before that edge starts to kick the ladder nodes."""
+    lsb = 2 * vref / FULL_SCALE_CODES
+    time, reset, plus, minus = need(columns, "time", "v(rst)", "v(vinp)", "v(vinn)")
+    instants = crossings(time, reset, vdd / 2, rising=False)
+    if len(instants) != expected:
+        raise MeasureError(f"{len(instants)} sampling instants, not {expected}")
+    errors, inputs, slopes = [], [], []
+    for instant in instants:
+        reading = instant - lead
+        if value_at(time, reset, reading) < 0.95 * vdd:
+            raise MeasureError(f"rst is already falling {lead * 1e9:.3g} ns before the instant at {instant:.6g} s")
+        difference = value_at(time, plus, reading) - value_at(time, minus, reading)
+        earlier = value_at(time, plus, reading - 10e-9) - value_at(time, minus, reading - 10e-9)
+        errors.append((held(columns, "p", reading) - held(columns, "n", reading) - difference) / lsb)
+        inputs.append(difference)
+        slopes.append(difference - earlier)
+    if max(inputs) < 0.9 * vref or min(inputs) > -0.9 * vref:
+        raise MeasureError("the sampled input does not reach both ends of the range")
+    middle = [slope for value, slope in zip(inputs, slopes) if abs(value) < 0.5 * vref]
+    if sum(slope > 0 for slope in middle) < 2 or sum(slope < 0 for slope in middle) < 2:
+        raise MeasureError("the instants do not cover both slopes of the input")
+    worst = max(range(len(errors)), key=lambda index: abs(errors[index]))
+    return {"tracking_error_lsb": abs(errors[worst]), "worst_input_v": inputs[worst], "instants": len(errors)}
+
+
+def codes(columns, vdd):
+    """Codes in conversion order, read from the data bits 30 ns after each rising edge of valid."""
+    time, valid = need(columns, "time", "v(valid)")
+    bits = need(columns, *DATA_BITS)
+    found = []
+    for edge in crossings(time, valid, vdd / 2, rising=True):
+        reading = edge + 30e-9
+        if reading > time[-1]:
+            break
+        found.append(sum(1 << (7 - index) for index, bit in enumerate(bits) if value_at(time, bit, reading) > vdd / 2))
+    return found
+
+
+def spectrum(samples, frequency):
+    """Squared magnitude of the discrete-time Fourier transform at frequency, in bins."""
+    count = len(samples)
+    real = sum(value * math.cos(2 * math.pi * frequency * index / count) for index, value in enumerate(samples))
+    imaginary = sum(value * math.sin(2 * math.pi * frequency * index / count) for index, value in enumerate(samples))
+    return real * real + imaginary * imaginary
+
+
+def fitted(samples, frequency):
+    """Energy of samples explained by a least-squares fit of a sine at frequency (in bins) and a constant.
+
+    A fit, rather than the peak of the spectrum, because near nyquist the tone's image lies two bins
+    away and pulls the peak."""
+    count = len(samples)
+    basis = [[math.cos(2 * math.pi * frequency * index / count) for index in range(count)],
+             [math.sin(2 * math.pi * frequency * index / count) for index in range(count)],
+             [1.0] * count]
+    matrix = [[sum(a * b for a, b in zip(row, column)) for column in basis] + [sum(a * b for a, b in zip(row, samples))]
+              for row in basis]
+    for pivot in range(3):
+        best = max(range(pivot, 3), key=lambda row: abs(matrix[row][pivot]))
+        matrix[pivot], matrix[best] = matrix[best], matrix[pivot]
+        if abs(matrix[pivot][pivot]) < 1e-12:
+            return 0.0
+        for row in range(3):
+            if row != pivot:
+                factor = matrix[row][pivot] / matrix[pivot][pivot]
+                matrix[row] = [a - factor * b for a, b in zip(matrix[row], matrix[pivot])]
+    solution = [matrix[row][3] / matrix[row][row] for row in range(3)]
+    return sum(weight * sum(a * b for a, b in zip(column, samples)) for weight, column in zip(solution, basis))
+
+
+def sine(found, expected=SINE_CONVERSIONS, cycles=SINE_CYCLES):
+    """SNDR, SFDR and amplitude of a coherent tone of cycles periods in expected codes.
+
+    The record is used unwindowed, so the tone must sit exactly on its bin. A sine is fitted at
+    frequencies up to half a bin either side, and a best fit off the bin by more than 0.05 bin
+    means the record is not coherent."""
+    if len(found) != expected:
+        raise MeasureError(f"{len(found)} codes, not {expected}")
+    if not 0 < cycles < expected / 2 or math.gcd(cycles, expected) != 1:
+        raise MeasureError(f"{cycles} periods in {expected} codes is not a coherent record")
+    mean = sum(found) / expected
+    samples = [code - mean for code in found]
+    power = [spectrum(samples, index) for index in range(expected // 2 + 1)]
+    if power[cycles] == 0 or max(range(1, len(power)), key=power.__getitem__) != cycles:
+        raise MeasureError(f"the largest tone is not in bin {cycles}")
+    peak = max((cycles + step / 100 for step in range(-50, 51)), key=lambda frequency: fitted(samples, frequency))
+    if abs(peak - cycles) > 0.05:
+        raise MeasureError(f"the tone fits best {peak - cycles:+.2f} bins off bin {cycles}, so the record is not coherent")
+
+    # one-sided: every bin but dc and nyquist stands for two
+    weights = [0] + [2] * (expected // 2 - 1) + [1]
+    signal = weights[cycles] * power[cycles]
+    rest = sum(weight * value for index, (weight, value) in enumerate(zip(weights, power)) if index != cycles)
+    spur = max(weight * value for index, (weight, value) in enumerate(zip(weights, power)) if index not in (0, cycles))
+    amplitude = 2 * math.sqrt(power[cycles]) / expected
+    figures = {"amplitude_dbfs": 20 * math.log10(amplitude / (FULL_SCALE_CODES / 2)), "conversions": expected}
+    if rest == 0:
+        raise MeasureError("the record holds no noise or distortion, so SNDR is undefined")
+    figures["sndr_db"] = 10 * math.log10(signal / rest)
+    figures["sfdr_db"] = 10 * math.log10(signal / spur)
+    return figures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["levels", "wake", "sleep"])
+    parser.add_argument("bench", choices=["levels", "wake", "sleep", "sampler_track", "sine"])
     parser.add_argument("--file", help="the wrdata file (default: BENCH.dat in $SIGNOFF_DIR)")
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
     parser.add_argument("--vref", type=float, default=float(os.environ.get("SIGNOFF_VREF", "nan")))
@@ -170,7 +292,9 @@ def main(argv=None):
         columns = read_table(path)
         figures = {"levels": lambda: levels(columns, args.vdd, args.vref),
                    "wake": lambda: wake(columns, args.vdd, args.vref),
-                   "sleep": lambda: sleep(columns)}[args.bench]()
+                   "sleep": lambda: sleep(columns),
+                   "sampler_track": lambda: sampler_track(columns, args.vdd, args.vref),
+                   "sine": lambda: sine(codes(columns, args.vdd))}[args.bench]()
     except MeasureError as error:
         print(f"measure {args.bench}: error: {error}", file=sys.stderr)
         return 1

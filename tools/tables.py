@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Writes the gm/ID, switch and delay tables in doc/tables from ngspice runs on the kit."""
+"""Writes the gm/ID, switch, hold leakage and delay tables in doc/tables from ngspice runs on the kit."""
 
 import os
 import re
@@ -152,6 +152,25 @@ print abs(i(vln)) abs(i(vlp)) abs(i(vln2)) abs(i(vlp2)) abs(i(vlp3)) abs(i(vlp4)
     (OUT / "leakage.csv").write_text("\n".join(leaks) + "\n")
 
 
+def hold(folder):
+    """Off current of one um of sampler switch in hold, with vref on one terminal and 0 V on the other."""
+    devices = [("nfet_01v8_lvt", 0.15, "0", "0"), ("pfet_01v8", 0.15, "vdd", "vdd"), ("pfet_01v8_lvt", 0.35, "vdd", "vdd")]
+    out = [BANNER, "# gate and body at vss (nfet) or vdd (pfet), 1.2 V on one terminal, current into the one at 0 V",
+           "corner,device,l_um,ioff_na_um"]
+    for corner, (process, vdd, temp) in CORNERS.items():
+        lines = [f"* hold leakage at {corner}", f".lib {LIB} {process}", f".temp {temp}", f"vdd vdd 0 {vdd}", "vin in 0 1.2"]
+        for index, (device, length, gate, body) in enumerate(devices):
+            lines += [f"x{index} in {gate} out{index} {body} sky130_fd_pr__{device} w=1 l={length}", f"v{index} out{index} 0 0"]
+        lines += [".control", "set num_threads=1", "op", "print " + " ".join(f"abs(i(v{index}))" for index in range(len(devices))),
+                  ".endc", ".end"]
+        text = run("\n".join(lines) + "\n", folder)
+        found = dict(re.findall(r"abs\(i\(v(\d)\)\)\s*=\s*(\S+)", text))
+        if set(found) != {str(index) for index in range(len(devices))}:
+            sys.exit(f"no hold leakage printed at {corner}")
+        out += [f"{corner},{device},{length},{float(found[str(index)]) * 1e9:.4g}" for index, (device, length, _, _) in enumerate(devices)]
+    (OUT / "hold.csv").write_text("\n".join(out) + "\n")
+
+
 def delays(folder):
     """Inverter delay (50% to 50%, mean of both edges) into a load, with a 1 ns input edge, at each corner."""
     sizes = [(0.42, 1.0), (1.0, 2.0), (2.0, 4.0)]
@@ -186,6 +205,7 @@ def main():
     with tempfile.TemporaryDirectory() as folder:
         gmid(folder)
         switches(folder)
+        hold(folder)
         delays(folder)
 
 
