@@ -1,54 +1,68 @@
 # Ladder node parasitics
 
-Every ladder node of fib_dac is drawn alike. A node joins two met3 bottom plates of its own column, the top plates of its shunt halves and of the next column's group, and one met2 track in the channel beside its column. That track runs the full height of the array between two vss shields and ends at the node's reset switch above the array. The summing nodes topp and topn run in the centre channel in the same way and touch top plates only.
+Every ladder node of fib_dac is drawn alike. A node joins two met3 bottom plates of its own column, the top plates of its shunt halves and of the next column's group, its compensation finger rows and one met2 track in the channel beside its column. That track runs the full height of the array between two vss shields and ends at the node's reset switch above the array. The summing nodes topp and topn run in the centre channel in the same way and touch top plates only.
 
 ## Extracted figures
 
-The table below was printed by `python3 layout/parasitics.py build/extracted/fib_dac.spice`, after `make layout` and `signoff extract signoff/fib_dac.toml fib_dac`. It comes from the extracted layout (Magic, capacitance only, typical values). With `--csv` the script prints the same rows as comma-separated values.
+The table below was printed by `python3 layout/parasitics.py build/extracted/fib_dac.spice`, after `make layout` and `signoff extract signoff/fib_dac.toml fib_dac`. It comes from the extracted layout (Magic, capacitance only) with the finger pieces of 7.4 um and 3.8 um. With `--csv` the script prints the same rows as comma-separated values.
 
 | Column | Contents |
 |---|---|
 | ground_ff | coupling to nets that hold still during a conversion (vss, vdd, vref, vcm, rst_buf, trk_buf, trk_inv) |
 | mirror_ff | coupling to the same node of the other side |
-| ladder_ff | coupling to the other ladder nodes and summing nodes, mostly the edge capacitance of the units between them |
+| ladder_ff | coupling to the other ladder nodes and summing nodes: the edge capacitance of the units between them and the finger pieces |
 | other_ff | coupling to drive lines and logic, mostly the edge capacitance of the shunt halves |
 | total_ff | the sum of the four |
-| estimate_ff | the schematic's former estimate for the node |
+| estimate_ff | the estimate of the first schematic for the node |
 
 | node | ground_ff | mirror_ff | ladder_ff | other_ff | total_ff | estimate_ff |
 |---|---|---|---|---|---|---|
-| e1p | 24.56 | 4.01 | 24.16 | 11.82 | 64.55 | 5.00 |
-| e2p | 24.47 | 4.01 | 24.18 | 11.85 | 64.51 | 5.00 |
-| e3p | 24.47 | 4.01 | 24.18 | 11.85 | 64.51 | 5.00 |
-| e4p | 24.47 | 4.01 | 24.18 | 11.85 | 64.51 | 5.00 |
-| e5p | 24.47 | 4.01 | 24.18 | 11.85 | 64.51 | 5.00 |
-| e6p | 36.48 | 4.01 | 12.15 | 11.87 | 64.50 | 5.00 |
-| o1p | 24.21 | 3.60 | 18.29 | 11.82 | 57.92 | 5.00 |
-| o2p | 24.20 | 3.64 | 24.18 | 11.85 | 63.87 | 5.00 |
-| o3p | 24.20 | 3.64 | 24.18 | 11.85 | 63.87 | 5.00 |
-| o4p | 24.20 | 3.64 | 24.18 | 11.85 | 63.87 | 5.00 |
-| o5p | 24.20 | 3.64 | 24.18 | 11.85 | 63.87 | 5.00 |
-| o6p | 22.85 | 2.76 | 12.15 | 11.84 | 49.60 | 5.00 |
-| e1n | 25.00 | 4.01 | 24.12 | 12.01 | 65.14 | 5.00 |
-| e2n | 24.90 | 4.01 | 24.14 | 12.04 | 65.09 | 5.00 |
-| e3n | 24.90 | 4.01 | 24.14 | 12.04 | 65.09 | 5.00 |
-| e4n | 24.90 | 4.01 | 24.14 | 12.04 | 65.09 | 5.00 |
-| e5n | 24.90 | 4.01 | 24.14 | 12.04 | 65.09 | 5.00 |
-| e6n | 37.02 | 4.01 | 12.02 | 12.05 | 65.09 | 5.00 |
-| o1n | 24.51 | 3.60 | 18.22 | 12.01 | 58.35 | 5.00 |
-| o2n | 24.49 | 3.64 | 24.14 | 12.04 | 64.31 | 5.00 |
-| o3n | 24.49 | 3.64 | 24.14 | 12.04 | 64.31 | 5.00 |
-| o4n | 24.49 | 3.64 | 24.14 | 12.04 | 64.31 | 5.00 |
-| o5n | 24.49 | 3.64 | 24.14 | 12.04 | 64.31 | 5.00 |
-| o6n | 22.75 | 2.76 | 12.02 | 12.02 | 49.55 | 5.00 |
-| topp | 13.93 | 2.23 | 18.21 | 0.00 | 34.37 | 5.00 |
-| topn | 14.39 | 2.23 | 18.26 | 0.01 | 34.89 | 5.00 |
-spread_ff = 4.74
+| e1p | 27.95 | 3.31 | 100.27 | 11.83 | 143.36 | 5.00 |
+| e2p | 27.94 | 3.31 | 100.27 | 11.86 | 143.37 | 5.00 |
+| e3p | 27.94 | 3.31 | 100.27 | 11.86 | 143.37 | 5.00 |
+| e4p | 27.94 | 3.31 | 100.27 | 11.86 | 143.37 | 5.00 |
+| e5p | 27.94 | 3.31 | 100.27 | 11.86 | 143.37 | 5.00 |
+| e6p | 77.93 | 3.31 | 50.24 | 11.88 | 143.36 | 5.00 |
+| o1p | 28.75 | 2.94 | 75.46 | 11.83 | 118.98 | 5.00 |
+| o2p | 27.88 | 2.94 | 100.26 | 11.86 | 142.93 | 5.00 |
+| o3p | 27.88 | 2.94 | 100.26 | 11.86 | 142.93 | 5.00 |
+| o4p | 27.88 | 2.94 | 100.26 | 11.86 | 142.93 | 5.00 |
+| o5p | 27.88 | 2.94 | 100.26 | 11.86 | 142.93 | 5.00 |
+| o6p | 24.02 | 2.27 | 50.24 | 11.86 | 88.39 | 5.00 |
+| e1n | 28.84 | 3.31 | 100.24 | 12.06 | 144.46 | 5.00 |
+| e2n | 28.79 | 3.31 | 100.27 | 12.09 | 144.46 | 5.00 |
+| e3n | 28.79 | 3.31 | 100.27 | 12.09 | 144.46 | 5.00 |
+| e4n | 28.79 | 3.31 | 100.27 | 12.09 | 144.46 | 5.00 |
+| e5n | 28.79 | 3.31 | 100.27 | 12.09 | 144.46 | 5.00 |
+| e6n | 79.04 | 3.31 | 50.03 | 12.08 | 144.46 | 5.00 |
+| o1n | 29.15 | 2.94 | 75.41 | 12.06 | 119.56 | 5.00 |
+| o2n | 28.23 | 2.94 | 100.26 | 12.09 | 143.52 | 5.00 |
+| o3n | 28.23 | 2.94 | 100.26 | 12.09 | 143.52 | 5.00 |
+| o4n | 28.23 | 2.94 | 100.26 | 12.09 | 143.52 | 5.00 |
+| o5n | 28.23 | 2.94 | 100.26 | 12.09 | 143.52 | 5.00 |
+| o6n | 24.31 | 2.27 | 50.02 | 12.07 | 88.67 | 5.00 |
+| topp | 19.87 | 1.71 | 75.31 | 0.00 | 96.89 | 5.00 |
+| topn | 19.81 | 1.71 | 75.54 | 0.01 | 97.07 | 5.00 |
+spread_ff = 6.89
 
 ## Reading the table
 
-In differential operation a node sees its ground coupling plus twice its mirror coupling, about 32.6 fF on e1 to e5 and o2 to o5. That is six times the estimate that the compensation pieces were sized for (6.2 fF with the reset switch junction). The spread printed last is the range of that differential figure over the ladder nodes. e6 is left out of it, because its termination units carry their bottom plates on vss and their edge capacitance (about 12 fF) reads as ground. That edge is the same one that every series unit carries to its neighbour, so e6 matches the others.
+In differential operation a node sees its ground coupling plus twice its mirror coupling, about 34.5 fF on e1 to e5 and o2 to o5, against the 5 fF that the first schematic estimated. Most of it is the fringe of the node's met2 track, which must run the full height of the array because the P and N units of each capacitor are interleaved, and of its two met3 plates. Each node's ladder coupling holds the edge capacitance of its series units (about 13 fF on each side) and the finger piece of about 37 fF to its neighbour. The edge capacitance of the shunt halves (other_ff, about 12 fF) balances that of the series units, so only the ground and mirror coupling need a piece.
 
-o6 sits 4.7 fF below the other nodes, because no column lies beyond it and its channel borders the dummy ring. o1 carries one coupling unit where the other nodes carry two, so its ladder coupling is one unit edge lower. The P and N sides agree within 0.5 fF.
+e6 reads about 50 fF higher to ground, because its termination units and their finger piece have their other plate on vss. o6 sits about 4 fF below the other nodes, because no column lies beyond it. o6 carries the weight that is never switched, and its deficit moves the odd weights by under 0.05 u. The P and N sides agree within 1 fF.
 
-The ladder_weights row of signoff/fib_dac.toml holds the extracted ladder with the present compensation pieces (w=1, l=2.55 and l=1.2) at 0.75 to 1.04 LSB (`signoff run signoff/fib_dac.toml`, worst at ff_hot), against a limit of 0.4 LSB. A run outside the project on a copy of the layout and schematic with pieces of l=14.1 and l=7.0 (w=1) gave 0.181 LSB at tt, 0.147 LSB at ss_cold and 0.395 LSB at ff_hot.
+## Weights
+
+`signoff sim signoff/fibsar.toml ladder_extracted --corner tt,ss_cold,ff_hot` on the extracted fib_dac with the comparator as the load gives these worst figures. Each row of the table is a layout of the compensation pieces.
+
+| Compensation pieces | Corner | weight_error_lsb | worst_sum_lsb |
+|---|---|---|---|
+| MIM, w=1 l=2.55 (odd coupling l=1.2), sized for 6.2 fF | tt, ss_cold, ff_hot | 0.75 to 1.04 | |
+| MIM, w=1 l=16.5 (odd coupling l=7.95), sized on this extraction | tt | 0.033 | 0.140 |
+| | ss_cold | 0.248 | 1.239 |
+| | ff_hot | 0.246 | 1.304 |
+| met1 and met2 fingers, 7.4 um (odd coupling 3.8 um) | tt | 0.033 | 0.123 |
+| | ss_cold | 0.039 | 0.133 |
+| | ff_hot | 0.041 | 0.137 |
+
+The MIM pieces move with the kit's MIM corner while the wiring parasitic that they cancel does not, which leaves 0.25 LSB at both extremes (doc/failures/ladder_mim_pieces.md). The finger pieces are wiring like the parasitic, so the weights hold over the corners.

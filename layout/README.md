@@ -4,19 +4,23 @@ layout/draw.py draws fib_dac and the sampler with gdstk and writes build/gds/fib
 
 ## fib_dac
 
-The unit array holds 13 columns, one for each ladder node from o6 on the left to e6 and the even termination on the right. Each column holds the node's two shunt halves, the two units of the capacitor whose bottom plate is the node (coupling, series or termination capacitor), and the node's two compensation pieces. Every column holds the P and the N ladder. The rows run p n n p in the shunt band and n p p n in the group band, so the P and N units of each capacitor share a centroid and see the same neighbours. A ring of dummy units, tied to vss with both plates, surrounds the array, and the shunt rows of the termination column are dummies too.
+The unit array holds 13 columns, one for each ladder node from o6 on the left to e6 and the even termination on the right. Each column holds the node's two shunt halves, the two units of the capacitor whose bottom plate is the node (coupling, series or termination capacitor), and the compensation piece of that capacitor for each side. Every column holds the P and the N ladder. The rows run p n n p in the shunt band and n p p n in the group band, so the P and N units of each capacitor share a centroid and see the same neighbours. A ring of dummy units, tied to vss with both plates, surrounds the array, and the shunt rows of the termination column are dummies too.
 
-Each column has a channel on its outer side with nine met2 tracks: the P node, the N node and their three vss shields, and the four bottom-plate drive lines. Units reach the tracks with met3 tabs from their bottom plates and met4 tabs from their top plates. The summing nodes topp and topn run in the centre channel between o1 and e1 and touch top plates only. The drive lines run down out of the array, so they pass only the shunt band.
+Each column has a channel on its outer side with nine met2 tracks: the P node, the N node and their three vss shields at a pitch of 1.6 um, and the four bottom-plate drive lines. Units reach the tracks with met3 tabs from their bottom plates and met4 tabs from their top plates. The summing nodes topp and topn run in the centre channel between o1 and e1 and touch top plates only. The drive lines run down out of the array, so they pass only the shunt band.
 
 The reference switches and bit buffers sit in eight rows below the array, each node's four switches below its own column. The 13 reset switches of each side sit in one row above the array. The control and supply nets run along every row on met2 and join on a met3 spine at the right edge, where vdd, vss, vref and vcm are labelled. Every port is labelled on met3 in the top cell: up, dn, trk and rst at the bottom edge, the sampled drive lines bpp7 to bpn0 below the array and topp and topn above it.
 
 | Figure | Value | Command |
 |---|---|---|
-| Size | 264.2 um x 203.5 um (55076 um2 with the spine) | `signoff run signoff/fib_dac.toml` |
+| Size | 309.0 um x 215.9 um (68068 um2 with the spine) | `signoff run signoff/fib_dac.toml` |
 | DRC, KLayout and Magic full rules | no error | `signoff run signoff/fib_dac.toml` |
-| LVS | 470 devices and 46 ports match | `signoff run signoff/fib_dac.toml` |
+| LVS | match | `signoff run signoff/fib_dac.toml` |
 
-The node parasitics of the extracted layout are in doc/ladder_parasitics.md. The compensation pieces (EXTRA_W, EXTRA_L and EXTRA_ODD_L at the head of draw.py) must equal those of circuits/fib_dac.sp, which LVS checks.
+## Compensation pieces
+
+Every ladder node carries about 28 fF of wiring to ground, mostly the fringe of its met2 track and of its met3 plates. The compensation pieces are met1 and met2 finger capacitors, 24 fingers at a pitch of 0.28 um, drawn in two rows across the middle of the array. The fingers of the lower node fill the row and those of the upper node hang into it by FINGER_LENGTH (7.4 um, and 3.8 um for the odd coupling), which sets the piece. Every node therefore carries the same fingers. The pieces are wiring, so they exist in the extracted netlist only and have no device in circuits/fib_dac.sp. They follow the node parasitic over every corner, where a MIM piece moves with the MIM and the parasitic does not (doc/failures/ladder_mim_pieces.md).
+
+The node parasitics of the extracted layout and the weights that the pieces give are in doc/ladder_parasitics.md.
 
 ## sampler
 
