@@ -35,8 +35,8 @@ layout: setup
 
 .PHONY: crossings mismatch
 
-crossings: rtl
+crossings: rtl layout
 	$(PYTHON) tools/records.py crossings
 
-mismatch: rtl
+mismatch: rtl layout
 	$(PYTHON) tools/records.py mismatch

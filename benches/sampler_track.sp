@@ -7,8 +7,9 @@ sampler tracking error at the sampling instant, full-scale input near nyquist
 .include ../circuits/cm_gen.sp
 
 * A tracking error of 0.1 LSB is under 1 mV, so the default reltol of 1e-3 is too coarse.
-* A run at 1e-5 with 1 ns steps gave the same figure within 0.001 LSB at ss_cold.
-.option reltol=1e-4 vntol=1e-7
+* A run at 1e-5 with 1 ns steps gave the same figure within 0.001 LSB at ss_cold. KLU halves the
+* CPU time on the extracted ladder.
+.option reltol=1e-4 vntol=1e-7 klu
 
 * supplies
 vsupply supply 0 {vdd}

@@ -509,6 +509,10 @@ class Fibdac:
                 locals_max = max(locals_max, len(nets - set(GLOBALS)))
                 height = max(height, device_height)
             order_globals = [g for g in GLOBALS if g in globals_used]
+            # In the reset row rst_buf runs lowest, so that it lies no nearer the P node stub than
+            # the N one. Next to the P stub it put 0.7 fF more on every P node, an offset of 1 LSB.
+            if row == "r":
+                order_globals = ["rst_buf"] + [g for g in order_globals if g != "rst_buf"]
             bus = y + 0.4 + height + 0.45
             tracks = len(order_globals) + locals_max
             plan[row] = {"base": y, "bus": bus, "globals": order_globals}
