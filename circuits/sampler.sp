@@ -52,9 +52,4 @@ xgaten2 vdd vss vinn bpn2 gate_n_n gate_p_n sampler_gate
 xgaten1 vdd vss vinn bpn1 gate_n_n gate_p_n sampler_gate
 xgaten0 vdd vss vinn bpn0 gate_n_n gate_p_n sampler_gate
 
-* gate wiring, estimated at 1 fF of met1 per switch
-cwire_np gate_n_p vss 8f
-cwire_pp gate_p_p vss 8f
-cwire_nn gate_n_n vss 8f
-cwire_pn gate_p_n vss 8f
 .ends sampler

@@ -12,11 +12,12 @@ FINGER_ODD_LENGTH = 3.8
 FINGER_PITCH = 0.28
 BUS = 0.5
 
-# sampler transmission gate and driver sizes, as in the sampler schematic
-SAMPLER_GATE_W = 4.0
-SAMPLER_GATE_L = 0.15
-SAMPLER_DRIVER = (1.0, 2.0)
-SAMPLER_INPUT = (0.42, 1.0)
+# sampler sizes as in its schematic: gate width, length and fingers, inverter nmos and pmos widths
+SAMPLER_NMOS = (8.0, 0.15, 2)
+SAMPLER_PMOS = (20.0, 0.35, 4)
+SAMPLER_INPUT = (1.0, 2.0)
+SAMPLER_DRIVER_N = (2.0, 4.0)
+SAMPLER_DRIVER_P = (4.0, 8.0)
 
 UNIT = 8.0
 PLATE = UNIT + 0.28
@@ -153,7 +154,7 @@ def reset(node):
 
 def place_row(cell, devices, x0, y0):
     groups = {kind: [d for d in devices if d[0] in kinds]
-              for kind, kinds in (("n", ("n", "nl")), ("p", ("p",)), ("pr", ("pr",)))}
+              for kind, kinds in (("n", ("n", "nl")), ("p", ("p", "pl")), ("pr", ("pr",)))}
     terminals = []
     slot = 0
     last_kind = None
@@ -195,6 +196,10 @@ def place_row(cell, devices, x0, y0):
             rect(cell, "psdm", left - 0.27, y0 - 0.125, well_right - 2 * SLOT + 0.27, top + 0.125)
             rect(cell, "nsdm", well_right - 0.27, y0 - 0.125, well_right + 0.27, y0 + 0.675)
             rect(cell, "nwell", left - 0.325, y0 - 0.18, well_right + 0.325, top + 0.18)
+            lvt = [g for g in gates if g[2] == "pl"]
+            if lvt:
+                rect(cell, "lvtn", lvt[0][0] - 0.745, y0 - 0.31, lvt[-1][0] + 0.745,
+                     y0 + max(g[1] for g in lvt) + 0.31)
         last_kind = kind
     width = slot * SLOT
     height = max(d[1] for d in devices) + 0.45 + 0.185
@@ -633,21 +638,32 @@ class Fibdac:
 
 def sampler(lib):
     cell = lib.new_cell("sampler")
-    rows = [inverter("trk", "trkb", *SAMPLER_INPUT)
-            + inverter("trkb", "gate_n_p", *SAMPLER_DRIVER) + inverter("gate_n_p", "gate_p_p", *SAMPLER_DRIVER)
-            + inverter("trkb", "gate_n_n", *SAMPLER_DRIVER) + inverter("gate_n_n", "gate_p_n", *SAMPLER_DRIVER)]
+
+    # Each inverter and each gate is a chunk of its own, with its taps, so that no diffusion lies
+    # more than 15 um from a tap.
+    rows = [[inverter("trk", "trkb", *SAMPLER_INPUT),
+             inverter("trkb", "gate_n_p", *SAMPLER_DRIVER_N), inverter("gate_n_p", "gate_p_p", *SAMPLER_DRIVER_P),
+             inverter("trkb", "gate_n_n", *SAMPLER_DRIVER_N), inverter("gate_n_n", "gate_p_n", *SAMPLER_DRIVER_P)]]
     for side, source in (("p", "vinp"), ("n", "vinn")):
-        gates = []
+        chunks = []
         for bit in range(7, -1, -1):
             out = "bp%s%d" % (side, bit)
-            gates += [("nl", SAMPLER_GATE_W, SAMPLER_GATE_L, out, "gate_n_" + side, source),
-                      ("p", SAMPLER_GATE_W, SAMPLER_GATE_L, out, "gate_p_" + side, source)]
-        rows.append(gates)
+            gate = []
+            for kind, (width, length, fingers), drive in (("nl", SAMPLER_NMOS, "gate_n_"), ("pl", SAMPLER_PMOS, "gate_p_")):
+                gate += [(kind, width / fingers, length, out, drive + side, source)] * fingers
+            chunks.append(gate)
+        rows.append(chunks)
 
     placed = []
     y = 0.0
-    for devices in rows:
-        terminals, width, height = place_row(cell, devices, 0.5, y + 0.4)
+    for chunks in rows:
+        terminals, x, height = [], 0.5, 0.0
+        for devices in chunks:
+            chunk_terminals, chunk_width, chunk_height = place_row(cell, devices, x, y + 0.4)
+            terminals += chunk_terminals
+            x += chunk_width + 2.0
+            height = max(height, chunk_height)
+        width = x - 2.0
         nets = []
         for _, net in terminals:
             if net not in nets:

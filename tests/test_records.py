@@ -75,3 +75,8 @@ def test_offset_worst_in_either_order(offsets):
 def test_offset_statistics_need_two_samples():
     with pytest.raises(records.RecordError, match="at least 2"):
         records.offset_statistics([0.7])
+
+
+def test_netlist_note():
+    assert records.netlists((CASES / "record_rows.txt").read_text()) == "Schematic of comparator"
+    assert records.netlists("row x, met: 1 (at most 2) at tt\n") == "no note printed"

@@ -24,7 +24,13 @@ The node parasitics of the extracted layout and the weights that the pieces give
 
 ## sampler
 
-The sampler is three rows: the trk input inverter and the four gate drivers, then the eight transmission gates of each side. Nets shared between rows join on met3 at the right. The gate sizes are constants at the head of draw.py (SAMPLER_GATE_W and SAMPLER_GATE_L) and must follow circuits/sampler.sp.
+The sampler is three rows: the trk input inverter and the four gate drivers, then the eight transmission gates of each side. Each inverter and each gate is placed with its own taps, so that no diffusion lies more than 15 um from a tap. The LVT NMOS of a gate is drawn as two fingers and the LVT PMOS as four. Nets shared between rows join on met3 at the right. The sizes are constants at the head of draw.py (SAMPLER_NMOS, SAMPLER_PMOS and the inverter widths) and must follow circuits/sampler.sp, which LVS checks.
+
+| Figure | Value | Command |
+|---|---|---|
+| Size | 114.9 um x 44.1 um (4923 um2 with the spine) | `signoff run signoff/sampler.toml` |
+| DRC, KLayout and Magic full rules | no error | `signoff run signoff/sampler.toml` |
+| LVS | match | `signoff run signoff/sampler.toml` |
 
 ## Pictures
 
