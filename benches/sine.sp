@@ -12,8 +12,8 @@ rpower pd pd_pin 100
 vstart start 0 pwl(0 0 289.5n 0 290.5n {vdd})
 
 * 31 periods in 64 conversions at -0.4 dBFS, sampled from 416.25 ns on
-* The phase is moved by a quarter of the sample spacing, so no sample falls on 0 V differential,
-* where a noiseless comparator can stay metastable.
+* The sampled phases lie 1/64 of a period apart, and the phase is moved by a quarter of that, so
+* no sample falls on 0 V differential, where a noiseless comparator can stay metastable.
 .param frequency={31e6/64} amplitude={0.5*vref*pwr(10, -0.4/20)} first=416.25n
 .param phase={360/256-360*frequency*first}
 vinput_p vinp_source 0 sin({vref/2} {amplitude} {frequency} 0 0 {phase})

@@ -18,7 +18,7 @@ The plan of the converter was reviewed against the specification by working conc
    * - R2. With 3 fF on every ladder node each weight sits at the 0.4 LSB limit, the errors share a sign and the worst code moves by up to 1.75 LSB
      - serious
      - Equal estimated parasitic p on every ladder node, with the series capacitors, the even termination and the even coupling drawn p larger and the odd coupling p/2 larger. On the schematic this took the worst signed sum from 1.24 LSB to 0.014 LSB at the typical corner.
-     - dac_weights (weight_error_lsb, worst_sum_lsb) on the schematic. The extracted ladder bench and the model's sndr row are not built yet (pending).
+     - dac_weights (weight_error_lsb, worst_sum_lsb) and ladder_extracted (row ladder_weights) on the extracted ladder. The model's sndr row is not built yet (pending).
    * - R3. The residue is inverted at the summing nodes, so with topp on the positive input every code pins at 0 or 255
      - serious
      - d(k) = 1 when topn > topp, with topn wired to the comparator's positive input, in the logic and in the core netlist.
@@ -30,7 +30,7 @@ The plan of the converter was reviewed against the specification by working conc
    * - R5. A far-end series capacitor of 1 u leaves the model at 48.4 dB, and a patch to the schematic of a drawn block moves no simulation
      - serious
      - The circuit fault that must move a model figure goes into the comparator, and the ladder fault into the layout script.
-     - The four planted faults are not written yet (pending).
+     - The layout fault (series capacitor next to the even ladder output drawn as 1 u) is caught by lvs in signoff/fib_dac.toml. The other three planted faults are not written yet (pending).
    * - The first sampling instant is 293.75 ns after release, and ss_cold stretches the vcm settling
      - minor
      - vcm settling is held to 293 ns at every corner.
@@ -91,3 +91,42 @@ The plan of the converter was reviewed against the specification by working conc
      - minor
      - None in the design. The lower input gain costs offset margin in LSB, and the weights stay ratios of the ladder. The weight and droop benches load each summing node with one unit as the comparator's estimate, and the converter benches carry the real comparator.
      - levels, dc_levels_mismatch, wake
+
+The first cut was then reviewed as netlists and benches, with its CI run repeated on a clean clone and the whole converter run on inputs and at conditions that its benches do not use. Drawing the ladder changed how its parasitic is compensated, and the extracted core was reviewed in the same way. The entries follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - F1. A full-scale coherent sine near Nyquist gives 41.7 dB at ss_cold against 49.2 dB at tt, because the standard-Vt PMOS and the LVT NMOS of the sampler are both weak for inputs between 0.8 and 1.0 V at 1.62 V and -40 C
+     - serious
+     - Transmission gates of nfet_01v8_lvt 8/0.15 and pfet_01v8_lvt 20/0.35, with gate drivers two and four times larger. In hold the LVT PMOS gate sits at vdd above both terminals, so it leaks about 2 pA/um at ff_hot. The tracking error at ss_cold fell from 2.82 LSB to 0.061 LSB on the extracted sampler.
+     - sampler_track at every corner (rows sampler_tracking and the sampler configuration's tracking_error), sine at every corner (row sine_sndr)
+   * - F2. The comparator noise estimate reads 0.025 mV at ss_cold against 0.267 mV at ff_hot, set by a scale factor that moves twenty-fold across corners
+     - serious
+     - The .noise density is taken at the mid-integration point of a real decision at each corner, with the drain and latch nodes held at the transient's levels and a stiff input feed, and integrated to 1/(2 Tint). An integration-window estimate with the kit model's own gamma is printed beside it.
+     - comp_noise at every corner, row comp_noise_ratio (0.5 to 2)
+   * - The figures of the README name the command but not the run that made them
+     - minor
+     - The README names the commit and the command of the run.
+     - README
+   * - The common-mode divider draws about 10 uA, half of the analog current
+     - minor
+     - None. The supply current meets the 100 uA row by a wide margin.
+     - levels (row supply_current)
+   * - The release-to-code time is set by the clock and meets the 1100 ns stretch line by 24 ns
+     - minor
+     - None. The margin is exactly one phase of the sequence, so it holds over corners.
+     - wake (rows wake_time and wake_time_stretch)
+   * - The drawn ladder nodes carry about 28 fF of wiring to ground, six times the estimate. MIM compensation pieces sized for it leave 0.25 LSB of weight error and a worst signed sum of 1.3 LSB at ss_cold and ff_hot, because the kit moves the MIM by up to 20 % between cap corners while the wiring stays fixed
+     - serious
+     - The compensation pieces are met1 and met2 finger capacitors between the nodes, which follow the wiring over corners. The worst weight error is 0.041 LSB and the worst signed sum 0.137 LSB at every corner on the extracted ladder.
+     - ladder_extracted (row ladder_weights), dac_weights on the extracted ladder, signoff/fib_dac.toml
+   * - In the drawn reset row, rst_buf ran beside the P node stubs, which put 0.7 fF more on every P node and moved every code of the extracted converter up by 1 LSB at tt
+     - serious
+     - rst_buf runs lowest in the reset row, equally far from the P and N stubs.
+     - levels, wake and sine on the extracted ladder at every corner
