@@ -21,7 +21,7 @@ xmp in gate_p out vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=4
 .subckt sampler vdd vss vinp vinn trk bpp7 bpp6 bpp5 bpp4 bpp3 bpp2 bpp1 bpp0
 + bpn7 bpn6 bpn5 bpn4 bpn3 bpn2 bpn1 bpn0
 
-* trk input
+* trk input, sized for the two gate_n drivers
 xinput vdd vss trk trkb sampler_inv wn=1 wp=2
 
 * gate drivers, one pair per side

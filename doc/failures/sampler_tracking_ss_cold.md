@@ -9,3 +9,5 @@ The LVT PMOS had been ruled out for a leakage of about 400 nA per um, which hold
 | tt | 0.052 LSB | 0.013 LSB | 0.014 LSB |
 | ss_cold | 2.82 LSB | 0.051 LSB | 0.061 LSB |
 | ff_hot | 0.015 LSB | 0.009 LSB | 0.009 LSB |
+
+On the whole converter (the sine bench, 64 conversions, extracted ladder) the SNDR at ss_cold rose from 40.6 dB with the first-cut sampler to 49.8 dB with the new one as a schematic and 49.4 dB with it drawn and extracted.
