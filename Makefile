@@ -20,10 +20,10 @@ setup:
 test: setup rtl
 	$(PYTHON) -m pytest -q tests
 
-levels: rtl
+levels: rtl layout
 	signoff sim $(CONFIG) levels --corner tt
 
-signoff: rtl
+signoff: rtl layout
 	signoff run $(CONFIG)
 
 clean:

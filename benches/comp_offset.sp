@@ -27,6 +27,8 @@ xdut vdd 0 inp inn clkc outp outn comparator
 cwire_p outp 0 5f
 cwire_n outn 0 5f
 
+* Decisions before 300 ns are skipped, because the latch can rise at the first edges from its
+* power-up state while the ramp still sits at its start.
 * The input difference is read on the summing nodes at the start of each clock edge, before the
 * kickback, so the lag of the 100 kOhm feed does not enter. The offset is the mean of the inputs
 * of the last decision low and the first decision high.
@@ -35,7 +37,7 @@ set num_threads=1
 save supply clkc outp inp inn
 tran 50p 12.7u 0 2n
 let half = v(supply)[0]/2
-meas tran flip_time when v(outp)=$&half rise=1
+meas tran flip_time when v(outp)=$&half rise=1 from=300n
 let edge = floor((flip_time - 19.5n)/62.5n)
 let edge_time = 19.5n + 62.5n*edge
 let previous_time = edge_time - 62.5n

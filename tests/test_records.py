@@ -48,7 +48,7 @@ def test_no_rows_fail():
 
 def test_figures_known_answer():
     found = records.figures((CASES / "record_offset_run.log").read_text(), records.OFFSET_FIGURES)
-    assert found == {"offset_signed_mv": -1.25, "offset_mv": 1.25}
+    assert found == {"offset_signed_mv": -1.25, "offset_mv": 1.25, "flip_time": 3.1485e-06}
 
 
 def test_figures_not_finite_fail():
@@ -57,7 +57,7 @@ def test_figures_not_finite_fail():
 
 
 def test_figures_missing_fail():
-    with pytest.raises(records.RecordError, match="not printed: offset_signed_mv, offset_mv"):
+    with pytest.raises(records.RecordError, match="not printed: offset_signed_mv, offset_mv, flip_time"):
         records.figures("Total analysis time (seconds) = 5.9\n", records.OFFSET_FIGURES)
 
 

@@ -33,7 +33,7 @@ CROSSING_BENCHES = ["comp_delay", "comp_noise", "cm_settle", "dac_weights", "sle
 SAMPLES = 30
 OFFSET_SIGMA_BUDGET_MV = 0.8
 LEVELS_FIGURES = [f"code{index}" for index in range(8)] + ["code_error_lsb", "supply_current_ua"]
-OFFSET_FIGURES = ["offset_signed_mv", "offset_mv"]
+OFFSET_FIGURES = ["offset_signed_mv", "offset_mv", "flip_time"]
 
 ROW = re.compile(r"row (?P<name>\S+), (?P<status>[^:]+): (?P<detail>.*)")
 MEASURED = re.compile(r"(?P<value>\S+)(?: (?P<unit>[^\s(]+))? \((?P<limit>[^)]*)\) at (?P<where>[^;]+)")
@@ -208,14 +208,14 @@ def mismatch(document, samples=SAMPLES):
             except RecordError as error:
                 notes.append(f"{bench}: {error}")
                 failures.append(f"sample {sample}, {bench}: {error}")
-                cells += [""] * (3 if bench == "levels" else 1)
+                cells += [""] * (3 if bench == "levels" else 2)
                 continue
             if bench == "levels":
                 cells += [" ".join(str(round(found[name])) for name in LEVELS_FIGURES[:8]),
                           f"{found['code_error_lsb']:g}", f"{found['supply_current_ua']:.2f}"]
             else:
                 offsets.append(found["offset_signed_mv"])
-                cells.append(f"{found['offset_signed_mv']:.3f}")
+                cells += [f"{found['offset_signed_mv']:.3f}", f"{found['flip_time'] * 1e9:.0f}"]
         lines.append([sample, *cells, "; ".join(notes)])
 
     text = ["# Mismatch record", "",
@@ -227,7 +227,11 @@ def mismatch(document, samples=SAMPLES):
     text += table(["Item", "Value"], [("Commit", commit), ("Tree", tree), ("Sampler", sampler),
                                        ("Netlists", netlists(output)), ("Command", f"`{command}`")])
     text += ["", "## Samples", ""]
-    text += table(["Sample", "Codes", "Code error (LSB)", "Supply current (uA)", "Offset (mV)", "Failure"], lines)
+    text += table(["Sample", "Codes", "Code error (LSB)", "Supply current (uA)", "Offset (mV)", "Flip (ns)",
+                   "Failure"], lines)
+    text += ["", "The offset bench ramps its input from -5 mV at 100 ns and reads the offset where the output "
+             "first rises. A flip within the first clock edges is therefore a start-up decision of the bench "
+             "and not the offset, and it still counts in the statistics below."]
     text += ["", "## Comparator offset", ""]
     try:
         mean, sigma, worst = offset_statistics(offsets)
