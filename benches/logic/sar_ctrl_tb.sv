@@ -1,0 +1,329 @@
+`timescale 1ns / 1ps
+
+module sar_ctrl_tb;
+
+  localparam real Period = 62.5;
+  localparam real DecisionDelay = 10.0;
+  localparam int Steps = 12;
+  localparam int Cycles = 16;
+  localparam int Shown = 30;
+
+  logic        clk = 1'b0;
+  logic        pd = 1'b1;
+  logic        start = 1'b0;
+  logic        cmp = 1'b0;
+  logic        trk, rst, clkc, pre, valid;
+  logic [10:0] up, dn;
+  logic [7:0]  data;
+  logic [11:0] raw;
+
+  sar_ctrl dut (
+      .clk  (clk),
+      .pd   (pd),
+      .start(start),
+      .cmp  (cmp),
+      .trk  (trk),
+      .rst  (rst),
+      .clkc (clkc),
+      .up   (up),
+      .dn   (dn),
+      .pre  (pre),
+      .data (data),
+      .valid(valid),
+      .raw  (raw)
+  );
+
+  always #(Period / 2) clk = ~clk;
+
+  int failures = 0;
+  int checks = 0;
+  int conversions = 0;
+
+  function automatic int weight(input int step);
+    case (step)
+      0: return 144;
+      1: return 89;
+      2: return 55;
+      3: return 34;
+      4: return 21;
+      5: return 13;
+      6: return 8;
+      7: return 5;
+      8: return 3;
+      9: return 2;
+      default: return 1;
+    endcase
+  endfunction
+
+  // behavioural residue and ideal comparator, in weight units (half an LSB)
+  real vin = 0.0;
+  real sampled = 0.0;
+
+  function automatic real dac_level(input logic [10:0] up_bits, input logic [10:0] dn_bits);
+    real level;
+    level = 0.0;
+    for (int step = 0; step < Steps - 1; step++) begin
+      if (up_bits[10-step]) level = level + weight(step);
+      if (dn_bits[10-step]) level = level - weight(step);
+    end
+    return level;
+  endfunction
+
+  always @(negedge rst) sampled = vin;
+
+  // the real comparator latches on the rising edge of clkc and holds through its reset
+  always @(posedge clkc) begin
+    if ($isunknown(up) || $isunknown(dn)) cmp <= #(DecisionDelay) 1'bx;
+    else cmp <= #(DecisionDelay) (sampled - dac_level(up, dn) > 0.0);
+  end
+
+  // reference algorithm
+  function automatic logic [11:0] reference(input real level);
+    logic [11:0] decisions;
+    real dac;
+    dac = 0.0;
+    for (int step = 0; step < Steps; step++) begin
+      decisions[11-step] = (level - dac > 0.0);
+      if (decisions[11-step]) dac = dac + weight(step);
+      else dac = dac - weight(step);
+    end
+    return decisions;
+  endfunction
+
+  function automatic logic [7:0] ideal(input real level);
+    int code;
+    code = int'($floor(level / 2.0 + 0.5)) + 128;
+    if (code < 0) code = 0;
+    if (code > 255) code = 255;
+    return 8'(code);
+  endfunction
+
+  task automatic check(input logic condition, input string what);
+    checks++;
+    if (condition !== 1'b1) begin
+      failures++;
+      if (failures <= Shown) $display("fail at %0.2f ns: %s", $realtime, what);
+    end
+  endtask
+
+  task automatic wait_until(input real moment);
+    if (moment > $realtime) #(moment - $realtime);
+  endtask
+
+  // one conversion from the rising edge e0 on which start is seen, checked at each quarter cycle
+  // up to the cycle before stop; the code is checked from cycle 14
+  task automatic watch(input real e0, input real level, input int stop);
+    logic [11:0] decisions;
+    logic [10:0] expected_up;
+    logic [10:0] expected_dn;
+    real position;
+    int made;
+    decisions = reference(level);
+    for (int cycle = 0; cycle < stop; cycle++) begin
+      for (int half = 0; half < 2; half++) begin
+        position = cycle + 0.25 + 0.5 * half;
+        wait_until(e0 + position * Period);
+        check(rst === ((position > 1.5 && position < 14.5) ? 1'b0 : 1'b1),
+              $sformatf("rst %b at cycle %0.2f", rst, position));
+        check(trk === ((position > 2.0 && position < 14.0) ? 1'b0 : 1'b1),
+              $sformatf("trk %b at cycle %0.2f", trk, position));
+        check(clkc === ((half == 1 && cycle >= 2 && cycle <= 13) ? 1'b1 : 1'b0),
+              $sformatf("clkc %b at cycle %0.2f", clkc, position));
+        check(valid === ((cycle == 14) ? 1'b1 : 1'b0),
+              $sformatf("valid %b at cycle %0.2f", valid, position));
+        check(pre === 1'b0, $sformatf("pre %b at cycle %0.2f", pre, position));
+
+        made = (cycle >= 3 && cycle <= 13) ? cycle - 2 : 0;
+        expected_up = '0;
+        expected_dn = '0;
+        for (int step = 0; step < made; step++) begin
+          expected_up[10-step] = decisions[11-step];
+          expected_dn[10-step] = ~decisions[11-step];
+        end
+        check(up === expected_up && dn === expected_dn,
+              $sformatf("up %b dn %b at cycle %0.2f, expected %b and %b, input %0.3f u",
+                        up, dn, position, expected_up, expected_dn, level));
+
+        if (cycle >= 14) begin
+          check(data === ideal(level),
+                $sformatf("code %0d, expected %0d, input %0.3f u", data, ideal(level), level));
+          check(raw === decisions,
+                $sformatf("raw %b, expected %b, input %0.3f u", raw, decisions, level));
+        end
+      end
+    end
+    if (stop == Cycles) conversions++;
+  endtask
+
+  // idle cycles with resets closed and the DAC at mid-scale
+  task automatic idle(input int count, input string where);
+    for (int cycle = 0; cycle < count; cycle++) begin
+      @(posedge clk);
+      #(Period / 4);
+      check(rst === 1'b1 && trk === 1'b1 && clkc === 1'b0 && valid === 1'b0 && up === '0 && dn === '0,
+            $sformatf("%s: rst %b trk %b clkc %b valid %b up %b dn %b", where, rst, trk, clkc, valid, up, dn));
+    end
+  endtask
+
+  // a single start pulse, raised and dropped away from the rising edge
+  task automatic convert(input real level);
+    real e0;
+    @(negedge clk);
+    vin = level;
+    start = 1'b1;
+    @(posedge clk);
+    e0 = $realtime;
+    #(Period / 4) start = 1'b0;
+    watch(e0, level, Cycles);
+  endtask
+
+  // release pd 200 ns before a rising edge, as the wake bench does
+  task automatic wake(output real moment);
+    @(posedge clk);
+    #(Period - 200.0 + 3 * Period);
+    pd = 1'b0;
+    moment = $realtime;
+  endtask
+
+  // pre must stay high for at least two cycles and fall within three, with no sampling meanwhile
+  task automatic precharge(input real released);
+    #(Period / 8);
+    while (pre === 1'b1 && $realtime < released + 4 * Period) begin
+      check(rst === 1'b1 && trk === 1'b1 && clkc === 1'b0,
+            $sformatf("conversion during precharge: rst %b trk %b clkc %b", rst, trk, clkc));
+      #(Period / 8);
+    end
+    check(pre === 1'b0, "pre still high four cycles after release");
+    check($realtime >= released + 2 * Period && $realtime < released + 3 * Period + Period / 8,
+          $sformatf("pre high for %0.2f ns after release", $realtime - released));
+  endtask
+
+  real over_range[10] = '{-261.5, 261.5, -300.3, 300.3, -376.6, 376.6, -383.7, 383.7, -420.2, 420.2};
+  real level;
+  real released;
+  real e0;
+  int expected;
+
+  initial begin
+    vin = 0.3;
+    #(10 * Period);
+    idle(2, "power-down");
+
+    // fine sweep across the full range and past it
+    wake(released);
+    precharge(released);
+    idle(2, "after release");
+    level = -260.875;
+    while (level < 261.0) begin
+      convert(level);
+      idle(1, "between conversions");
+      expected++;
+      level = level + 0.5;
+    end
+
+    // over-range and the clip at both ends
+    foreach (over_range[index]) begin
+      convert(over_range[index]);
+      expected++;
+    end
+
+    // every code edge from both sides, start held high throughout
+    @(negedge clk);
+    vin = -255.05;
+    start = 1'b1;
+    @(posedge clk);
+    e0 = $realtime;
+    for (int edge_code = 1; edge_code <= 255; edge_code++) begin
+      for (int side = 0; side < 2; side++) begin
+        level = 2.0 * edge_code - 257.0 + (side == 0 ? -0.05 : 0.05);
+        fork
+          watch(e0, level, Cycles);
+          begin
+            wait_until(e0 + 2.25 * Period);
+            vin = (side == 0) ? level + 0.1 : 2.0 * edge_code - 255.05;
+            if (edge_code == 255 && side == 1) #(10 * Period) start = 1'b0;
+          end
+        join
+        expected++;
+        e0 = e0 + Cycles * Period;
+      end
+    end
+    idle(4, "after start dropped");
+
+    // power-down in the middle of a conversion
+    @(negedge clk);
+    vin = 87.3;
+    start = 1'b1;
+    @(posedge clk);
+    e0 = $realtime;
+    #(Period / 4) start = 1'b0;
+    watch(e0, 87.3, 6);
+    wait_until(e0 + 6.3 * Period);
+    pd = 1'b1;
+    #1;
+    check(rst === 1'b1 && trk === 1'b1 && clkc === 1'b0 && valid === 1'b0 && up === '0 && dn === '0
+          && pre === 1'b0,
+          $sformatf("power-down in a conversion: rst %b trk %b clkc %b valid %b up %b dn %b pre %b",
+                    rst, trk, clkc, valid, up, dn, pre));
+    idle(20, "power-down");
+
+    // first conversion after the release, started 200 ns after it
+    wake(released);
+    fork
+      precharge(released);
+      begin
+        wait_until(released + 200.0 - Period / 2);
+        vin = -45.7;
+        start = 1'b1;
+        wait_until(released + 200.0 + Period / 4);
+        start = 1'b0;
+      end
+    join
+    watch(released + 200.0, -45.7, Cycles);
+    expected++;
+    idle(3, "after the wake conversion");
+
+    // start held high through the release, power-down again mid-conversion first
+    @(negedge clk);
+    start = 1'b1;
+    vin = 12.6;
+    @(posedge clk);
+    e0 = $realtime;
+    watch(e0, 12.6, 9);
+    wait_until(e0 + 9.6 * Period);
+    pd = 1'b1;
+    idle(6, "power-down with start high");
+    wake(released);
+    vin = 201.2;
+    precharge(released);
+    @(posedge clk);
+    e0 = $realtime;
+    for (int index = 0; index < 4; index++) begin
+      level = vin;
+      fork
+        watch(e0, level, Cycles);
+        begin
+          wait_until(e0 + 2.25 * Period);
+          vin = -150.4 + 97.3 * index;
+          if (index == 3) #(10 * Period) start = 1'b0;
+        end
+      join
+      expected++;
+      e0 = e0 + Cycles * Period;
+    end
+    idle(4, "after the held start");
+
+    check(conversions == expected, $sformatf("%0d conversions checked, %0d started", conversions, expected));
+    $display("%0d checks over %0d conversions", checks, conversions);
+    $display("failures = %0d", failures);
+    $finish;
+  end
+
+  // a bench that never reaches its summary fails
+  initial begin
+    #(5000 * Cycles * Period);
+    $display("bench did not finish");
+    $fatal(1);
+  end
+
+endmodule

@@ -1,0 +1,23 @@
+export DESIGN_NAME = sar_ctrl
+export DESIGN_NICKNAME = sar_ctrl
+export PLATFORM = sky130hd
+
+FLOW_SOURCE := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+
+export VERILOG_FILES = $(FLOW_SOURCE)/../rtl/sar_ctrl.sv
+export SDC_FILE = $(FLOW_SOURCE)/constraint.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# timing corners
+SKY130_LIB = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(SKY130_LIB)/sky130_fd_sc_hd__ss_n40C_1v60.lib
+export FAST_LIB_FILES = $(SKY130_LIB)/sky130_fd_sc_hd__ff_100C_1v95.lib
+
+# floorplan
+export CORE_UTILIZATION = 35
+export PLACE_DENSITY = 0.55
+
+# repair
+export HOLD_SLACK_MARGIN = 0.1
+export SETUP_SLACK_MARGIN = 0.1

@@ -1,0 +1,279 @@
+#!/usr/bin/env python3
+"""Block runs at one corner, the model parameters that they give, and the model and agreement benches."""
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "tools"))
+
+import fibsar_model  # noqa: E402
+import measure  # noqa: E402
+
+BENCHES = ROOT / "benches"
+CELLS = ("sampler", "fib_dac", "comparator", "cm_gen")
+ENVIRONMENT = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VREF", "SIGNOFF_TEMP")
+
+# the settings that signoff gives its own ngspice runs
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+WEIGHT_NAMES = [f"weight_{weight}" for weight in fibsar_model.FIBONACCI[:fibsar_model.DAC_STEPS]]
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
+INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
+SUPPLY_PARAMETERS = re.compile(r"^\s*\.param\s+vdd\s*=", re.IGNORECASE)
+ERROR = re.compile(r"^\s*(error|fatal)\b", re.IGNORECASE)
+
+
+class BenchError(Exception):
+    pass
+
+
+def corner():
+    if missing := [name for name in ENVIRONMENT if not os.environ.get(name)]:
+        raise BenchError(f"not set: {', '.join(missing)} (run this as a signoff command bench)")
+    found = {name: os.environ[name] for name in ENVIRONMENT}
+    for name in ("SIGNOFF_VDD", "SIGNOFF_VREF", "SIGNOFF_TEMP"):
+        try:
+            found[name] = float(found[name])
+        except ValueError:
+            raise BenchError(f"{name} = {found[name]} is not a number") from None
+    return found
+
+
+def body(path):
+    """A bench deck without its title, its cells, its own vdd and vref, and with other includes inlined.
+
+    Cells come from the corner's netlist. $ROOT is written out because no signoff deck runner sees
+    these decks."""
+    lines = []
+    for line in path.read_text().splitlines():
+        if SUPPLY_PARAMETERS.match(line):
+            continue
+        include = INCLUDE.match(line)
+        if include:
+            target = (path.parent / include[1]).resolve()
+            if target.parent == ROOT / "circuits" and target.stem in CELLS:
+                continue
+            if not target.is_file():
+                raise BenchError(f"{path}: include {include[1]} is missing")
+            lines += body_of_include(target)
+            continue
+        lines.append(line.replace("$ROOT", str(ROOT)))
+    return lines
+
+
+def body_of_include(path):
+    lines = body(path)
+    return [line for line in lines if line.strip().lower() != ".end"]
+
+
+def deck(path, settings):
+    """A bench deck rebuilt on the corner's header and netlist."""
+    lines = body(path)
+    title, rest = lines[0], lines[1:]
+    return "\n".join([title, f".include {settings['SIGNOFF_HEADER']}", f".include {settings['SIGNOFF_NETLIST']}",
+                      *rest]) + "\n"
+
+
+def simulate(name, text, folder):
+    """Runs one deck in folder and returns its output, which is also kept as NAME.log."""
+    folder = Path(folder)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / f"{name}.sp").write_text(text)
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(output)
+    if result.returncode != 0:
+        raise BenchError(f"{name}: ngspice exited with {result.returncode}, see {folder / name}.log")
+    if errors := [line.strip() for line in output.splitlines() if ERROR.match(line)]:
+        raise BenchError(f"{name}: {errors[0]}")
+    return output
+
+
+def figures(text, names, source="run"):
+    """The named figures printed as 'name = number'; the last one printed counts."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match and match[1] in names:
+            try:
+                value = float(match[2])
+            except ValueError:
+                raise BenchError(f"{source}: {match[1]} = {match[2]} is not a number") from None
+            if not math.isfinite(value):
+                raise BenchError(f"{source}: {match[1]} = {match[2]} is not finite")
+            found[match[1]] = value
+    if missing := [name for name in names if name not in found]:
+        raise BenchError(f"{source}: not printed: {', '.join(missing)}")
+    return found
+
+
+# block runs
+
+def ladder(settings, folder):
+    text = deck(BENCHES / "ladder_extracted.sp", settings)
+    return figures(simulate("ladder", text, folder), [*WEIGHT_NAMES, "gain"], "ladder")
+
+
+def comparator_offset(settings, folder):
+    text = deck(BENCHES / "comp_offset.sp", settings)
+    return figures(simulate("comp_offset", text, folder), ["offset_signed_mv"], "comp_offset")
+
+
+def comparator_noise(settings, folder):
+    text = deck(BENCHES / "comp_noise.sp", settings)
+    return figures(simulate("comp_noise", text, folder), ["noise_mv", "window_noise_mv"], "comp_noise")
+
+
+def step_settling(settings, folder):
+    text = deck(BENCHES / "model" / "step_settling.sp", settings)
+    return figures(simulate("step_settling", text, folder), ["step_v", "settling_fraction", "top_capacitance_ff"],
+                   "step_settling")
+
+
+def tracking_errors(columns, vdd, vref, lead=measure.TRACK_LEAD, expected=measure.TRACK_INSTANTS):
+    """Differential input (V), its slope (V/s) and the sampled error (V) at every sampling instant."""
+    time, reset, plus, minus = measure.need(columns, "time", "v(rst)", "v(vinp)", "v(vinn)")
+    instants = measure.crossings(time, reset, vdd / 2, rising=False)
+    if len(instants) != expected:
+        raise BenchError(f"{len(instants)} sampling instants, not {expected}")
+    inputs, slopes, errors = [], [], []
+    for instant in instants:
+        reading = instant - lead
+        difference = measure.value_at(time, plus, reading) - measure.value_at(time, minus, reading)
+        earlier = measure.value_at(time, plus, reading - 10e-9) - measure.value_at(time, minus, reading - 10e-9)
+        held = measure.held(columns, "p", reading) - measure.held(columns, "n", reading)
+        inputs.append(difference)
+        slopes.append((difference - earlier) / 10e-9)
+        errors.append(held - difference)
+    if max(inputs) < 0.9 * vref or min(inputs) > -0.9 * vref:
+        raise BenchError("the sampled input does not reach both ends of the range")
+    return np.array(inputs), np.array(slopes), np.array(errors)
+
+
+def tracking_fit(inputs, slopes, errors, vref):
+    """Lag coefficients (s) of error = -(t0 + t2 x^2 + t4 x^4) * slope, with x = input / vref, and the
+    rms of what the fit leaves, in V."""
+    x = inputs / vref
+    basis = np.column_stack([-slopes, -slopes * x ** 2, -slopes * x ** 4])
+    if np.linalg.matrix_rank(basis) < 3:
+        raise BenchError("the sampling instants do not cover enough slopes and levels for the lag fit")
+    coefficients = np.linalg.lstsq(basis, errors, rcond=None)[0]
+    left = errors - basis @ coefficients
+    return tuple(float(value) for value in coefficients), float(np.sqrt(np.mean(left ** 2)))
+
+
+def sampler_tracking(settings, folder):
+    text = deck(BENCHES / "sampler_track.sp", settings)
+    simulate("sampler_track", text, folder)
+    try:
+        columns = measure.read_table(Path(folder) / "sampler_track.dat")
+    except measure.MeasureError as error:
+        raise BenchError(f"sampler_track: {error}") from None
+    vref = settings["SIGNOFF_VREF"]
+    inputs, slopes, errors = tracking_errors(columns, settings["SIGNOFF_VDD"], vref)
+    coefficients, left = tracking_fit(inputs, slopes, errors, vref)
+    lsb = 2 * vref / fibsar_model.CODES
+    return {"tracking": coefficients, "tracking_error_lsb": float(np.max(np.abs(errors)) / lsb),
+            "tracking_fit_lsb": left / lsb}
+
+
+def block_parameters(settings, folder):
+    """The model's parameters from this corner's block runs, and the figures that they came from."""
+    weights = ladder(settings, folder)
+    offset = comparator_offset(settings, folder)
+    noise = comparator_noise(settings, folder)
+    settling = step_settling(settings, folder)
+    tracking = sampler_tracking(settings, folder)
+
+    capacitance = 1e-15 * settling["top_capacitance_ff"]
+    if capacitance <= 0:
+        raise BenchError(f"step_settling: top capacitance of {settling['top_capacitance_ff']} fF")
+    ktc = fibsar_model.ktc_noise_mv(capacitance, weights["gain"], settings["SIGNOFF_TEMP"])
+    parameters = fibsar_model.Parameters(
+        vref=settings["SIGNOFF_VREF"], weights=tuple(weights[name] for name in WEIGHT_NAMES), gain=weights["gain"],
+        offset_mv=offset["offset_signed_mv"], noise_mv=noise["noise_mv"], ktc_noise_mv=ktc,
+        tracking=tracking["tracking"], settling=settling["settling_fraction"])
+
+    lsb_mv = 1e3 * 2 * parameters.vref / fibsar_model.CODES
+    shown = dict(weights)
+    shown |= {"offset_mv": offset["offset_signed_mv"], "offset_lsb": offset["offset_signed_mv"] / weights["gain"] / lsb_mv,
+              "noise_mv": noise["noise_mv"], "noise_lsb": noise["noise_mv"] / weights["gain"] / lsb_mv,
+              "window_noise_mv": noise["window_noise_mv"], "top_capacitance_ff": settling["top_capacitance_ff"],
+              "ktc_noise_lsb": ktc / lsb_mv, "settling_fraction": settling["settling_fraction"],
+              "settling_lsb": settling["settling_fraction"] * fibsar_model.FIBONACCI[0] / 2,
+              "tracking_error_lsb": tracking["tracking_error_lsb"], "tracking_fit_lsb": tracking["tracking_fit_lsb"]}
+    shown |= {f"tracking_t{power}_ps": 1e12 * value for power, value in zip((0, 2, 4), parameters.tracking)}
+    return parameters, shown
+
+
+# benches
+
+def level_inputs(path=BENCHES / "levels.sp"):
+    """The levels deck's inputs in LSB, in conversion order."""
+    for line in path.read_text().splitlines():
+        if line.strip().lower().startswith(".param c0="):
+            pairs = dict(word.split("=") for word in line.split()[1:])
+            return [float(pairs[f"c{index}"]) for index in range(len(pairs))]
+    raise BenchError(f"{path} sets no level c0")
+
+
+def model_bench(settings, folder):
+    parameters, shown = block_parameters(settings, folder)
+    return fibsar_model.sndr(parameters) | shown
+
+
+def agreement_bench(settings, folder):
+    parameters, shown = block_parameters(settings, folder)
+    levels = level_inputs()
+    lsb = 2 * parameters.vref / fibsar_model.CODES
+    model_codes = fibsar_model.convert(parameters, np.array(levels) * lsb)
+
+    simulate("levels", deck(BENCHES / "levels.sp", settings), folder)
+    try:
+        columns = measure.read_table(Path(folder) / "levels.dat")
+        transistors = measure.levels(columns, settings["SIGNOFF_VDD"], parameters.vref, expected=len(levels))
+    except measure.MeasureError as error:
+        raise BenchError(f"levels: {error}") from None
+    codes = [transistors[f"code{index}"] for index in range(len(levels))]
+
+    result = {f"code{index}": code for index, code in enumerate(codes)}
+    result |= {f"model_code{index}": int(code) for index, code in enumerate(model_codes)}
+    result["rms_lsb"] = float(np.sqrt(np.mean((np.array(codes) - model_codes) ** 2)))
+    return result | shown
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=["parameters", "model", "agreement"])
+    args = parser.parse_args(argv)
+    try:
+        settings = corner()
+        folder = Path(settings["SIGNOFF_DIR"])
+        if args.bench == "parameters":
+            result = block_parameters(settings, folder)[1]
+        else:
+            result = {"model": model_bench, "agreement": agreement_bench}[args.bench](settings, folder)
+    except (BenchError, fibsar_model.ParameterError, measure.MeasureError) as error:
+        print(f"{args.bench}: error: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,50 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "tools"))
+
+import logic  # noqa: E402
+
+
+def read(case):
+    return (CASES / case).read_text()
+
+
+def test_passing_bench_reads_zero():
+    assert logic.summary(read("logic_pass.log"), "failures") == 0
+
+
+def test_failure_count_is_read_as_printed():
+    assert logic.summary(read("logic_failures.log"), "failures") == 6136
+
+
+def test_unknown_outputs_known_answer():
+    assert logic.summary(read("logic_reset.log"), "unknown_outputs") == 960
+
+
+def test_figure_of_the_other_bench_is_not_taken():
+    with pytest.raises(logic.LogicError, match="no summary line"):
+        logic.summary(read("logic_reset.log"), "failures")
+
+
+@pytest.mark.parametrize("case, message", [("logic_missing.log", "no summary line"),
+                                           ("logic_garbled.log", "unreadable summary line"),
+                                           ("logic_twice.log", "2 summary lines")])
+def test_bad_summary_fails(case, message):
+    with pytest.raises(logic.LogicError, match=message):
+        logic.summary(read(case), "failures")
+
+
+def test_empty_output_fails():
+    with pytest.raises(logic.LogicError, match="no summary line"):
+        logic.summary("", "unknown_outputs")
+
+
+def test_failed_build_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(logic, "BUILD", tmp_path)
+    with pytest.raises(logic.LogicError, match="iverilog exited"):
+        logic.bench("no_such_bench", "failures")

@@ -8,8 +8,8 @@ The levels deck and the comparator offset bench run over 30 fixed-seed mismatch 
 
 | Item | Value |
 |---|---|
-| Commit | 7a42d1a |
-| Tree | not clean (3 paths differ from the commit) |
+| Commit | efa7c79 |
+| Tree | clean |
 | Sampler | circuits/sampler.sp as committed, modified 2026-12-24 07:59 UTC, sha256 6d56be7952c7 |
 | Netlists | Schematic of comparator, cm_gen |
 | Command | `signoff sim signoff/fibsar.toml levels comp_offset --corner tt --samples 30 -j 2 --out build/mismatch` |
@@ -41,11 +41,11 @@ The levels deck and the comparator offset bench run over 30 fixed-seed mismatch 
 | 21 | 8 42 76 110 145 179 213 247 | 0 | 25.84 | -0.224 | 4648 |  |
 | 22 | 8 42 76 110 145 179 213 247 | 0 | 25.87 | -0.321 | 4461 |  |
 | 23 | 8 42 76 110 145 179 213 247 | 0 | 25.76 | -1.261 | 3211 |  |
-| 24 | 8 42 76 110 145 179 213 247 | 0 | 25.87 | -4.286 | 147 |  |
+| 24 | 8 42 76 110 145 179 213 247 | 0 | 25.87 | 0.163 | 5024 |  |
 | 25 | 8 42 76 110 145 179 213 247 | 0 | 25.91 | 0.128 | 5149 |  |
 | 26 | 8 42 76 110 145 179 213 247 | 0 | 25.85 | -0.039 | 4711 |  |
 | 27 | 8 42 76 110 145 179 213 247 | 0 | 25.85 | -0.497 | 4211 |  |
-| 28 | 8 42 76 110 145 179 213 247 | 0 | 25.90 | -4.585 | 85 |  |
+| 28 | 8 42 76 110 145 179 213 247 | 0 | 25.90 | -2.807 | 1522 |  |
 | 29 | 8 42 76 110 145 179 213 247 | 0 | 25.77 | 0.327 | 5211 |  |
 | 30 | 8 42 76 110 145 179 213 247 | 0 | 25.86 | 0.033 | 4961 |  |
 
@@ -56,10 +56,10 @@ The offset bench ramps its input from -5 mV at 100 ns and reads the offset where
 | Figure | Value |
 |---|---|
 | Samples measured | 30 of 30 |
-| Mean | -0.489 mV |
-| Sigma | 1.262 mV |
+| Mean | -0.282 mV |
+| Sigma | 0.821 mV |
 | Sigma budget | 0.8 mV |
-| Worst | -4.585 mV |
+| Worst | -2.807 mV |
 
 The sigma is over the budget of 0.8 mV in the Budgets section of the fibsar architecture. The mean is the part of the offset that the samples share.
 
@@ -71,8 +71,8 @@ The sigma is over the budget of 0.8 mV in the Budgets section of the fibsar arch
 | dc_levels | 0 LSB | at most 2 | tt | met on the schematic |
 | dc_levels_mismatch | 1 LSB | at most 2 | tt sample 11 | met on the schematic |
 | supply_current | 25.8279 uA | at most 100 | tt | met on the schematic |
-| comp_offset | 4.58465 mV | at most 1.56 | tt sample 28 | missed on the schematic |
+| comp_offset | 2.80722 mV | at most 1.56 | tt sample 28 | missed on the schematic |
 
 ## Failed cases
 
-- row comp_offset missed on the schematic: 4.584652 mV (at most 1.56) at tt sample 28; 30 values from 0.022481 to 4.5847, 3 outside
+- row comp_offset missed on the schematic: 2.807221 mV (at most 1.56) at tt sample 28; 30 values from 0.022481 to 2.8072, 2 outside
