@@ -40,3 +40,8 @@ crossings: rtl layout
 
 mismatch: rtl layout
 	$(PYTHON) tools/records.py mismatch
+
+.PHONY: logic
+
+logic:
+	$(PYTHON) tools/logic.py

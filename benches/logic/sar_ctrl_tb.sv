@@ -72,6 +72,7 @@ module sar_ctrl_tb;
   always @(negedge rst) sampled = vin;
 
   // the real comparator latches on the rising edge of clkc and holds through its reset
+  // up and dn are tested apart because $isunknown of their concatenation read 1 in Icarus 13 with both at zero
   always @(posedge clkc) begin
     if ($isunknown(up) || $isunknown(dn)) cmp <= #(DecisionDelay) 1'bx;
     else cmp <= #(DecisionDelay) (sampled - dac_level(up, dn) > 0.0);
@@ -180,7 +181,7 @@ module sar_ctrl_tb;
   // release pd 200 ns before a rising edge, as the wake bench does
   task automatic wake(output real moment);
     @(posedge clk);
-    #(Period - 200.0 + 3 * Period);
+    #(4 * Period - 200.0);
     pd = 1'b0;
     moment = $realtime;
   endtask
@@ -205,7 +206,6 @@ module sar_ctrl_tb;
   int expected;
 
   initial begin
-    vin = 0.3;
     #(10 * Period);
     idle(2, "power-down");
 
@@ -238,6 +238,8 @@ module sar_ctrl_tb;
         level = 2.0 * edge_code - 257.0 + (side == 0 ? -0.05 : 0.05);
         fork
           watch(e0, level, Cycles);
+
+          // next input once trk has opened
           begin
             wait_until(e0 + 2.25 * Period);
             vin = (side == 0) ? level + 0.1 : 2.0 * edge_code - 255.05;
@@ -267,12 +269,12 @@ module sar_ctrl_tb;
                     rst, trk, clkc, valid, up, dn, pre));
     idle(20, "power-down");
 
-    // first conversion after the release, started 200 ns after it
+    // start raised during the precharge, seen 200 ns after the release
     wake(released);
     fork
       precharge(released);
       begin
-        wait_until(released + 200.0 - Period / 2);
+        wait_until(released + Period / 2);
         vin = -45.7;
         start = 1'b1;
         wait_until(released + 200.0 + Period / 4);
@@ -283,7 +285,7 @@ module sar_ctrl_tb;
     expected++;
     idle(3, "after the wake conversion");
 
-    // start held high through the release, power-down again mid-conversion first
+    // start held high through power-down in a conversion and through the release
     @(negedge clk);
     start = 1'b1;
     vin = 12.6;

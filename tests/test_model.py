@@ -1,0 +1,173 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+
+import fibsar_model  # noqa: E402
+import parameters  # noqa: E402
+
+LSB = 2 * 1.2 / 256
+SHORT = {"conversions": 1024, "cycles": 495}
+
+
+def quantised_sndr(amplitude_dbfs, noise_lsb=0.0):
+    signal = (10 ** (amplitude_dbfs / 20) * 128) ** 2 / 2
+    return 10 * math.log10(signal / (1 / 12 + noise_lsb ** 2))
+
+
+def with_weight(index, weight):
+    weights = list(fibsar_model.FIBONACCI[:fibsar_model.DAC_STEPS])
+    weights[index] = weight
+    return fibsar_model.Parameters.ideal(weights=tuple(weights))
+
+
+# transfer
+
+def test_ideal_transfer_at_known_inputs():
+    levels = np.array([-120, -86, -52, -18, 17, 51, 85, 119])
+    codes = fibsar_model.convert(fibsar_model.Parameters.ideal(), levels * LSB)
+    assert list(codes) == [8, 42, 76, 110, 145, 179, 213, 247]
+
+
+def test_ideal_transfer_rounds_and_clips():
+    inputs = np.array([-1.3 / LSB, -127.6, -127.4, -0.4, 0.4, 0.6, 126.4, 126.6, 1.3 / LSB]) * LSB
+    codes = fibsar_model.convert(fibsar_model.Parameters.ideal(), inputs)
+    assert list(codes) == [0, 0, 1, 128, 128, 129, 254, 255, 255]
+
+
+def test_ideal_transfer_over_the_whole_range():
+    inputs = np.linspace(-1.4, 1.4, 60001)
+    codes = fibsar_model.convert(fibsar_model.Parameters.ideal(), inputs)
+    assert np.array_equal(codes, fibsar_model.ideal_codes(inputs))
+
+
+def test_decision_sign_follows_the_residue():
+    # a comparator offset of +2 LSB at the input makes every decision near the threshold low
+    gain = 0.5
+    shifted = fibsar_model.Parameters.ideal(gain=gain, offset_mv=2 * LSB * gain * 1e3)
+    assert fibsar_model.convert(shifted, np.array([10.1 * LSB]))[0] == 136
+    assert fibsar_model.convert(shifted, np.array([-10.1 * LSB]))[0] == 116
+
+
+def test_tracking_lag_follows_the_slope_sign():
+    lagging = fibsar_model.Parameters.ideal(tracking=(1e-9, 0.0, 0.0))
+    slope = 3 * LSB / 1e-9
+    assert fibsar_model.convert(lagging, [0.2 * LSB], [slope])[0] == 125
+    assert fibsar_model.convert(lagging, [0.2 * LSB], [-slope])[0] == 131
+
+
+# SNDR
+
+def test_ideal_sndr_near_nyquist():
+    found = fibsar_model.sndr(fibsar_model.Parameters.ideal())
+    assert found["amplitude_dbfs"] == pytest.approx(-0.4, abs=0.01)
+    assert found["sndr_db"] == pytest.approx(quantised_sndr(-0.4), abs=0.2)
+
+
+def test_doubled_input_noise_costs_the_expected_sndr():
+    one = fibsar_model.sndr(fibsar_model.Parameters.ideal(ktc_noise_mv=0.5 * LSB * 1e3), **SHORT)["sndr_db"]
+    two = fibsar_model.sndr(fibsar_model.Parameters.ideal(ktc_noise_mv=1.0 * LSB * 1e3), **SHORT)["sndr_db"]
+    assert one - two == pytest.approx(quantised_sndr(-0.4, 0.5) - quantised_sndr(-0.4, 1.0), abs=0.3)
+
+
+def test_doubled_comparator_noise_costs_the_expected_sndr():
+    # well under the last step's 1 u, comparator noise acts as input noise
+    gain = 0.4
+    noise = [fibsar_model.Parameters.ideal(gain=gain, noise_mv=sigma * LSB * gain * 1e3) for sigma in (0.1, 0.2)]
+    one, two = (fibsar_model.sndr(each)["sndr_db"] for each in noise)
+    assert one - two == pytest.approx(quantised_sndr(-0.4, 0.1) - quantised_sndr(-0.4, 0.2), abs=0.25)
+
+
+@pytest.mark.parametrize("error", [-2.0, 2.0])
+def test_weight_error_of_either_sign_lowers_sndr(error):
+    ideal = fibsar_model.sndr(fibsar_model.Parameters.ideal(), **SHORT)["sndr_db"]
+    wrong = fibsar_model.sndr(with_weight(0, 144 + error), **SHORT)["sndr_db"]
+    assert wrong < ideal - 1.0
+
+
+def test_early_settling_error_is_corrected():
+    ideal = fibsar_model.sndr(fibsar_model.Parameters.ideal(), **SHORT)["sndr_db"]
+    late = fibsar_model.sndr(fibsar_model.Parameters.ideal(settling=0.05), **SHORT)["sndr_db"]
+    assert late == pytest.approx(ideal, abs=0.1)
+
+
+def test_ktc_noise_of_a_known_capacitance():
+    # 2 kT/C at 300 K on 400 fF is 144 uV, referred through a gain of 0.5
+    assert fibsar_model.ktc_noise_mv(400e-15, 0.5, 300 - 273.15) == pytest.approx(0.2878, rel=1e-3)
+
+
+# parameters
+
+def test_missing_parameter_fails():
+    values = vars(fibsar_model.Parameters.ideal()).copy()
+    del values["noise_mv"]
+    with pytest.raises(fibsar_model.ParameterError, match="noise_mv"):
+        fibsar_model.Parameters.from_dict(values)
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"noise_mv": float("nan")}, "not finite"),
+    ({"offset_mv": "0.1"}, "not a number"),
+    ({"gain": 0.0}, "positive"),
+    ({"weights": (144, 89, 55)}, "3 weights"),
+    ({"weights": (14.4, 89, 55, 34, 21, 13, 8, 5, 3, 2, 1)}, "144"),
+    ({"tracking": (1e-12,)}, "tracking"),
+    ({"ktc_noise_mv": -0.1}, "negative"),
+])
+def test_garbled_parameter_fails(change, message):
+    with pytest.raises(fibsar_model.ParameterError, match=message):
+        fibsar_model.Parameters.ideal(**change)
+
+
+def test_unknown_parameter_fails():
+    with pytest.raises(fibsar_model.ParameterError, match="unknown"):
+        fibsar_model.Parameters.ideal(offset=0.1)
+
+
+# block-run readings
+
+def test_figures_take_the_last_printed_value():
+    text = "gain = 4.0e-01\nnoise = 1\ngain = 4.5e-01\n"
+    assert parameters.figures(text, ["gain"]) == {"gain": 0.45}
+
+
+@pytest.mark.parametrize("text, message", [
+    ("gain = 0.45\n", "not printed: noise_mv"),
+    ("gain = 0.45\nnoise_mv = abc\n", "not a number"),
+    ("gain = 0.45\nnoise_mv = nan\n", "not finite"),
+])
+def test_missing_or_garbled_figure_fails(text, message):
+    with pytest.raises(parameters.BenchError, match=message):
+        parameters.figures(text, ["gain", "noise_mv"])
+
+
+def test_tracking_fit_recovers_a_known_lag():
+    vref = 1.2
+    phase = np.arange(32) * 2 * np.pi * 31 / 64
+    inputs = vref * np.sin(phase)
+    slopes = 2 * np.pi * 484e3 * vref * np.cos(phase)
+    errors = -(20e-12 + 50e-12 * (inputs / vref) ** 2) * slopes
+    coefficients, left = parameters.tracking_fit(inputs, slopes, errors, vref)
+    assert coefficients == pytest.approx((20e-12, 50e-12, 0.0), abs=1e-15)
+    assert left < 1e-9
+
+
+def test_tracking_fit_needs_slopes():
+    inputs = np.linspace(-1.2, 1.2, 32)
+    with pytest.raises(parameters.BenchError, match="lag fit"):
+        parameters.tracking_fit(inputs, np.zeros(32), np.zeros(32), 1.2)
+
+
+def test_bench_refuses_to_run_outside_signoff(monkeypatch):
+    for name in parameters.ENVIRONMENT:
+        monkeypatch.delenv(name, raising=False)
+    assert parameters.main(["model"]) == 1
+
+
+def test_levels_are_read_from_the_levels_deck():
+    assert parameters.level_inputs() == [-120, -86, -52, -18, 17, 51, 85, 119]
