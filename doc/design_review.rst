@@ -130,3 +130,7 @@ The first cut was then reviewed as netlists and benches, with its CI run repeate
      - serious
      - rst_buf runs lowest in the reset row, equally far from the P and N stubs.
      - levels, wake and sine on the extracted ladder at every corner
+   * - A one-cycle start pulse that arrives while pre is high is dropped, not deferred, while the plan only says that such a start is held off
+     - minor
+     - None in the logic. A start held high through the release converts once pre has fallen, and the datasheet states that a pulse during the precharge is ignored.
+     - logic (start held high through power-down and release)
