@@ -45,3 +45,13 @@ mismatch: rtl layout
 
 logic:
 	$(PYTHON) tools/logic.py
+
+.PHONY: flow
+
+flow:
+	bash flow/run.sh
+
+.PHONY: records
+
+records: layout
+	$(PYTHON) model/records.py

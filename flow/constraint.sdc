@@ -38,6 +38,8 @@ set_input_delay -clock clk -max [expr {$period / 2 + $decision}] [get_ports cmp]
 set_input_delay -clock clk -min [expr {$period / 2}] [get_ports cmp]
 
 # outputs
+# clkc gets no output delay because it is a clock, and the comparator's timing
+# comes back through cmp.
 set outputs [get_ports {trk rst up[*] dn[*] pre data[*] valid raw[*]}]
 set_output_delay -clock clk -max $budget $outputs
 set_output_delay -clock clk -min 0.0 $outputs

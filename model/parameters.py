@@ -5,6 +5,7 @@ import argparse
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -213,11 +214,24 @@ def block_parameters(settings, folder):
     shown |= {"offset_mv": offset["offset_signed_mv"], "offset_lsb": offset["offset_signed_mv"] / weights["gain"] / lsb_mv,
               "noise_mv": noise["noise_mv"], "noise_lsb": noise["noise_mv"] / weights["gain"] / lsb_mv,
               "window_noise_mv": noise["window_noise_mv"], "top_capacitance_ff": settling["top_capacitance_ff"],
-              "ktc_noise_lsb": ktc / lsb_mv, "settling_fraction": settling["settling_fraction"],
+              "ktc_noise_mv": ktc, "ktc_noise_lsb": ktc / lsb_mv, "settling_fraction": settling["settling_fraction"],
               "settling_lsb": settling["settling_fraction"] * fibsar_model.FIBONACCI[0] / 2,
               "tracking_error_lsb": tracking["tracking_error_lsb"], "tracking_fit_lsb": tracking["tracking_fit_lsb"]}
     shown |= {f"tracking_t{power}_ps": 1e12 * value for power, value in zip((0, 2, 4), parameters.tracking)}
     return parameters, shown
+
+
+def from_figures(found, vref):
+    """The parameter set back from the figures that a model or agreement run printed."""
+    names = [*WEIGHT_NAMES, "gain", "offset_mv", "noise_mv", "ktc_noise_mv", "settling_fraction",
+             "tracking_t0_ps", "tracking_t2_ps", "tracking_t4_ps"]
+    if missing := [name for name in names if name not in found]:
+        raise BenchError(f"figures missing: {', '.join(missing)}")
+    return fibsar_model.Parameters(
+        vref=vref, weights=tuple(found[name] for name in WEIGHT_NAMES), gain=found["gain"],
+        offset_mv=found["offset_mv"], noise_mv=found["noise_mv"], ktc_noise_mv=found["ktc_noise_mv"],
+        tracking=tuple(1e-12 * found[f"tracking_t{power}_ps"] for power in (0, 2, 4)),
+        settling=found["settling_fraction"])
 
 
 # benches
@@ -256,9 +270,29 @@ def agreement_bench(settings, folder):
     return result | shown
 
 
+def model_sine_bench(settings, folder):
+    """The model and the transistors on the transistor sine deck's own input."""
+    parameters, shown = block_parameters(settings, folder)
+    vin, slope = fibsar_model.sine_input(parameters.vref, measure.SINE_CONVERSIONS, measure.SINE_CYCLES)
+    codes = fibsar_model.convert(parameters, vin, slope)
+    model = measure.sine([int(code) for code in codes])
+
+    simulate("sine", deck(BENCHES / "sine.sp", settings), folder)
+    try:
+        columns = measure.read_table(Path(folder) / "sine.dat")
+        transistors = measure.sine(measure.codes(columns, settings["SIGNOFF_VDD"]))
+    except measure.MeasureError as error:
+        raise BenchError(f"sine: {error}") from None
+
+    result = {"sndr_db": model["sndr_db"], "transistor_sndr_db": transistors["sndr_db"],
+              "sndr_difference_db": abs(model["sndr_db"] - transistors["sndr_db"]),
+              "transistor_sfdr_db": transistors["sfdr_db"], "sfdr_db": model["sfdr_db"]}
+    return result | shown
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["parameters", "model", "agreement"])
+    parser.add_argument("bench", choices=["parameters", "model", "agreement", "model_sine"])
     args = parser.parse_args(argv)
     try:
         settings = corner()
@@ -266,10 +300,13 @@ def main(argv=None):
         if args.bench == "parameters":
             result = block_parameters(settings, folder)[1]
         else:
-            result = {"model": model_bench, "agreement": agreement_bench}[args.bench](settings, folder)
+            result = {"model": model_bench, "agreement": agreement_bench,
+                      "model_sine": model_sine_bench}[args.bench](settings, folder)
     except (BenchError, fibsar_model.ParameterError, measure.MeasureError) as error:
         print(f"{args.bench}: error: {error}", file=sys.stderr)
         return 1
+    used = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    result["cpu_seconds"] = sum(usage.ru_utime + usage.ru_stime for usage in used)
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
     return 0

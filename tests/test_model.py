@@ -1,3 +1,4 @@
+import importlib.util
 import math
 import sys
 from pathlib import Path
@@ -171,3 +172,30 @@ def test_bench_refuses_to_run_outside_signoff(monkeypatch):
 
 def test_levels_are_read_from_the_levels_deck():
     assert parameters.level_inputs() == [-120, -86, -52, -18, 17, 51, 85, 119]
+
+
+def test_parameters_come_back_from_printed_figures():
+    typical = fibsar_model.Parameters.ideal(offset_mv=-0.07, noise_mv=0.16, ktc_noise_mv=0.3,
+                                            tracking=(29e-12, 54e-12, -30e-12), settling=1e-3)
+    printed = {name: weight for name, weight in zip(parameters.WEIGHT_NAMES, typical.weights)}
+    printed |= {"gain": 0.5, "offset_mv": -0.07, "noise_mv": 0.16, "ktc_noise_mv": 0.3, "settling_fraction": 1e-3,
+                "tracking_t0_ps": 29, "tracking_t2_ps": 54, "tracking_t4_ps": -30}
+    found = parameters.from_figures(printed, 1.2)
+    assert found.tracking == pytest.approx(typical.tracking)
+    assert (found.weights, found.offset_mv, found.ktc_noise_mv) == (typical.weights, -0.07, 0.3)
+    del printed["ktc_noise_mv"]
+    with pytest.raises(parameters.BenchError, match="ktc_noise_mv"):
+        parameters.from_figures(printed, 1.2)
+
+
+def test_histogram_linearity():
+    # loaded by path, because tools/ has a records module of its own
+    specification = importlib.util.spec_from_file_location("model_records", ROOT / "model" / "records.py")
+    records = importlib.util.module_from_spec(specification)
+    specification.loader.exec_module(records)
+
+    assert records.linearity(fibsar_model.Parameters.ideal()) == (pytest.approx(0, abs=0.01),
+                                                                  pytest.approx(0, abs=0.01), 0)
+    dnl, inl, missing = records.linearity(with_weight(0, 145.0))
+    assert dnl == pytest.approx(0.5, abs=0.05)
+    assert missing == 0
