@@ -55,3 +55,10 @@ flow:
 
 records: layout
 	$(PYTHON) model/records.py
+
+.PHONY: plots
+
+plots: setup rtl layout
+	signoff sim $(CONFIG) wake --corner tt --out build/datasheet/wake
+	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot -j 2 --out build/datasheet/model
+	$(PYTHON) doc/plots.py

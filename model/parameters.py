@@ -55,10 +55,10 @@ def corner():
 
 
 def body(path):
-    """A bench deck without its title, its cells, its own vdd and vref, and with other includes inlined.
+    """The lines of a deck without its cells and its own vdd and vref, with other includes inlined.
 
-    Cells come from the corner's netlist. $ROOT is written out because no signoff deck runner sees
-    these decks."""
+    Cells and supplies come from the corner's netlist and header. $ROOT is written out, because
+    signoff does not serve these decks itself."""
     lines = []
     for line in path.read_text().splitlines():
         if SUPPLY_PARAMETERS.match(line):
@@ -270,23 +270,53 @@ def agreement_bench(settings, folder):
     return result | shown
 
 
+def sampled_inputs(columns, vdd, vref):
+    """Differential source input and its slope at every sampling instant of a converter run, with the codes.
+
+    The instant is where rst falls through vdd/2, as in the levels measurement, so the model sees the
+    transistors' own sampling instants and not the deck's nominal ones."""
+    lsb = 2 * vref / fibsar_model.CODES
+    time, plus, minus = measure.need(columns, "time", "v(vinp_source)", "v(vinn_source)")
+    inputs, slopes, codes = [], [], []
+    for instant, _, code, _ in measure.conversions(columns, vdd, lsb):
+        inputs.append(measure.value_at(time, plus, instant) - measure.value_at(time, minus, instant))
+        later = measure.value_at(time, plus, instant + 1e-9) - measure.value_at(time, minus, instant + 1e-9)
+        earlier = measure.value_at(time, plus, instant - 1e-9) - measure.value_at(time, minus, instant - 1e-9)
+        slopes.append((later - earlier) / 2e-9)
+        codes.append(code)
+    return np.array(inputs), np.array(slopes), codes
+
+
+def with_sampling_vectors(text):
+    """The sine deck with rst and the source inputs saved and written beside its codes."""
+    extra = " v(rst) v(vinp_source) v(vinn_source)"
+    lines, changed = [], 0
+    for line in text.splitlines():
+        if line.startswith(("save v(valid)", "wrdata sine.dat")):
+            line += extra
+            changed += 1
+        lines.append(line)
+    if changed != 2:
+        raise BenchError("the sine deck no longer has the save and wrdata lines that this bench extends")
+    return "\n".join(lines) + "\n"
+
+
 def model_sine_bench(settings, folder):
     """The model and the transistors on the transistor sine deck's own input."""
     parameters, shown = block_parameters(settings, folder)
-    vin, slope = fibsar_model.sine_input(parameters.vref, measure.SINE_CONVERSIONS, measure.SINE_CYCLES)
-    codes = fibsar_model.convert(parameters, vin, slope)
-    model = measure.sine([int(code) for code in codes])
 
-    simulate("sine", deck(BENCHES / "sine.sp", settings), folder)
+    simulate("sine", with_sampling_vectors(deck(BENCHES / "sine.sp", settings)), folder)
     try:
         columns = measure.read_table(Path(folder) / "sine.dat")
-        transistors = measure.sine(measure.codes(columns, settings["SIGNOFF_VDD"]))
+        inputs, slopes, codes = sampled_inputs(columns, settings["SIGNOFF_VDD"], parameters.vref)
+        transistors = measure.sine(codes)
+        model = measure.sine([int(code) for code in fibsar_model.convert(parameters, inputs, slopes)])
     except measure.MeasureError as error:
         raise BenchError(f"sine: {error}") from None
 
     result = {"sndr_db": model["sndr_db"], "transistor_sndr_db": transistors["sndr_db"],
               "sndr_difference_db": abs(model["sndr_db"] - transistors["sndr_db"]),
-              "transistor_sfdr_db": transistors["sfdr_db"], "sfdr_db": model["sfdr_db"]}
+              "sfdr_db": model["sfdr_db"], "transistor_sfdr_db": transistors["sfdr_db"]}
     return result | shown
 
 

@@ -30,6 +30,28 @@ YIELD_CONVERSIONS = 1024
 YIELD_CYCLES = 495
 SNDR_LIMIT_DB = 44.0
 CODE_LIMIT_LSB = 2
+DESCRIPTION = [
+    "The model (model/fibsar_model.py) converts each input as the converter does, with the error sources that the "
+    "block runs measure. The sampled value is the input less the sampler's lag times the input slope, plus the kT/C "
+    "noise of both summing nodes referred to the input. Twelve comparisons follow. Each sees the residue less the "
+    "comparator offset, plus a fresh comparator noise draw and the part of the last move that has not settled. Each "
+    "of the first eleven decisions moves the residue by its extracted weight, and d(k) is 1 for a positive residue. "
+    "The correction adder sums the Fibonacci weights of the decisions that are 1, subtracts 60 and clips the result "
+    "to 0 and 255. With ideal parameters every code equals round(Vdiff / LSB) + 128, clipped.",
+    "",
+    "| Parameter | Run (model/parameters.py) | Meaning |",
+    "|---|---|---|",
+    "| weights, gain | ladder_extracted deck | the eleven DAC moves in u against the input gain, and the summing-node "
+    "swing over the input swing |",
+    "| offset_mv | comp_offset deck | comparator offset at its own input, referred to the input through the gain; "
+    "a corner run has no mismatch, so this is the systematic offset |",
+    "| noise_mv | comp_noise deck | comparator noise at its own input, the estimate from .noise |",
+    "| ktc_noise_mv | step_settling deck | 2kT/C of the capacitance that topp presents with every ladder node "
+    "floating, referred to the input |",
+    "| tracking | sampler_track deck | lag t0 + t2 x^2 + t4 x^4 (x = input over vref), fitted to the error at the "
+    "32 sampling instants |",
+    "| settling | step_settling deck | fraction of the 144 move still missing half a cycle after its source edge |",
+]
 OFFSET = re.compile(r"(?m)^\s*offset_signed_mv\s*=\s*(\S+)\s*$")
 
 
@@ -131,11 +153,10 @@ def main():
     commands.append(offset_command)
     failures += [f"comp_offset sample {sample} printed no offset" for sample in offset_failures]
 
-    lines = ["# Model records", "",
+    lines = ["# Model records", "", *DESCRIPTION, "", "## Run", "",
              "This file is written by `make records` (model/records.py) and is rewritten on every run. Every figure "
-             "in it comes from the behavioural model, whose parameters come from the block runs of the model bench "
-             "at each corner, on the extracted ladder and sampler and the schematic comparator.", "",
-             "## Run", ""]
+             "below comes from the behavioural model, with parameters from the block runs of the model bench at "
+             "each corner, on the extracted ladder and sampler and the schematic comparator.", ""]
     lines += table(["Item", "Value"], [("Commit", commit())] + [("Command", f"`{command}`") for command in commands])
 
     lines += ["", "## Parameters", "",

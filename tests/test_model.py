@@ -48,7 +48,7 @@ def test_ideal_transfer_over_the_whole_range():
 
 
 def test_decision_sign_follows_the_residue():
-    # a comparator offset of +2 LSB at the input makes every decision near the threshold low
+    # a comparator offset of +2 LSB, referred to the input, lowers every code by 2
     gain = 0.5
     shifted = fibsar_model.Parameters.ideal(gain=gain, offset_mv=2 * LSB * gain * 1e3)
     assert fibsar_model.convert(shifted, np.array([10.1 * LSB]))[0] == 136
@@ -196,6 +196,47 @@ def test_histogram_linearity():
 
     assert records.linearity(fibsar_model.Parameters.ideal()) == (pytest.approx(0, abs=0.01),
                                                                   pytest.approx(0, abs=0.01), 0)
+    # 1 u on the first weight moves both branches of the first decision apart by 1 LSB in all
     dnl, inl, missing = records.linearity(with_weight(0, 145.0))
-    assert dnl == pytest.approx(0.5, abs=0.05)
+    assert dnl == pytest.approx(1.0, abs=0.05)
     assert missing == 0
+
+
+def test_levels_deck_is_rebuilt_on_the_corner_netlist():
+    settings = {"SIGNOFF_HEADER": "/run/header.spice", "SIGNOFF_NETLIST": "/run/cells.spice"}
+    lines = parameters.deck(ROOT / "benches" / "levels.sp", settings).splitlines()
+    assert lines[0].startswith("fibsar levels")
+    assert lines[1:3] == [".include /run/header.spice", ".include /run/cells.spice"]
+    assert not [line for line in lines if line.lower().startswith((".include", ".param vdd"))][2:]
+    assert sum(line.startswith(".subckt fibsar_core") for line in lines) == 1
+    assert f'sim_args=["{ROOT}/build/rtl/sar_cosim.vvp"]' in "\n".join(lines)
+    assert [line for line in lines if line.strip().lower() == ".end"] == [".end"]
+
+
+def converter_run(code=147, slope=2e5):
+    """Three conversions of a ramp, with rst falling at 0.4, 1.4 and 2.4 us and valid rising 0.5 us later."""
+    time = np.arange(0, 3e-6, 1e-9)
+    phase = np.mod(time, 1e-6)
+    columns = {"time": list(time),
+               "v(rst)": list(np.where((phase > 0.4e-6) & (phase < 0.45e-6), 0.0, 1.8)),
+               "v(valid)": list(np.where((phase > 0.9e-6) & (phase < 0.95e-6), 1.8, 0.0)),
+               "v(vinp_source)": list(0.6 + slope * time / 2),
+               "v(vinn_source)": list(0.6 - slope * time / 2)}
+    for bit in range(8):
+        columns[f"v(q{bit})"] = [1.8 * (code >> bit & 1)] * len(time)
+    return columns
+
+
+def test_sine_inputs_are_read_where_rst_falls():
+    inputs, slopes, codes = parameters.sampled_inputs(converter_run(), 1.8, 1.2)
+    # within a time step of the falling edges; the rising edges lie 50 ns later
+    assert inputs == pytest.approx([2e5 * instant for instant in (0.4e-6, 1.4e-6, 2.4e-6)], abs=2e5 * 1e-9)
+    assert slopes == pytest.approx([2e5] * 3, rel=1e-6)
+    assert codes == [147] * 3
+
+
+def test_sine_inputs_need_the_source_vectors():
+    columns = converter_run()
+    del columns["v(vinn_source)"]
+    with pytest.raises(parameters.measure.MeasureError, match="vinn_source"):
+        parameters.sampled_inputs(columns, 1.8, 1.2)

@@ -1,0 +1,189 @@
+# fibsar datasheet
+
+fibsar is an 8-bit, 1 MS/s differential successive-approximation ADC in SKY130 for the baseband of a duty-cycled radio receiver. Its DAC is the capacitive form of the Fibonacci-weighted ladder, built from cap_mim_m3_1 units. It draws no static current and needs no bias, so the converter can start a conversion 200 ns after power-down release and deliver a correct first code 1076.4 ns after release. Twelve comparisons with Fibonacci step weights (144 down to 1, in half-LSB units) leave every step a correctable range, and a correction adder in the logic removes early decision errors.
+
+| Parameter | Value |
+|---|---|
+| Resolution | 8 bits |
+| Sample rate | 1 MS/s with a 16 MHz clock, 16 cycles a conversion |
+| Full scale | ±1.2 V differential (vref = 1.2 V), one LSB is 9.375 mV |
+| Input common mode | 0.6 V (vref/2) |
+| Supply | 1.62 V to 1.98 V |
+| Temperature | -40 C to 85 C |
+| Trim | none |
+| Transfer | code = round(Vdiff / LSB) + 128, clipped to 0 and 255 |
+
+## Block diagram
+
+```
+                                 vref                     vdd
+                                   |                       |
+ vinp --+    +---------+  bp  +----+-------+ topp  +-------+----+
+        +--->| sampler |----->|  fib_dac   |------>| comparator |--+ cmp
+ vinn --+    | 16 TGs  |      | C-C ladders| topn  | StrongARM  |  |
+             +----+----+      +--+-----+---+       +-----+------+  |
+                  ^              ^     ^                 ^ clkc    v
+                  |          vcm |     | trk, rst,  +----+---------+--+
+                  |          +---+--+  | up, dn     |    sar_ctrl     |<-- clk, pd, start
+                  |          |cm_gen|  +------------+                 |--> data[7:0], valid, raw[11:0]
+                  |          +---+--+               +--+---------+----+
+                  |              ^ pd, pre             |         |
+                  |              +---------------------|---------+
+                  +------------- trk ------------------+
+```
+
+The sampler tracks the input on the bottom plates of the ladder's own shunt capacitors at the four nodes whose weights sum to 256 half-LSB units (144, 89, 21 and 2). Each side of fib_dac holds an odd-term ladder (89, 34, 13, 5, 2, 1) with C termination and an even-term ladder (144, 55, 21, 8, 3, 1) with C||C termination, 49 units in all, summed on the summing node (topp or topn). Every ladder node carries two half-unit shunt capacitors with their own reference switches, which start at vref and at ground, so every node starts at mid-scale and the summing-node common mode holds still during the search. The residue is inverted at the summing nodes, so topn drives the comparator's positive input and cmp is 1 when the input lies above the DAC. cm_gen supplies vcm, the reset level of the ladder and summing nodes near vdd/2, from a gated res_high_po divider with a MIM decoupler and a switched precharge divider. sar_ctrl is synthesised for sky130_fd_sc_hd.
+
+The drawn ladder is shown in the picture below (layout/fib_dac.png, drawn by layout/plot.py). The floorplan is described in the Layout document (section fib_dac), and the extracted node parasitics and the weights that they give in Ladder node parasitics.
+
+![fib_dac layout](../layout/fib_dac.png)
+
+## Pins
+
+### Converter core (fibsar_core)
+
+| Pin | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.8 V supply and ground |
+| vref | supply | 1.2 V reference for the DAC switches |
+| vinp, vinn | input | differential input, common mode 0.6 V |
+| pd | input | power-down, active high |
+| pre | input | precharge of vcm, from sar_ctrl |
+| trk | input | sampler tracking, active high |
+| rst | input | reset of the ladder and summing nodes to vcm, active high |
+| clkc | input | comparator clock, the comparator fires on its rising edge |
+| up10 to up0, dn10 to dn0 | input | DAC moves of steps 1 to 11 |
+| cmp, cmpb | output | comparator decision and its complement |
+
+### Logic (sar_ctrl)
+
+| Pin | Direction | Description |
+|---|---|---|
+| clk | input | 16 MHz clock |
+| pd | input | power-down, active high, asynchronous |
+| start | input | starts a conversion on the rising clk edge on which it is seen high, with no synchroniser |
+| cmp | input | comparator decision |
+| trk, rst, clkc, up[10:0], dn[10:0], pre | output | controls of the core |
+| data[7:0] | output | corrected code, held until the next code |
+| valid | output | high for one clock cycle when data is updated |
+| raw[11:0] | output | the twelve decisions, step 1 in bit 11 |
+
+## Conversion
+
+A conversion takes 16 clock cycles from the rising clk edge on which start is seen high (cycle 0). With start held high the conversions follow back to back, one every 16 cycles, which gives 1 MS/s.
+
+| Cycle | Event |
+|---|---|
+| 0 to 1.5 | ladder and summing nodes reset to vcm, sampled halves track the input |
+| 1.5 (falling edge) | rst falls, which is the sampling instant |
+| 2 | trk falls and the sampled halves take the mid-scale state |
+| 2.5 to 13.5 (falling edges) | comparisons 1 to 12 on the rising edges of clkc |
+| 3 to 13 | decision k - 1 registered and the DAC moved by its weight |
+| 14 | data, raw and valid registered, the DAC returns to mid-scale and trk rises |
+| 14.5 | rst rises |
+| 16 | next conversion if start is high |
+
+| Step k | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| Weight in half-LSB units | 144 | 89 | 55 | 34 | 21 | 13 | 8 | 5 | 3 | 2 | 1 | 1 |
+| Correctable error in half-LSB units | 89 | 55 | 34 | 21 | 13 | 8 | 5 | 3 | 2 | 1 | 1 | 0 |
+
+The twelfth weight is never applied to the DAC, because the twelfth decision goes straight from cmp into the adder. The code is the sum of the weights of the decisions that are 1, less 60, clipped to 0 and 255. data is valid 875 ns (14 cycles) after the start edge.
+
+## Power-down and wake
+
+While pd is high, sar_ctrl holds rst and trk high, up and dn low, valid low and data at 0. The cm_gen divider is switched off and vcm falls to vss through its lower leg, so the analog blocks draw only leakage. pd is asynchronous. A conversion in progress is abandoned when pd rises.
+
+| Time after pd falls | Event |
+|---|---|
+| 0 | divider and precharge divider switched on, pre rises |
+| third rising clk edge (137.5 ns in the wake bench) | pre falls, start is accepted from the next edge |
+| 200 ns | start seen high, conversion begins |
+| 293.75 ns | first sampling instant, vcm settled |
+| 1076.4 ns | valid with the first code |
+
+The wake time is set by the clock, as 200 ns to the start edge plus 14 cycles plus the logic delay. The DAC needs no settling of its own after release, and vcm is within 20 mV of its final level long before the first sampling instant (cm_settle row). The wake bench (`signoff sim signoff/fibsar.toml wake --corner tt --out build/datasheet/wake`, commit 835c244, extracted fib_dac and sampler with the comparator and cm_gen as schematics) gave vcm = 0.009 V at release and 0.881 V at the first sampling instant, and a first code of 230 against an ideal 230 for an input of +102 LSB (code error 0 LSB, first code 1076.4 ns after release). The picture below is drawn from the waveforms that this run wrote. The deck writes vcm only as its two measures, which are shown as points.
+
+![wake sequence](plots/wake.png)
+
+## Special cases
+
+- **Start during the precharge.** start is ignored while pre is high, so a one-cycle start pulse that arrives in the first three clock cycles after release is dropped, not deferred. A start held high through the release converts on the first edge after pre falls.
+- **Start held high.** Conversions follow back to back every 16 cycles. Between them the resets are closed and the sampler tracks for 3 cycles, from cycle 14.5 to the next sampling instant.
+- **Over-range.** The search resolves inputs up to ±188.5 LSB, so inputs beyond full scale are clipped to 0 and 255, and raw keeps the decisions.
+- **Input common mode.** Every figure below holds for an input common mode of 0.6 V. vcm is the internal reset level near vdd/2 and is not the input common mode.
+
+## Electrical characteristics
+
+Every row of the specification and of the project is listed, from signoff/fibsar.toml with its locked limits, signoff/fib_dac.toml and signoff/sampler.toml. The From column says where each figure comes from: the behavioural model, a schematic, an extracted layout, the logic flow, or mixed (a converter bench with fib_dac and the sampler as extracted layouts and the comparator and cm_gen as schematics). Worst is the value with the least margin over every corner and sample that ran. The table is printed by `python3 doc/plots.py table` from the newest run folder of each row under build/signoff, in a checkout at commit 835c244. A run folder does not record its commit, and some of these folders were made before that commit. Rows marked not run had no run folder under build/signoff, and their figures come with the next full `signoff run` on every configuration.
+
+| Row | What | Limit | Worst | Corner | From | Run |
+|---|---|---|---|---|---|---|
+| fibsar:function_typical | worst code error over 8 DC levels, typical corner | at most 2 LSB | not run | | | |
+| fibsar:dc_levels | worst code error over 8 DC levels across full scale | at most 2 LSB | not run | | | |
+| fibsar:dc_levels_mismatch | worst code error over 8 DC levels, fixed-seed mismatch samples | at most 2 LSB | not run | | | |
+| fibsar:wake_code | code error of the conversion started 200 ns after power-down release | at most 2 LSB | not run | | | |
+| fibsar:wake_time | power-down release to the first code within 2 LSB, conversion started at 200 ns | at most 1200 ns | not run | | | |
+| fibsar:wake_time_stretch | power-down release to the first code within 2 LSB, stretch | at most 1100 ns, stretch | not run | | | |
+| fibsar:ladder_weights | worst weight error against its Fibonacci value | at most 0.4 LSB | 0.02858 LSB | tt | extracted layout | build/signoff/fibsar.sim.dac_weights+ladder_extracted |
+| fibsar:sndr | SNDR near Nyquist with extracted weights | at least 44 dB | not run | | | |
+| fibsar:sndr_stretch | SNDR near Nyquist with extracted weights, stretch | at least 47 dB, stretch | not run | | | |
+| fibsar:model_agreement | rms code difference on the 8 DC levels | at most 0.5 LSB | not run | | | |
+| fibsar:supply_current | average current from supply and reference at 1 MS/s | at most 100 uA | not run | | | |
+| fibsar:sleep_current | power-down current of the analog blocks and switches | at most 1 uA | not run | | | |
+| fibsar:logic_bench | self-checking bench failures against the model | at most 0 | not run | | | |
+| fibsar:logic_reset | outputs unknown after reset in Icarus | at most 0 | not run | | | |
+| fibsar:flow_violations | routing violations after the stock OpenROAD flow | at most 0 | 0 | tt | logic | build/signoff/fibsar.sim.flow |
+| fibsar:flow_slack_slow | worst setup or hold slack at the slow corner, 5% derate | at least 0 ns | 0.8809 ns | tt | logic | build/signoff/fibsar.sim.flow |
+| fibsar:flow_slack_fast | worst setup or hold slack at the fast corner, 5% derate | at least 0 ns | 0.285 ns | tt | logic | build/signoff/fibsar.sim.flow |
+| fibsar:logic_leakage | leakage from the cell library, reported | reported, stretch | 2.611 uA | tt | logic | build/signoff/fibsar.sim.flow |
+| fibsar:comp_decision | comparator decision time for a 0.1 LSB input | at most 10 ns | not run | | | |
+| fibsar:comp_offset | comparator offset magnitude, worst of 5 fixed-seed mismatch samples (0.4 LSB at the summing node) | at most 1.56 mV | not run | | | |
+| fibsar:comp_noise | comparator input-referred noise, estimated from .noise | at most 0.6 mV | not run | | | |
+| fibsar:comp_noise_ratio | .noise estimate over the integration-window estimate | 0.5 to 2 | not run | | | |
+| fibsar:dac_weight_error | worst weight error against the input gain | at most 0.15 LSB | 0.00236 LSB | tt | extracted layout | build/signoff/fibsar.sim.dac_weights+ladder_extracted |
+| fibsar:dac_weight_sum | worst signed sum of weight errors over all codes | at most 0.5 LSB | 0.01363 LSB | tt | extracted layout | build/signoff/fibsar.sim.dac_weights+ladder_extracted |
+| fibsar:dac_droop | summing-node hold droop over 750 ns, P against N | at most 0.2 LSB | not run | | | |
+| fibsar:cm_settle | vcm within 20 mV of its final level after power-down release | at most 293 ns | 54.52 ns | tt | schematic | build/signoff/fibsar.sim.cm_settle |
+| fibsar:sampler_tracking | tracking error at the sampling instant, full-scale input near Nyquist | at most 0.1 LSB | not run | | | |
+| fibsar:sine_sndr | SNDR of a full-scale sine near Nyquist, whole converter | at least 44 dB | not run | | | |
+| fibsar:model_sine_agreement | SNDR difference on the transistor sine's own input, 64 conversions near Nyquist | at most 1.5 dB | not run | | | |
+| fib_dac:ladder_weights | worst weight error against the input gain | at most 0.4 LSB | 0.03463 LSB | ff_hot | extracted layout | build/signoff/fib_dac |
+| sampler:tracking_error | worst tracking error at the sampling instant, full-scale input near Nyquist | at most 0.1 LSB | 0.05464 LSB | ss_cold | extracted layout | build/signoff/sampler |
+
+The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C). A row with one corner in the Corner column and no mismatch samples ran at that corner alone in its run folder.
+
+The comparator noise is an estimate from .noise at an operating point that stands for the integration phase, because ngspice has no periodic noise analysis and its devices make no noise in a transient. The comp_noise_ratio row holds that estimate against the integration-window estimate of the same corner.
+
+The supply_current row counts the analog blocks only. The logic draws 235 uW at 16 MHz and tt (about 131 uA at 1.8 V), from the flow's power report (`bash flow/run.sh`, typical Liberty) with the timing tool's default switching activity. Most of its nets toggle far less often than that, so the figure is an upper estimate of the logic current. The logic leakage is reported from the fast hot Liberty of the cell library.
+
+No block contains a feedback amplifier or a self-biased start-up circuit, so no stability or start-up row applies. The wake bench shows the start of cm_gen after release.
+
+## Linearity and SNDR
+
+The plots below come from the behavioural model (model/fibsar_model.py) with the parameters that its model bench takes from the block runs at each corner: the extracted ladder weights and gain, the comparator offset and .noise estimate, kT/C, the settling of the largest move and the extracted sampler's tracking lag. The parameters come from `signoff sim signoff/fibsar.toml model --corner tt,ss_cold,ff_hot -j 1 --out build/datasheet/model` at commit 835c244, with the model files as they stood uncommitted in the tree (about 2 CPU-minutes a corner). The transfer curve is a ramp of 256 inputs per LSB from -130 to +130 LSB at tt. DNL comes from the code histogram, and INL is the mean input of each code against the ideal transfer, so it includes offset and gain. The SNDR plot uses coherent sines of 4096 conversions at -0.4 dBFS, from 7.6 kHz to 498 kHz.
+
+| Figure | Value | Corner | Source |
+|---|---|---|---|
+| DNL, worst of codes 1 to 254 | 0.0625 LSB | tt | model |
+| INL, worst of codes 1 to 254 | 0.129 LSB | tt | model |
+| SNDR, worst over the eight input frequencies | 49.34 dB | ff_hot | model |
+| SNDR near Nyquist (484 kHz), model bench | 49.38 dB | ff_hot | model |
+
+![transfer curve, DNL and INL](plots/transfer.png)
+
+![SNDR against input frequency](plots/sndr.png)
+
+## Changes from the resistive original
+
+The Fibonacci-weighted SAR algorithm and its ladder DACs are described in "Fibonacci Sequence Weighted SAR ADC Algorithm and its DAC Topology" (Arafune, Kobayashi, Shibuya and Kobayashi). Its Section 4.1 builds the odd and even Fibonacci terms with R-R ladders in R and R||R termination, driven by switched current sources, and sums them on a capacitor array. Its Section 4.2 gives the C-C ladder with C and C||C termination, which draws no DC current but is sensitive to parasitic capacitance. fibsar uses the C-C form for the following reasons.
+
+- **No static current.** The R-R ladder needs its current sources on during every conversion. The C-C ladder draws current only when its reference switches move, so the analog current at 1 MS/s is set by the cm_gen divider, the comparator and the switch drivers, and power-down leaves only leakage.
+- **No bias start-up.** The current sources of the R-R ladder need a bias circuit that must start and settle after every release. The C-C ladder has no bias, so the first conversion can start 200 ns after release, and the wake time of 1076.4 ns is set by the clock alone.
+- **Voltage drive.** The current sources are replaced by inverter switches from vref and ground, and each shunt capacitor is split into halves that start at opposite rails.
+- **Input on the ladder.** The input is sampled on the shunt halves of the ladder itself, so the input gain is a sum of the real ladder weights and follows them over corners and parasitics.
+- **Parasitic compensation.** Every ladder node carries about 28 fF of wiring to ground that layout cannot remove. The ratios stay exact if every node carries the same parasitic and the series capacitors, the even termination and the even coupling are drawn larger by that amount (the odd coupling by half of it). The extra pieces are met1 and met2 finger capacitors in the layout (7.4 um fingers, 3.8 um for the odd coupling), so they follow the wiring parasitic over the process corners. An earlier form with MIM pieces moved with the MIM corner and left weight errors near 0.25 LSB at both extremes.
+
+## Generated files
+
+The plots in doc/plots are generated by doc/plots.py, and each carries that statement in the Description text of its PNG metadata. `make plots` runs the wake bench and the model bench into build/datasheet and then draws every plot and prints the electrical table. `python3 doc/plots.py table` prints the table alone from the newest run folders under build/signoff.
