@@ -1,6 +1,6 @@
 # fibsar
 
-fibsar is an 8-bit, 1 MS/s differential SAR ADC in SKY130 for the baseband of a duty-cycled radio receiver. Its DAC is a capacitive Fibonacci-weighted ladder in cap_mim_m3_1: an odd-term C-C ladder with C termination and an even-term ladder with C||C termination, summed on the comparator input. The DAC draws no static current and needs no bias, so the converter gives a correct first code about 1.08 us after power-down release. Twelve comparisons with Fibonacci step weights (144 down to 1, in half-LSB units) give every step a correctable range, and a digital adder removes early decision errors.
+fibsar is an 8-bit, 1 MS/s differential SAR ADC in SKY130 for the baseband of a duty-cycled radio receiver. Its DAC is a capacitive Fibonacci-weighted ladder in cap_mim_m3_1: an odd-term C-C ladder with C termination and an even-term ladder with C||C termination, summed on the comparator input. The DAC draws no static current and needs no bias, so the converter gives a correct first code 1076.4 ns after power-down release. Twelve comparisons with Fibonacci step weights (144 down to 1, in half-LSB units) give every step a correctable range, and a digital adder removes early decision errors.
 
 ```
                  vref 1.2 V                     vdd
@@ -20,42 +20,58 @@ fibsar is an 8-bit, 1 MS/s differential SAR ADC in SKY130 for the baseband of a 
 
 ## Results
 
-Figures from `signoff run signoff/fibsar.toml` in CI, with every analog block as a transistor schematic with estimated wire loads and the logic running as its RTL in Icarus. No block is drawn or extracted yet. Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C).
+Figures from `bash .ci/run` on a clean clone of commit 5d0fbc8, which ran `signoff run` on signoff/fibsar.toml, signoff/fib_dac.toml and signoff/sampler.toml and ended SIGNOFF PASS on all three. Mixed means a converter bench with fib_dac and the sampler as extracted layouts and the comparator and cm_gen as transistor schematics, the logic running as its RTL in Icarus. Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C). signoff/fib_dac.toml and signoff/sampler.toml find no DRC error in KLayout or Magic and an LVS match in netgen.
 
-| Row | Limit | Worst | Where |
-|---|---|---|---|
-| Code error over 8 DC levels, typical (function_typical) | 2 LSB | 0 LSB | tt |
-| Code error over 8 DC levels (dc_levels) | 2 LSB | 0 LSB | every corner |
-| Code error over 8 DC levels, 5 mismatch samples (dc_levels_mismatch) | 2 LSB | 0 LSB | tt |
-| Code error of the first conversion after release (wake_code) | 2 LSB | 0 LSB | every corner |
-| Release to first correct code (wake_time) | 1200 ns | 1076.4 ns | every corner |
-| Supply plus reference current at 1 MS/s (supply_current) | 100 uA | 20.35 uA | tt |
-| Power-down current of the analog blocks (sleep_current) | 1 uA | 0.012 uA | ff_hot |
-| Comparator decision time, 0.1 LSB input (comp_decision) | 10 ns | 8.16 ns | ss_cold |
-| Comparator offset, worst of 5 mismatch samples (comp_offset) | 1.56 mV | 1.445 mV | tt |
-| Comparator input noise, estimated from .noise (comp_noise) | 0.6 mV | 0.267 mV | ff_hot |
-| Worst ladder weight error (dac_weight_error) | 0.15 LSB | 0.062 LSB | ff_hot |
-| Worst signed sum of weight errors (dac_weight_sum) | 0.5 LSB | 0.309 LSB | ff_hot |
-| Summing-node hold droop over 750 ns (dac_droop) | 0.2 LSB | 6.1e-5 LSB | ff_hot |
-| vcm within 20 mV after release (cm_settle) | 293 ns | 66.0 ns | ss_cold |
+| Row | Limit | Worst | Where | From |
+|---|---|---|---|---|
+| Code error over 8 DC levels, typical (function_typical) | 2 LSB | 0 LSB | tt | mixed |
+| Code error over 8 DC levels (dc_levels) | 2 LSB | 0 LSB | every corner | mixed |
+| Code error over 8 DC levels, 5 mismatch samples (dc_levels_mismatch) | 2 LSB | 0 LSB | tt | mixed |
+| Code error of the first conversion after release (wake_code) | 2 LSB | 0 LSB | every corner | mixed |
+| Release to first correct code (wake_time, stretch 1100 ns) | 1200 ns | 1076.4 ns | every corner | mixed |
+| Extracted ladder weight error, comparator load (ladder_weights) | 0.4 LSB | 0.042 LSB | ff_hot | extracted layout |
+| Model SNDR near Nyquist (sndr, stretch 47 dB) | 44 dB | 49.38 dB | ff_hot | model |
+| Model against transistors on the 8 levels (model_agreement) | 0.5 LSB | 0 LSB | every corner | model and mixed |
+| Supply plus reference current at 1 MS/s (supply_current) | 100 uA | 25.83 uA | tt | mixed |
+| Power-down current of the analog blocks (sleep_current) | 1 uA | 0.014 uA | ff_hot | mixed |
+| Logic bench failures (logic_bench) | 0 | 0 |  | RTL in Icarus |
+| Unknown outputs after reset (logic_reset) | 0 | 0 |  | RTL in Icarus |
+| Routing violations (flow_violations) | 0 | 0 |  | stock OpenROAD flow |
+| Worst slack, slow and fast, 5 % derate (flow_slack_slow, flow_slack_fast) | 0 ns | 0.881 ns and 0.285 ns |  | stock OpenROAD flow |
+| Logic leakage, reported (logic_leakage) | none | 2.61 uA | ff_100C_1v95 | cell library |
+| Comparator decision time, 0.1 LSB input (comp_decision) | 10 ns | 8.16 ns | ss_cold | schematic |
+| Comparator offset, worst of 5 mismatch samples (comp_offset) | 1.56 mV | 1.445 mV | tt | schematic |
+| Comparator input noise, estimated from .noise (comp_noise) | 0.6 mV | 0.192 mV | ff_hot | schematic |
+| .noise over integration-window noise estimate (comp_noise_ratio) | 0.5 to 2 | 0.865 to 0.918 | every corner | schematic |
+| Weight error, one-unit load (dac_weight_error) | 0.15 LSB | 0.033 LSB | ff_hot | extracted layout |
+| Worst signed sum of weight errors (dac_weight_sum) | 0.5 LSB | 0.140 LSB | ff_hot | extracted layout |
+| Summing-node hold droop over 750 ns (dac_droop) | 0.2 LSB | 0.00026 LSB | ff_hot | extracted layout |
+| vcm within 20 mV after release (cm_settle) | 293 ns | 66.0 ns | ss_cold | schematic |
+| Sampler tracking error near Nyquist (sampler_tracking) | 0.1 LSB | 0.061 LSB | ss_cold | extracted layout |
+| SNDR of a full-scale sine near Nyquist, transistors (sine_sndr) | 44 dB | 48.89 dB | ff_hot | mixed |
+| Model against transistor sine SNDR (model_sine_agreement) | 1.5 dB | 0.22 dB | ss_cold | model and mixed |
 
-The eight codes at every corner are 8, 42, 76, 110, 145, 179, 213 and 247, equal to round(Vdiff / LSB) + 128 for the levels -120, -86, -52, -18, 17, 51, 85 and 119 LSB. The comparator noise is an estimate from .noise at a DC operating point, because ngspice has no periodic noise analysis and its devices are silent in transient. The extracted ladder, the model, the logic bench, the flow and the planted faults are not built yet, and their rows stand in signoff/pending.
+The eight codes at every corner are 8, 42, 76, 110, 145, 179, 213 and 247, equal to round(Vdiff / LSB) + 128 for the levels -120, -86, -52, -18, 17, 51, 85 and 119 LSB. The comparator noise is an estimate from .noise at the mid-integration point of a decision, because ngspice has no periodic noise analysis and its devices are silent in transient. The four planted faults (doc/faults.md) are caught in the same run. The comparator offset sigma over 30 and 300 mismatch samples exceeds the plan's budget of 0.8 mV while every row holds, and stands in signoff/pending. The datasheet is doc/datasheet.md.
 
 ## Blocks
 
 | Block | File | Contents |
 |---|---|---|
-| sampler | circuits/sampler.sp | 16 transmission gates (nfet_01v8_lvt and pfet_01v8) from vinp and vinn to the sampled half plates, with their trk drivers |
-| fib_dac | circuits/fib_dac.sp | per side an odd ladder (89, 34, 13, 5, 2, 1) and an even ladder (144, 55, 21, 8, 3, 1) of 49 units, 24 half-unit reference switches, 13 reset switches to vcm |
+| sampler | circuits/sampler.sp, drawn by layout/draw.py | 16 transmission gates (nfet_01v8_lvt 8/0.15 and pfet_01v8_lvt 20/0.35) from vinp and vinn to the sampled half plates, with their trk drivers |
+| fib_dac | circuits/fib_dac.sp, drawn by layout/draw.py | per side an odd ladder (89, 34, 13, 5, 2, 1) and an even ladder (144, 55, 21, 8, 3, 1) of 49 units, 24 half-unit reference switches, 13 reset switches to vcm, and in the layout met1 and met2 finger pieces that cancel the node parasitic |
 | comparator | circuits/comparator.sp | StrongARM with a 32/1.25 input pair and a NAND SR latch |
 | cm_gen | circuits/cm_gen.sp | gated res_high_po divider near vdd/2, 16-unit MIM decoupler, switched precharge divider |
 | sar_ctrl | rtl/sar_ctrl.sv | sequencer, SAR register, Fibonacci correction adder, power-down and precharge control |
 
-circuits/fibsar_core.sp wires the four blocks and is included by the converter benches. The benches are plain ngspice decks in benches/. The logic runs in every converter bench through ngspice's d_cosim with Icarus (rtl/sar_cosim.sv, built by `make rtl`). The device sizes come from the gm/ID, switch, leakage and delay tables in doc/tables, which tools/tables.py generates with ngspice on the kit. doc/design_review.rst holds the design review and doc/failures/ one note for each design failure met.
+circuits/fibsar_core.sp wires the four blocks and is included by the converter benches. The benches are plain ngspice decks in benches/. The logic runs in every converter bench through ngspice's d_cosim with Icarus (rtl/sar_cosim.sv, built by `make rtl`). The device sizes come from the gm/ID, switch, leakage, hold and delay tables in doc/tables, which tools/tables.py generates with ngspice on the kit. doc/design_review.rst holds the design review and doc/failures/ one note for each design failure met.
+
+fib_dac and the sampler are drawn by one gdstk script, layout/draw.py (`make layout`, described in layout/README.md), and are checked by `signoff run` on signoff/fib_dac.toml and signoff/sampler.toml (DRC in KLayout and Magic, LVS in netgen, extraction). signoff/fibsar.toml simulates both as their extracted netlists in every bench, while the comparator and cm_gen stay schematics. doc/ladder_parasitics.md gives the extracted node parasitics and the weights that the compensation pieces give.
+
+The behavioural model is model/fibsar_model.py, and model/parameters.py takes its parameters from block simulations at the corner that it runs at. The logic has a self-checking Icarus testbench and a reset test (benches/logic/, tools/logic.py), and flow/run.sh runs the stock OpenROAD flow on sar_ctrl. doc/datasheet.md is the datasheet.
 
 ## Tools
 
-The project needs `signoff`, the sign-off command installed on these machines (`signoff help`). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. It also needs ngspice 45 with d_cosim and its Icarus library, Icarus Verilog 13, GNU make and Python 3 with pytest (installed from requirements.txt).
+The project needs `signoff`, the sign-off command installed on these machines (`signoff help`). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. It also needs ngspice 45 with d_cosim and its Icarus library, Icarus Verilog 13, Magic, netgen, KLayout, Yosys, OpenROAD with OpenROAD-flow-scripts ($FLOW_HOME), the sky130A PDK ($PDK_ROOT), GNU make and Python 3 with the packages of requirements.txt (pytest, gdstk, numpy, matplotlib).
 
 ## Use
 
@@ -63,7 +79,12 @@ On a fresh machine, from the repository's root:
 
 | Command | What it does |
 |---|---|
-| `make levels` | builds the logic and runs the whole converter at the typical corner, printing its eight codes |
-| `make test` | installs pytest, builds the logic and runs the project's tests, as CI does |
+| `make levels` | builds the logic and the layout and runs the whole converter at the typical corner, printing its eight codes |
+| `make test` | installs the Python packages, builds the logic and runs the project's tests, as CI does |
+| `make layout` | draws fib_dac and the sampler into build/gds |
+| `make logic` | runs the logic's testbench and reset test |
+| `make flow` | runs the stock OpenROAD flow on sar_ctrl |
+| `make plots` | runs the wake and model benches and draws the datasheet's plots |
+| `make crossings`, `make mismatch`, `make records` | the long runs outside CI, recorded in doc/crossings.md, doc/mismatch.md and doc/model_records.md |
 
-`make signoff` runs the whole sign-off, and `bash .ci/run` runs everything CI runs: the build, the tests, `signoff run` on every configuration in signoff/, the CPU time of every bench run, and the open items.
+`make signoff` runs the sign-off of the converter, and `bash .ci/run` runs everything CI runs: the build, the tests, `signoff run` on every configuration in signoff/, the CPU time of every deck run, and the open items.

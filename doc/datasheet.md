@@ -115,40 +115,40 @@ The wake time is set by the clock, as 200 ns to the start edge plus 14 cycles pl
 
 ## Electrical characteristics
 
-Every row of the specification and of the project is listed, from signoff/fibsar.toml with its locked limits, signoff/fib_dac.toml and signoff/sampler.toml. The From column says where each figure comes from: the behavioural model, a schematic, an extracted layout, the logic flow, or mixed (a converter bench with fib_dac and the sampler as extracted layouts and the comparator and cm_gen as schematics). Worst is the value with the least margin over every corner and sample that ran. The table is printed by `python3 doc/plots.py table` from the newest run folder of each row under build/signoff, in a checkout at commit 835c244. A run folder does not record its commit, and some of these folders were made before that commit. Rows marked not run had no run folder under build/signoff, and their figures come with the next full `signoff run` on every configuration.
+Every row of the specification and of the project is listed, from signoff/fibsar.toml with its locked limits, signoff/fib_dac.toml and signoff/sampler.toml. The From column says where each figure comes from: the behavioural model, a schematic, an extracted layout, the logic flow, or mixed (a converter bench with fib_dac and the sampler as extracted layouts and the comparator and cm_gen as schematics). Worst is the value with the least margin over every corner and sample that ran. The table is printed by `python3 doc/plots.py table` from the run folders of `bash .ci/run` on a clean clone of commit 5d0fbc8, which ran `signoff run` on signoff/fib_dac.toml, signoff/fibsar.toml and signoff/sampler.toml and ended SIGNOFF PASS on all three.
 
 | Row | What | Limit | Worst | Corner | From | Run |
 |---|---|---|---|---|---|---|
-| fibsar:function_typical | worst code error over 8 DC levels, typical corner | at most 2 LSB | not run | | | |
-| fibsar:dc_levels | worst code error over 8 DC levels across full scale | at most 2 LSB | not run | | | |
-| fibsar:dc_levels_mismatch | worst code error over 8 DC levels, fixed-seed mismatch samples | at most 2 LSB | not run | | | |
-| fibsar:wake_code | code error of the conversion started 200 ns after power-down release | at most 2 LSB | not run | | | |
-| fibsar:wake_time | power-down release to the first code within 2 LSB, conversion started at 200 ns | at most 1200 ns | not run | | | |
-| fibsar:wake_time_stretch | power-down release to the first code within 2 LSB, stretch | at most 1100 ns, stretch | not run | | | |
-| fibsar:ladder_weights | worst weight error against its Fibonacci value | at most 0.4 LSB | 0.02858 LSB | tt | extracted layout | build/signoff/fibsar.sim.dac_weights+ladder_extracted |
-| fibsar:sndr | SNDR near Nyquist with extracted weights | at least 44 dB | not run | | | |
-| fibsar:sndr_stretch | SNDR near Nyquist with extracted weights, stretch | at least 47 dB, stretch | not run | | | |
-| fibsar:model_agreement | rms code difference on the 8 DC levels | at most 0.5 LSB | not run | | | |
-| fibsar:supply_current | average current from supply and reference at 1 MS/s | at most 100 uA | not run | | | |
-| fibsar:sleep_current | power-down current of the analog blocks and switches | at most 1 uA | not run | | | |
-| fibsar:logic_bench | self-checking bench failures against the model | at most 0 | not run | | | |
-| fibsar:logic_reset | outputs unknown after reset in Icarus | at most 0 | not run | | | |
-| fibsar:flow_violations | routing violations after the stock OpenROAD flow | at most 0 | 0 | tt | logic | build/signoff/fibsar.sim.flow |
-| fibsar:flow_slack_slow | worst setup or hold slack at the slow corner, 5% derate | at least 0 ns | 0.8809 ns | tt | logic | build/signoff/fibsar.sim.flow |
-| fibsar:flow_slack_fast | worst setup or hold slack at the fast corner, 5% derate | at least 0 ns | 0.285 ns | tt | logic | build/signoff/fibsar.sim.flow |
-| fibsar:logic_leakage | leakage from the cell library, reported | reported, stretch | 2.611 uA | tt | logic | build/signoff/fibsar.sim.flow |
-| fibsar:comp_decision | comparator decision time for a 0.1 LSB input | at most 10 ns | not run | | | |
-| fibsar:comp_offset | comparator offset magnitude, worst of 5 fixed-seed mismatch samples (0.4 LSB at the summing node) | at most 1.56 mV | not run | | | |
-| fibsar:comp_noise | comparator input-referred noise, estimated from .noise | at most 0.6 mV | not run | | | |
-| fibsar:comp_noise_ratio | .noise estimate over the integration-window estimate | 0.5 to 2 | not run | | | |
-| fibsar:dac_weight_error | worst weight error against the input gain | at most 0.15 LSB | 0.00236 LSB | tt | extracted layout | build/signoff/fibsar.sim.dac_weights+ladder_extracted |
-| fibsar:dac_weight_sum | worst signed sum of weight errors over all codes | at most 0.5 LSB | 0.01363 LSB | tt | extracted layout | build/signoff/fibsar.sim.dac_weights+ladder_extracted |
-| fibsar:dac_droop | summing-node hold droop over 750 ns, P against N | at most 0.2 LSB | not run | | | |
-| fibsar:cm_settle | vcm within 20 mV of its final level after power-down release | at most 293 ns | 54.52 ns | tt | schematic | build/signoff/fibsar.sim.cm_settle |
-| fibsar:sampler_tracking | tracking error at the sampling instant, full-scale input near Nyquist | at most 0.1 LSB | not run | | | |
-| fibsar:sine_sndr | SNDR of a full-scale sine near Nyquist, whole converter | at least 44 dB | not run | | | |
-| fibsar:model_sine_agreement | SNDR difference on the transistor sine's own input, 64 conversions near Nyquist | at most 1.5 dB | not run | | | |
-| fib_dac:ladder_weights | worst weight error against the input gain | at most 0.4 LSB | 0.03463 LSB | ff_hot | extracted layout | build/signoff/fib_dac |
+| fibsar:function_typical | worst code error over 8 DC levels, typical corner | at most 2 LSB | 0 LSB | tt | mixed | build/signoff/fibsar |
+| fibsar:dc_levels | worst code error over 8 DC levels across full scale | at most 2 LSB | 0 LSB | tt | mixed | build/signoff/fibsar |
+| fibsar:dc_levels_mismatch | worst code error over 8 DC levels, fixed-seed mismatch samples | at most 2 LSB | 0 LSB | tt sample 1 | mixed | build/signoff/fibsar |
+| fibsar:wake_code | code error of the conversion started 200 ns after power-down release | at most 2 LSB | 0 LSB | tt | mixed | build/signoff/fibsar |
+| fibsar:wake_time | power-down release to the first code within 2 LSB, conversion started at 200 ns | at most 1200 ns | 1076 ns | tt | mixed | build/signoff/fibsar |
+| fibsar:wake_time_stretch | power-down release to the first code within 2 LSB, stretch | at most 1100 ns, stretch | 1076 ns | tt | mixed | build/signoff/fibsar |
+| fibsar:ladder_weights | worst weight error against its Fibonacci value | at most 0.4 LSB | 0.04152 LSB | ff_hot | extracted layout | build/signoff/fibsar |
+| fibsar:sndr | SNDR near Nyquist with extracted weights | at least 44 dB | 49.38 dB | ff_hot | model | build/signoff/fibsar |
+| fibsar:sndr_stretch | SNDR near Nyquist with extracted weights, stretch | at least 47 dB, stretch | 49.38 dB | ff_hot | model | build/signoff/fibsar |
+| fibsar:model_agreement | rms code difference on the 8 DC levels | at most 0.5 LSB | 0 LSB | tt | model | build/signoff/fibsar |
+| fibsar:supply_current | average current from supply and reference at 1 MS/s | at most 100 uA | 25.83 uA | tt | mixed | build/signoff/fibsar |
+| fibsar:sleep_current | power-down current of the analog blocks and switches | at most 1 uA | 0.01419 uA | ff_hot | mixed | build/signoff/fibsar |
+| fibsar:logic_bench | self-checking bench failures against the model | at most 0 | 0 | tt | logic | build/signoff/fibsar |
+| fibsar:logic_reset | outputs unknown after reset in Icarus | at most 0 | 0 | tt | logic | build/signoff/fibsar |
+| fibsar:flow_violations | routing violations after the stock OpenROAD flow | at most 0 | 0 | tt | logic | build/signoff/fibsar |
+| fibsar:flow_slack_slow | worst setup or hold slack at the slow corner, 5% derate | at least 0 ns | 0.8809 ns | tt | logic | build/signoff/fibsar |
+| fibsar:flow_slack_fast | worst setup or hold slack at the fast corner, 5% derate | at least 0 ns | 0.285 ns | tt | logic | build/signoff/fibsar |
+| fibsar:logic_leakage | leakage from the cell library, reported | reported, stretch | 2.611 uA | tt | logic | build/signoff/fibsar |
+| fibsar:comp_decision | comparator decision time for a 0.1 LSB input | at most 10 ns | 8.159 ns | ss_cold | schematic | build/signoff/fibsar |
+| fibsar:comp_offset | comparator offset magnitude, worst of 5 fixed-seed mismatch samples (0.4 LSB at the summing node) | at most 1.56 mV | 1.445 mV | tt sample 1 | schematic | build/signoff/fibsar |
+| fibsar:comp_noise | comparator input-referred noise, estimated from .noise | at most 0.6 mV | 0.1923 mV | ff_hot | schematic | build/signoff/fibsar |
+| fibsar:comp_noise_ratio | .noise estimate over the integration-window estimate | 0.5 to 2 | 0.8646 | ff_hot | schematic | build/signoff/fibsar |
+| fibsar:dac_weight_error | worst weight error against the input gain | at most 0.15 LSB | 0.03331 LSB | ff_hot | extracted layout | build/signoff/fibsar |
+| fibsar:dac_weight_sum | worst signed sum of weight errors over all codes | at most 0.5 LSB | 0.1402 LSB | ff_hot | extracted layout | build/signoff/fibsar |
+| fibsar:dac_droop | summing-node hold droop over 750 ns, P against N | at most 0.2 LSB | 0.0002594 LSB | ff_hot | extracted layout | build/signoff/fibsar |
+| fibsar:cm_settle | vcm within 20 mV of its final level after power-down release | at most 293 ns | 66.02 ns | ss_cold | schematic | build/signoff/fibsar |
+| fibsar:sampler_tracking | tracking error at the sampling instant, full-scale input near Nyquist | at most 0.1 LSB | 0.06115 LSB | ss_cold | extracted layout | build/signoff/fibsar |
+| fibsar:sine_sndr | SNDR of a full-scale sine near Nyquist, whole converter | at least 44 dB | 48.89 dB | ff_hot | mixed | build/signoff/fibsar |
+| fibsar:model_sine_agreement | SNDR difference on the transistor sine's own input, 64 conversions near Nyquist | at most 1.5 dB | 0.2192 dB | ss_cold | model | build/signoff/fibsar |
+| fib_dac:ladder_weights | worst weight error against the input gain | at most 0.4 LSB | 0.036 LSB | ff_hot | extracted layout | build/signoff/fib_dac |
 | sampler:tracking_error | worst tracking error at the sampling instant, full-scale input near Nyquist | at most 0.1 LSB | 0.05464 LSB | ss_cold | extracted layout | build/signoff/sampler |
 
 The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C). A row with one corner in the Corner column and no mismatch samples ran at that corner alone in its run folder.

@@ -1,0 +1,14 @@
+# Planted faults
+
+Each planted fault is a patch in tests/faults/ that signoff applies to a copy of the project, with a [[fault]] entry that names the check that must fail. The patches are slips that a designer could make, and none is a switch in the product.
+
+| Fault | Patch | Configuration | Caught by |
+|---|---|---|---|
+| the series capacitor from e1 to e2, next to the even ladder output, drawn as 1 u | ladder_series_one_unit.patch (layout/draw.py, GDS rebuilt) | signoff/fib_dac.toml | lvs |
+| the cm_gen divider header driven from the inverted pd | cm_gen_header_polarity.patch | signoff/fibsar.toml | sleep_current at ff_hot (13.17 uA against 1 uA in a run of the patched copy) |
+| the comparator input pair drawn at a tenth of its width | comparator_pair_tenth.patch | signoff/fibsar.toml | comp_offset (2.5 to 4.8 mV over the 5 samples against 1.56 mV in a run of the patched copy) |
+| the adder constant 60 written as 59 | adder_constant.patch | signoff/fibsar.toml | logic_bench (6136 failures in a run of the patched copy) |
+
+## Comparator fault in the model
+
+`signoff sim signoff/fibsar.toml model --corner tt` on a copy with comparator_pair_tenth.patch applied gives a model SNDR of 49.06 dB, against 49.46 dB without it. The narrow pair raises the noise from 0.16 mV to 0.40 mV and the systematic offset from 0.09 mV to 2.27 mV (0.45 LSB), and the SNDR moves by 0.40 dB. A corner run carries no mismatch, so the model sees only the systematic part of the offset, and the fault stays far above the 44 dB row. The fault is caught by comp_offset, whose 5 mismatch samples see the offset that the narrow pair draws.
