@@ -11,24 +11,24 @@ rinput_n vinn_source vinn 200
 * converter
 xcore vdd 0 vref vinp vinn pd_pin pre trk rst clkc
 + up10 up9 up8 up7 up6 up5 up4 up3 up2 up1 up0
-+ dn10 dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 cmp cmpb fibsar_core
++ dn10 dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 cmp cmpb doze fibsar_core
 ccompare cmp 0 5f
 ccompare_b cmpb 0 5f
 
 * sar_ctrl in Icarus through d_cosim, built by make rtl
-abridge_in [clk pd start cmp] [clk_d pd_d start_d cmp_d] logic_in
+abridge_in [clk pd start idle cmp] [clk_d pd_d start_d idle_d cmp_d] logic_in
 .model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=50p fall_delay=50p
 
-acontrol [clk_d pd_d start_d cmp_d]
-+ [trk_d rst_d clkc_d pre_d valid_d u10_d u9_d u8_d u7_d u6_d u5_d u4_d u3_d u2_d u1_d u0_d
+acontrol [clk_d pd_d start_d idle_d cmp_d]
++ [doze_d trk_d rst_d clkc_d pre_d valid_d u10_d u9_d u8_d u7_d u6_d u5_d u4_d u3_d u2_d u1_d u0_d
 + d10_d d9_d d8_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d
 + q7_d q6_d q5_d q4_d q3_d q2_d q1_d q0_d r11_d r10_d r9_d r8_d r7_d r6_d r5_d r4_d r3_d r2_d r1_d r0_d]
 + sar_logic
 .model sar_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sar_cosim.vvp"]
 
 * outputs at the corner's vdd, with edges of a small standard cell
-abridge_out [trk_d rst_d clkc_d pre_d u10_d u9_d u8_d u7_d u6_d u5_d u4_d u3_d u2_d u1_d u0_d
+abridge_out [doze_d trk_d rst_d clkc_d pre_d u10_d u9_d u8_d u7_d u6_d u5_d u4_d u3_d u2_d u1_d u0_d
 + d10_d d9_d d8_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d valid_d q7_d q6_d q5_d q4_d q3_d q2_d q1_d q0_d]
-+ [trk rst clkc pre up10 up9 up8 up7 up6 up5 up4 up3 up2 up1 up0
++ [doze trk rst clkc pre up10 up9 up8 up7 up6 up5 up4 up3 up2 up1 up0
 + dn10 dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 valid q7 q6 q5 q4 q3 q2 q1 q0] logic_out
 .model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd} input_load=1f t_rise=0.3n t_fall=0.3n

@@ -11,6 +11,7 @@ vclock clk 0 pulse(0 {vdd} 9.5n 1n 1n 30.25n 62.5n)
 vpower pd 0 pwl(0 0 1n 0 2n {vdd} 99.5n {vdd} 100.5n 0)
 rpower pd pd_pin 100
 vstart start 0 pwl(0 0 289.5n 0 290.5n {vdd})
+vidle idle 0 0
 
 * input levels at code centres, each applied while the conversion before it searches
 .param c0=-120 c1=-86 c2=-52 c3=-18 c4=17 c5=51 c6=85 c7=119

@@ -10,6 +10,7 @@ vclock clk 0 pulse(0 {vdd} 9.5n 1n 1n 30.25n 62.5n)
 vpower pd 0 pwl(0 0 1n 0 2n {vdd} 99.5n {vdd} 100.5n 0)
 rpower pd pd_pin 100
 vstart start 0 pwl(0 0 289.5n 0 290.5n {vdd})
+vidle idle 0 0
 
 * 31 periods in 64 conversions at -0.4 dBFS, sampled from 416.25 ns on
 * The sampled phases lie 1/64 of a period apart, and the phase is moved by a quarter of that, so

@@ -9,6 +9,7 @@ vclock clk 0 pulse(0 {vdd} 9.5n 1n 1n 30.25n 62.5n)
 vpower pd 0 {vdd}
 rpower pd pd_pin 100
 vstart start 0 0
+vidle idle 0 0
 
 vinput_p vinp_source 0 {0.6+level*lsb/2}
 vinput_n vinn_source 0 {0.6-level*lsb/2}

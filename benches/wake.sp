@@ -10,6 +10,7 @@ vclock clk 0 pulse(0 {vdd} 9.5n 1n 1n 30.25n 62.5n)
 vpower pd 0 pwl(0 {vdd} 309.5n {vdd} 310.5n 0)
 rpower pd pd_pin 100
 vstart start 0 pwl(0 0 479.5n 0 480.5n {vdd})
+vidle idle 0 0
 
 vinput_p vinp_source 0 pwl(0 {0.6+level*lsb/2})
 vinput_n vinn_source 0 pwl(0 {0.6-level*lsb/2})

@@ -6,7 +6,7 @@
 
 .subckt fibsar_core vdd vss vref vinp vinn pd pre trk rst clkc
 + up10 up9 up8 up7 up6 up5 up4 up3 up2 up1 up0
-+ dn10 dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 cmp cmpb
++ dn10 dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 cmp cmpb doze
 
 xsampler vdd vss vinp vinn trk bpp7 bpp6 bpp5 bpp4 bpp3 bpp2 bpp1 bpp0
 + bpn7 bpn6 bpn5 bpn4 bpn3 bpn2 bpn1 bpn0 sampler

@@ -2,20 +2,21 @@
 
 // ngspice's d_cosim hangs on an Icarus port wider than 32 bits, so the outputs are split in two
 module sar_cosim (
-    input  logic [3:0]  controls,
-    output logic [26:0] drive,
+    input  logic [4:0]  controls,
+    output logic [27:0] drive,
     output logic [19:0] result
 );
 
-  logic        trk, rst, clkc, pre, valid;
+  logic        trk, rst, clkc, pre, doze, valid;
   logic [10:0] up, dn;
   logic [7:0]  data;
   logic [11:0] raw;
 
   sar_ctrl control (
-      .clk  (controls[3]),
-      .pd   (controls[2]),
-      .start(controls[1]),
+      .clk  (controls[4]),
+      .pd   (controls[3]),
+      .start(controls[2]),
+      .idle (controls[1]),
       .cmp  (controls[0]),
       .trk  (trk),
       .rst  (rst),
@@ -23,12 +24,13 @@ module sar_cosim (
       .up   (up),
       .dn   (dn),
       .pre  (pre),
+      .doze (doze),
       .data (data),
       .valid(valid),
       .raw  (raw)
   );
 
-  assign drive  = {trk, rst, clkc, pre, valid, up, dn};
+  assign drive  = {doze, trk, rst, clkc, pre, valid, up, dn};
   assign result = {data, raw};
 
 endmodule

@@ -4,6 +4,7 @@ module sar_ctrl (
     input  logic        clk,
     input  logic        pd,
     input  logic        start,
+    input  logic        idle,
     input  logic        cmp,
     output logic        trk,
     output logic        rst,
@@ -11,6 +12,7 @@ module sar_ctrl (
     output logic [10:0] up,
     output logic [10:0] dn,
     output logic        pre,
+    output logic        doze,
     output logic [7:0]  data,
     output logic        valid,
     output logic [11:0] raw
@@ -26,10 +28,15 @@ module sar_ctrl (
   logic [3:0] cycle;
   logic       busy;
   logic [1:0] hold_off;
+  logic       dozing;
+  logic       waking;
   logic       fire_edge;
   logic       fire_copy;
   logic       reset_closed;
   logic       tracking;
+  logic       ready;
+  logic       go;
+  logic       ending;
 
   // precharge window after release
   always_ff @(posedge clk or posedge pd) begin
@@ -37,18 +44,36 @@ module sar_ctrl (
     else if (hold_off != 2'd0) hold_off <= hold_off - 2'd1;
   end
 
-  assign pre = ~pd & (hold_off != 2'd0);
+  assign ready  = hold_off == 2'd0;
+  assign ending = busy && cycle == 4'd15;
+  assign go     = start && ready && (!busy || ending);
+
+  // idle sleep: the core powers down once a conversion has ended with the resets closed, and a
+  // start wakes it into a conversion at once, with one cycle of precharge during the tracking
+  always_ff @(posedge clk or posedge pd) begin
+    if (pd) begin
+      dozing <= 1'b0;
+      waking <= 1'b0;
+    end else begin
+      waking <= dozing && (go || !idle);
+      if (dozing) dozing <= idle && !go;
+      else dozing <= idle && ready && !go && (!busy || ending);
+    end
+  end
+
+  assign pre  = ~pd & (~ready | waking);
+  assign doze = dozing;
 
   // sequencer
   always_ff @(posedge clk or posedge pd) begin
     if (pd) begin
       busy  <= 1'b0;
       cycle <= 4'd0;
-    end else if (busy && cycle != 4'd15) begin
-      cycle <= cycle + 4'd1;
-    end else if (start && hold_off == 2'd0) begin
+    end else if (go) begin
       busy  <= 1'b1;
       cycle <= 4'd0;
+    end else if (busy && !ending) begin
+      cycle <= cycle + 4'd1;
     end else begin
       busy <= 1'b0;
     end

@@ -8,18 +8,20 @@ module reset_tb;
   logic        clk = 1'b0;
   logic        pd;
   logic        start = 1'b0;
+  logic        idle = 1'b0;
   logic        cmp = 1'bx;
-  logic        trk, rst, clkc, pre, valid;
+  logic        trk, rst, clkc, pre, doze, valid;
   logic [10:0] up, dn;
   logic [7:0]  data;
   logic [11:0] raw;
-  logic [26:0] drive;
+  logic [27:0] drive;
   logic [19:0] result;
 
   sar_ctrl dut (
       .clk  (clk),
       .pd   (pd),
       .start(start),
+      .idle (idle),
       .cmp  (cmp),
       .trk  (trk),
       .rst  (rst),
@@ -27,6 +29,7 @@ module reset_tb;
       .up   (up),
       .dn   (dn),
       .pre  (pre),
+      .doze (doze),
       .data (data),
       .valid(valid),
       .raw  (raw)
@@ -34,7 +37,7 @@ module reset_tb;
 
   // the wrapper that d_cosim runs, fed the same inputs
   sar_cosim cosim (
-      .controls({clk, pd, start, cmp}),
+      .controls({clk, pd, start, idle, cmp}),
       .drive   (drive),
       .result  (result)
   );
@@ -73,12 +76,13 @@ module reset_tb;
     tally("rst", 64'(rst), 1, when);
     tally("clkc", 64'(clkc), 1, when);
     tally("pre", 64'(pre), 1, when);
+    tally("doze", 64'(doze), 1, when);
     tally("valid", 64'(valid), 1, when);
     tally("up", 64'(up), 11, when);
     tally("dn", 64'(dn), 11, when);
     tally("data", 64'(data), 8, when);
     tally("raw", 64'(raw), 12, when);
-    tally("drive", 64'(drive), 27, when);
+    tally("drive", 64'(drive), 28, when);
     tally("result", 64'(result), 20, when);
   endtask
 

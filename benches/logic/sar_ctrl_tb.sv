@@ -11,8 +11,9 @@ module sar_ctrl_tb;
   logic        clk = 1'b0;
   logic        pd = 1'b1;
   logic        start = 1'b0;
+  logic        idle_mode = 1'b0;
   logic        cmp = 1'b0;
-  logic        trk, rst, clkc, pre, valid;
+  logic        trk, rst, clkc, pre, doze, valid;
   logic [10:0] up, dn;
   logic [7:0]  data;
   logic [11:0] raw;
@@ -21,6 +22,7 @@ module sar_ctrl_tb;
       .clk  (clk),
       .pd   (pd),
       .start(start),
+      .idle (idle_mode),
       .cmp  (cmp),
       .trk  (trk),
       .rst  (rst),
@@ -28,6 +30,7 @@ module sar_ctrl_tb;
       .up   (up),
       .dn   (dn),
       .pre  (pre),
+      .doze (doze),
       .data (data),
       .valid(valid),
       .raw  (raw)
