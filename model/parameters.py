@@ -301,8 +301,11 @@ def with_sampling_vectors(text):
     return "\n".join(lines) + "\n"
 
 
-def model_sine_bench(settings, folder):
-    """The model and the transistors on the transistor sine deck's own input."""
+def sine_bench(settings, folder):
+    """The transistor sine, and the model on its own input.
+
+    The sine deck runs once a corner here, so the transistor SNDR and the model's agreement with it
+    come from the same run."""
     parameters, shown = block_parameters(settings, folder)
 
     simulate("sine", with_sampling_vectors(deck(BENCHES / "sine.sp", settings)), folder)
@@ -314,15 +317,15 @@ def model_sine_bench(settings, folder):
     except measure.MeasureError as error:
         raise BenchError(f"sine: {error}") from None
 
-    result = {"sndr_db": model["sndr_db"], "transistor_sndr_db": transistors["sndr_db"],
-              "sndr_difference_db": abs(model["sndr_db"] - transistors["sndr_db"]),
-              "sfdr_db": model["sfdr_db"], "transistor_sfdr_db": transistors["sfdr_db"]}
+    result = {"sndr_db": transistors["sndr_db"], "sfdr_db": transistors["sfdr_db"],
+              "model_sndr_db": model["sndr_db"], "model_sfdr_db": model["sfdr_db"],
+              "sndr_difference_db": abs(model["sndr_db"] - transistors["sndr_db"])}
     return result | shown
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["parameters", "model", "agreement", "model_sine"])
+    parser.add_argument("bench", choices=["parameters", "model", "agreement", "sine"])
     args = parser.parse_args(argv)
     try:
         settings = corner()
@@ -331,7 +334,7 @@ def main(argv=None):
             result = block_parameters(settings, folder)[1]
         else:
             result = {"model": model_bench, "agreement": agreement_bench,
-                      "model_sine": model_sine_bench}[args.bench](settings, folder)
+                      "sine": sine_bench}[args.bench](settings, folder)
     except (BenchError, fibsar_model.ParameterError, measure.MeasureError) as error:
         print(f"{args.bench}: error: {error}", file=sys.stderr)
         return 1
