@@ -1,5 +1,9 @@
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 CONFIG := signoff/fibsar.toml
+
+# the bench posts call python3, so every recipe finds the venv's first
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all setup rtl tables test levels signoff clean
 
@@ -11,11 +15,17 @@ build/rtl/sar_cosim.vvp: rtl/sar_ctrl.sv rtl/sar_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $^
 
-tables:
+tables: setup
 	$(PYTHON) tools/tables.py
 
-setup:
-	$(PYTHON) -m pip install --quiet -r requirements.txt
+setup: $(VENV)/installed
+
+# a fresh venv whenever requirements.txt changes, so no package outlives its pin
+$(VENV)/installed: requirements.txt
+	rm -rf $(VENV)
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 test: setup rtl
 	$(PYTHON) -m pytest -q tests
@@ -43,7 +53,7 @@ mismatch: rtl layout
 
 .PHONY: logic
 
-logic:
+logic: setup
 	$(PYTHON) tools/logic.py
 
 .PHONY: flow

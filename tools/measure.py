@@ -279,7 +279,7 @@ def sine(found, expected=SINE_CONVERSIONS, cycles=SINE_CYCLES):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["levels", "wake", "sleep", "sampler_track", "sine"])
+    parser.add_argument("bench", choices=["levels", "wake", "sleep", "sampler_track", "sine", *INTERFACE_BENCHES])
     parser.add_argument("--file", help="the wrdata file (default: BENCH.dat in $SIGNOFF_DIR)")
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
     parser.add_argument("--vref", type=float, default=float(os.environ.get("SIGNOFF_VREF", "nan")))
@@ -294,13 +294,74 @@ def main(argv=None):
                    "wake": lambda: wake(columns, args.vdd, args.vref),
                    "sleep": lambda: sleep(columns),
                    "sampler_track": lambda: sampler_track(columns, args.vdd, args.vref),
-                   "sine": lambda: sine(codes(columns, args.vdd))}[args.bench]()
+                   "sine": lambda: sine(codes(columns, args.vdd)),
+                   **{name: lambda run=run: run(columns, args.vdd, args.vref) for name, run in INTERFACE_BENCHES.items()}}[args.bench]()
     except MeasureError as error:
         print(f"measure {args.bench}: error: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
+
+
+# input common mode and reference
+
+COMMON_MODE_CONVERSIONS = 12
+REFERENCE_CONVERSIONS = 6
+
+
+def common_mode(columns, vdd, vref, expected=COMMON_MODE_CONVERSIONS):
+    """Worst code error at each end of the input common-mode range.
+
+    The deck converts the same levels at a low and then at a high common mode, and each conversion
+    is put at its end by the common mode of the sources at its sampling instant."""
+    lsb = 2 * vref / FULL_SCALE_CODES
+    done = conversions(columns, vdd, lsb)
+    if len(done) != expected:
+        raise MeasureError(f"{len(done)} conversions completed, not {expected}")
+    time, plus, minus = need(columns, "time", "v(vinp_source)", "v(vinn_source)")
+    modes = [(value_at(time, plus, sample) + value_at(time, minus, sample)) / 2 for sample, _, _, _ in done]
+    if max(modes) - min(modes) < 0.05:
+        raise MeasureError("the conversions do not span two common modes at least 50 mV apart")
+    middle = (max(modes) + min(modes)) / 2
+    figures = {}
+    for end, chosen in (("low", lambda mode: mode < middle), ("high", lambda mode: mode > middle)):
+        group = [(mode, one) for mode, one in zip(modes, done) if chosen(mode)]
+        if len(group) != expected // 2:
+            raise MeasureError(f"{len(group)} conversions at the {end} common mode, not {expected // 2}")
+        spread = max(mode for mode, _ in group) - min(mode for mode, _ in group)
+        if spread > 1e-3:
+            raise MeasureError(f"the {end} common mode moves by {spread * 1e3:.3g} mV between conversions")
+        figures[f"{end}_cm_v"] = sum(mode for mode, _ in group) / len(group)
+        figures[f"{end}_error_lsb"] = max(abs(code - ideal) for _, (_, ideal, code, _) in group)
+    figures["code_error_lsb"] = max(figures["low_error_lsb"], figures["high_error_lsb"])
+    return figures
+
+
+def reference(columns, vdd, vref, expected=REFERENCE_CONVERSIONS):
+    """Code error with vref fed through a source resistance, and the charge that vref delivers.
+
+    The charge is taken between the first and the last valid edge, over whole conversion periods,
+    and the source resistance is read back from the drop across it."""
+    lsb = 2 * vref / FULL_SCALE_CODES
+    done = conversions(columns, vdd, lsb)
+    if len(done) != expected:
+        raise MeasureError(f"{len(done)} conversions completed, not {expected}")
+    time, current, source, pin = need(columns, "time", "i(vreference)", "v(vref_source)", "v(vref)")
+    start, stop = done[0][3], done[-1][3]
+    delivered = average(time, [-value for value in current], start, stop)
+    if delivered <= 0:
+        raise MeasureError(f"vref takes {delivered * 1e6:.3g} uA from its source, so no charge is delivered")
+    drop = average(time, [outside - inside for outside, inside in zip(source, pin)], start, stop)
+    lowest = min(value for moment, value in zip(time, pin) if start <= moment <= stop)
+    return {"code_error_lsb": max(abs(code - ideal) for _, ideal, code, _ in done),
+            "charge_pc": delivered * (stop - start) / (expected - 1) * 1e12,
+            "current_ua": delivered * 1e6,
+            "source_ohms": drop / delivered,
+            "dip_mv": (vref - lowest) * 1e3}
+
+
+INTERFACE_BENCHES = {"common_mode": common_mode, "reference": reference}
 
 
 if __name__ == "__main__":
