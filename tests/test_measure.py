@@ -211,3 +211,185 @@ def test_sine_command_prints_figures():
     done = subprocess.run([sys.executable, str(ROOT / "tools" / "measure.py"), "sine", "--file", str(CASES / "sine_third.dat"),
                            "--vdd", "1.8", "--vref", "1.2"], capture_output=True, text=True)
     assert done.returncode == 0 and "sndr_db = 19.97" in done.stdout
+
+
+# input common mode and reference
+
+INTERFACE_VDD = 1.8
+INTERFACE_LSB = 2 * 1.2 / 256
+INTERFACE_NAMES = ["v(pd)", "v(rst)", "v(valid)", *[f"v(q{bit})" for bit in range(7, -1, -1)],
+                   "v(vinp_source)", "v(vinn_source)", "v(vref_source)", "v(vref)", "i(vreference)"]
+
+
+def pwl_at(points, when):
+    if when <= points[0][0]:
+        return points[0][1]
+    for (start, first), (stop, second) in zip(points, points[1:]):
+        if start <= when <= stop:
+            return first if stop == start else first + (second - first) * (when - start) / (stop - start)
+    return points[-1][1]
+
+
+def edge(points, when, value):
+    points += [(when, points[-1][1]), (when + 1e-9, value)]
+
+
+def interface_columns(levels, codes, modes, base=3e-6, pulse=50e-6, source_ohms=1000.0, sign=-1):
+    """Back-to-back conversions at 1 MS/s with level and common mode i at sampling instant i and code i
+    at valid edge i. vref draws base plus a 20 ns pulse in each conversion through source_ohms, and a
+    surge of ten times base until shortly before the first valid edge."""
+    first = 322.5e-9
+    signals = {name: [(0.0, 0.0)] for name in INTERFACE_NAMES}
+    signals["v(rst)"] = [(0.0, INTERFACE_VDD)]
+    signals["v(vinp_source)"] = [(0.0, modes[0] + levels[0] * INTERFACE_LSB / 2)]
+    signals["v(vinn_source)"] = [(0.0, modes[0] - levels[0] * INTERFACE_LSB / 2)]
+    current = signals["i(vreference)"] = [(0.0, 10 * base)]
+    edge(current, first + 700e-9, base)
+    for index, code in enumerate(codes):
+        start = first + index * 1e-6
+        edge(signals["v(rst)"], start + 93.75e-9, 0.0)
+        edge(signals["v(rst)"], start + 906.25e-9, INTERFACE_VDD)
+        edge(current, start + 200e-9 - 0.5e-9, base + pulse)
+        edge(current, start + 220e-9 - 0.5e-9, base)
+        if index + 1 < len(levels):
+            level, mode = levels[index + 1], modes[index + 1]
+            edge(signals["v(vinp_source)"], start + 300e-9, mode + level * INTERFACE_LSB / 2)
+            edge(signals["v(vinn_source)"], start + 300e-9, mode - level * INTERFACE_LSB / 2)
+        edge(signals["v(valid)"], start + 875e-9, INTERFACE_VDD)
+        edge(signals["v(valid)"], start + 937.5e-9, 0.0)
+        for bit in range(8):
+            edge(signals[f"v(q{bit})"], start + 875e-9, INTERFACE_VDD if code >> bit & 1 else 0.0)
+    stop = first + len(codes) * 1e-6 + 100e-9
+    times = sorted({0.0, stop, *(when for points in signals.values() for when, _ in points if 0 <= when <= stop)})
+    columns = {"time": times}
+    for name in INTERFACE_NAMES:
+        columns[name] = [pwl_at(signals[name], when) for when in times]
+    columns["v(vref_source)"] = [1.2] * len(times)
+    columns["v(vref)"] = [1.2 - source_ohms * value for value in columns["i(vreference)"]]
+    columns["i(vreference)"] = [sign * value for value in columns["i(vreference)"]]
+    return columns
+
+
+def write_columns(path, columns):
+    names = list(columns)
+    rows = zip(*(columns[name] for name in names))
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.12e}" for value in row) for row in rows) + "\n")
+
+
+INTERFACE_LEVELS = [-126.3, -63.4, -0.3, 0.7, 40.6, 125.7]
+INTERFACE_IDEAL = [2, 65, 128, 129, 169, 254]
+
+
+def common_mode_run(low_codes=INTERFACE_IDEAL, high_codes=INTERFACE_IDEAL, low=0.5, high=0.7):
+    modes = [low] * len(low_codes) + [high] * len(high_codes)
+    return interface_columns(INTERFACE_LEVELS[:len(low_codes)] + INTERFACE_LEVELS[:len(high_codes)],
+                             [*low_codes, *high_codes], modes)
+
+
+def common_mode(columns):
+    return measure.common_mode(columns, INTERFACE_VDD, 1.2)
+
+
+def test_common_mode_exact_codes():
+    found = common_mode(common_mode_run())
+    assert found["code_error_lsb"] == 0
+    assert found["low_cm_v"] == pytest.approx(0.5, abs=1e-9)
+    assert found["high_cm_v"] == pytest.approx(0.7, abs=1e-9)
+
+
+def worse(codes, index, step):
+    changed = list(codes)
+    changed[index] += step
+    return changed
+
+
+@pytest.mark.parametrize("low_codes, high_codes, low_error, high_error", [
+    (worse(INTERFACE_IDEAL, 1, 3), worse(INTERFACE_IDEAL, 4, -1), 3, 1),
+    (worse(INTERFACE_IDEAL, 1, 1), worse(INTERFACE_IDEAL, 4, -3), 1, 3),
+    (worse(worse(INTERFACE_IDEAL, 0, 3), 5, -1), INTERFACE_IDEAL, 3, 0),
+    (worse(worse(INTERFACE_IDEAL, 0, 1), 5, -3), INTERFACE_IDEAL, 3, 0),
+])
+def test_common_mode_worst_in_either_order(low_codes, high_codes, low_error, high_error):
+    found = common_mode(common_mode_run(low_codes, high_codes))
+    assert (found["low_error_lsb"], found["high_error_lsb"]) == (low_error, high_error)
+    assert found["code_error_lsb"] == 3
+
+
+def test_common_mode_ends_taken_by_level_not_order():
+    found = common_mode(common_mode_run(worse(INTERFACE_IDEAL, 2, 2), INTERFACE_IDEAL, low=0.7, high=0.5))
+    assert found["low_cm_v"] == pytest.approx(0.5, abs=1e-9)
+    assert (found["low_error_lsb"], found["high_error_lsb"]) == (0, 2)
+
+
+@pytest.mark.parametrize("run, message", [
+    (lambda: common_mode_run(high_codes=INTERFACE_IDEAL[:5]), "11 conversions"),
+    (lambda: common_mode_run(low=0.6, high=0.62), "two common modes"),
+    (lambda: interface_columns(INTERFACE_LEVELS * 2, INTERFACE_IDEAL * 2, [0.5] * 7 + [0.7] * 5), "7 conversions at the low"),
+    (lambda: interface_columns(INTERFACE_LEVELS * 2, INTERFACE_IDEAL * 2, [0.5] * 5 + [0.51] + [0.7] * 6), "moves by 10"),
+])
+def test_common_mode_refuses_bad_runs(run, message):
+    with pytest.raises(measure.MeasureError, match=message):
+        common_mode(run())
+
+
+def reference(columns):
+    return measure.reference(columns, INTERFACE_VDD, 1.2)
+
+
+def test_reference_charge_and_source():
+    found = reference(interface_columns(INTERFACE_LEVELS, INTERFACE_IDEAL, [0.6] * 6))
+    assert found["code_error_lsb"] == 0
+    assert found["charge_pc"] == pytest.approx(4.0, rel=1e-6)
+    assert found["current_ua"] == pytest.approx(4.0, rel=1e-6)
+    assert found["source_ohms"] == pytest.approx(1000, rel=1e-6)
+    assert found["dip_mv"] == pytest.approx(53, rel=1e-6)
+
+
+def test_reference_source_read_back():
+    found = reference(interface_columns(INTERFACE_LEVELS, INTERFACE_IDEAL, [0.6] * 6, source_ohms=200))
+    assert found["source_ohms"] == pytest.approx(200, rel=1e-6)
+    assert found["dip_mv"] == pytest.approx(10.6, rel=1e-6)
+
+
+@pytest.mark.parametrize("codes", [worse(worse(INTERFACE_IDEAL, 1, 3), 4, -1), worse(worse(INTERFACE_IDEAL, 1, -1), 4, 3)])
+def test_reference_worst_in_either_order(codes):
+    assert reference(interface_columns(INTERFACE_LEVELS, codes, [0.6] * 6))["code_error_lsb"] == 3
+
+
+def test_reference_refuses_reversed_current():
+    with pytest.raises(measure.MeasureError, match="no charge"):
+        reference(interface_columns(INTERFACE_LEVELS, INTERFACE_IDEAL, [0.6] * 6, sign=1))
+
+
+def test_reference_counts_conversions():
+    with pytest.raises(measure.MeasureError, match="5 conversions"):
+        reference(interface_columns(INTERFACE_LEVELS[:5], INTERFACE_IDEAL[:5], [0.6] * 5))
+
+
+def test_reference_missing_vector_fails():
+    columns = interface_columns(INTERFACE_LEVELS, INTERFACE_IDEAL, [0.6] * 6)
+    del columns["v(vref)"]
+    with pytest.raises(measure.MeasureError, match="v\\(vref\\)"):
+        reference(columns)
+
+
+def run_measure(bench, path):
+    return subprocess.run([sys.executable, str(ROOT / "tools" / "measure.py"), bench, "--file", str(path),
+                           "--vdd", "1.8", "--vref", "1.2"], capture_output=True, text=True)
+
+
+def test_reference_command_prints_figures(tmp_path):
+    write_columns(tmp_path / "reference.dat", interface_columns(INTERFACE_LEVELS, INTERFACE_IDEAL, [0.6] * 6))
+    done = run_measure("reference", tmp_path / "reference.dat")
+    assert done.returncode == 0 and "charge_pc = 4\n" in done.stdout and "source_ohms = 1000\n" in done.stdout
+
+
+@pytest.mark.parametrize("bench", ["common_mode", "reference"])
+def test_interface_garbled_or_missing_file_fails(tmp_path, bench):
+    write_columns(tmp_path / "run.dat", common_mode_run())
+    lines = (tmp_path / "run.dat").read_text().split("\n")
+    lines[30] = lines[30].replace("e", "?", 1)
+    (tmp_path / "run.dat").write_text("\n".join(lines))
+    for path, message in [(tmp_path / "run.dat", "not a number"), (tmp_path / "absent.dat", "missing")]:
+        done = run_measure(bench, path)
+        assert done.returncode != 0 and message in done.stderr and "code_error_lsb" not in done.stdout
