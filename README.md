@@ -71,7 +71,7 @@ The behavioural model is model/fibsar_model.py, and model/parameters.py takes it
 
 ## Tools
 
-The project needs `signoff`, the sign-off command installed on these machines (`signoff help`). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. It also needs ngspice 45 with d_cosim and its Icarus library, Icarus Verilog 13, Magic, netgen, KLayout, Yosys, OpenROAD with OpenROAD-flow-scripts ($FLOW_HOME), the sky130A PDK ($PDK_ROOT), GNU make and Python 3 with the packages of requirements.txt (pytest, gdstk, numpy, matplotlib).
+The project needs `signoff`, the sign-off command installed on these machines (`signoff help`). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. It also needs ngspice 45 with d_cosim and its Icarus library, Icarus Verilog 13, Magic, netgen, KLayout, Yosys, OpenROAD with OpenROAD-flow-scripts ($FLOW_HOME), the sky130A PDK ($PDK_ROOT), GNU make, and Python 3 with its venv module (python3-venv on Debian). The packages of requirements.txt (pytest, gdstk, numpy, matplotlib) are installed by `make setup` into a virtual environment in build/venv, so the user's own Python is left as it was.
 
 ## Use
 
@@ -79,8 +79,9 @@ On a fresh machine, from the repository's root:
 
 | Command | What it does |
 |---|---|
+| `make setup` | creates build/venv and installs requirements.txt into it, again whenever requirements.txt changes |
 | `make levels` | builds the logic and the layout and runs the whole converter at the typical corner, printing its eight codes |
-| `make test` | installs the Python packages, builds the logic and runs the project's tests, as CI does |
+| `make test` | runs `make setup` if needed, builds the logic and runs the project's tests, as CI does |
 | `make layout` | draws fib_dac and the sampler into build/gds |
 | `make logic` | runs the logic's testbench and reset test |
 | `make flow` | runs the stock OpenROAD flow on sar_ctrl |
@@ -88,3 +89,12 @@ On a fresh machine, from the repository's root:
 | `make crossings`, `make mismatch`, `make records` | the long runs outside CI, recorded in doc/crossings.md, doc/mismatch.md and doc/model_records.md |
 
 `make signoff` runs the sign-off of the converter, and `bash .ci/run` runs everything CI runs: the build, the tests, `signoff run` on every configuration in signoff/, the CPU time of every deck run, and the open items.
+
+The make targets run Python from build/venv and put build/venv/bin first on PATH, because the benches call `python3` for their measurements and the model benches need numpy there. `bash .ci/run` does the same after its own `make setup`. A `signoff` command typed by hand needs that PATH too:
+
+```
+make setup rtl layout
+PATH=$PWD/build/venv/bin:$PATH signoff sim signoff/fibsar.toml levels --corner tt
+```
+
+`make clean` removes build/ with the venv, and the next `make setup` builds it again.
