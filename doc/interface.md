@@ -37,7 +37,9 @@ The reference bench converts the same six levels at a common mode of vref/2 with
 
 vref dips by up to about 250 mV at the switching instants, yet the codes hold, because the redundant Fibonacci steps absorb the incomplete settling of the early decisions. The error of 1 LSB falls on the lowest level (code 1 in place of 2) at every corner. The row reference_code holds the worst code error to 2 LSB at every corner, and reference_charge reports the charge with no limit.
 
-A source above 1 kΩ, and a decoupling capacitor at vref, are not covered by any row.
+The mean current also drops the average vref by the source resistance times 4.4 µA at most, which is a gain error. At 1 kΩ that is 4.4 mV, or 0.47 LSB at full scale.
+
+Copies of the reference deck with the source resistor at 2.2 kΩ and at 4.7 kΩ were run once outside CI at ss_cold and ff_hot. The worst code error stayed at 1 LSB in all four runs. At 4.7 kΩ the lowest vref was 326 mV below 1.2 V at ff_hot, and the highest level gave 255 in place of 254 at both corners, as the gain error grows. These runs are not rows, so the source resistance stated for the converter stays at 1 kΩ. A decoupling capacitor at vref was not simulated.
 
 ## Runs
 
