@@ -13,7 +13,7 @@ rpd pd_source pd 100
 vpre pre_source 0 pwl(0 0 200n 0 201n {vdd} 337.5n {vdd} 338.5n 0)
 rpre pre_source pre 100
 
-xdut vdd 0 pd pre vcm cm_gen
+xdut vdd 0 pd pre 0 vcm cm_gen
 
 * estimated reset load of the DAC, 54 units
 xreset0 vcm 0 sky130_fd_pr__cap_mim_m3_1 w=8 l=8

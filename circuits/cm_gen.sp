@@ -5,11 +5,20 @@ xmp out in vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.2 ad={0.29*wp} as={0.29*wp
 xmn out in vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 .ends cm_gen_inv
 
-.subckt cm_gen vdd vss pd pre vcm
+* series PMOS at twice the inverter's width, so both gates drive alike
+.subckt cm_gen_nor vdd vss a b out wn=0.42 wp=2
+xmpa stack a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.2 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xmpb out b stack vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.2 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xmna out a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xmnb out b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+.ends cm_gen_nor
+
+.subckt cm_gen vdd vss pd pre doze vcm
 
 * control buffers
-xpd_inv vdd vss pd pd_b cm_gen_inv wn=0.42 wp=1
-xpd_buf vdd vss pd_b pd_buf cm_gen_inv wn=0.42 wp=1
+xsleep_nor vdd vss pd doze sleep_b cm_gen_nor wn=0.42 wp=2
+xsleep_buf vdd vss sleep_b sleep cm_gen_inv wn=0.42 wp=1
+xdoze_inv vdd vss doze doze_b cm_gen_inv wn=0.42 wp=1
 xpre_inv vdd vss pre pre_a cm_gen_inv wn=2 wp=4
 xpre_buf vdd vss pre_a pre_buf cm_gen_inv wn=1 wp=2
 
@@ -19,22 +28,23 @@ xpass_n pre_a vdd pre_b vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 p
 xpass_p pre_a vss pre_b vdd sky130_fd_pr__pfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * main divider, 10 uA at tt
-* The header is off while pd is high, and vcm then falls to vss through the lower leg.
-* At l=0.3 it leaks under 1 pA/um at ff_hot with vdd across it (doc/tables/leakage.csv).
-xheader main_top pd_buf vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The header is off in power-down and in doze. The foot switch stays on in power-down, so vcm
+* falls to vss through the lower leg, and opens in doze, so vcm stays on the decoupler for the wake.
+* At l=0.3 the header leaks under 1 pA/um at ff_hot with vdd across it (doc/tables/leakage.csv).
+xheader main_top sleep vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xupper1 main_top main_upper vss sky130_fd_pr__res_high_po w=0.35 l=40
 xupper2 main_upper vcm vss sky130_fd_pr__res_high_po w=0.35 l=40
 xlower1 vcm main_lower vss sky130_fd_pr__res_high_po w=0.35 l=40
-xlower2 main_lower vss vss sky130_fd_pr__res_high_po w=0.35 l=40
+xlower2 main_lower main_bottom vss sky130_fd_pr__res_high_po w=0.35 l=40
+xfoot main_bottom doze_b vss vss sky130_fd_pr__nfet_01v8 w=1.33 l=0.15 ad=0.39 as=0.39 pd=3.24 ps=3.24
 
 * precharge divider, 30 times the main current
-* The top switch is the header scaled by 30, so both dividers shift alike over corners. The lower
-* resistor is drawn 0.15 um short to cancel the foot switch, which the main divider lacks, and the
-* small difference in current density of the two top switches. This holds the two levels within
-* 1 mV of each other at every corner.
+* Both switches are the main divider's scaled by 30, so both dividers shift alike over corners. The
+* lower resistor is drawn 0.06 um short to cancel the higher current density of the top switch,
+* which holds the two levels within 0.6 mV of each other at every corner.
 xpre_top pre_top pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.3 ad=17.4 as=17.4 pd=120.58 ps=120.58
 xpre_upper pre_top vcm vss sky130_fd_pr__res_high_po w=1.41 l=12
-xpre_lower vcm pre_bottom vss sky130_fd_pr__res_high_po w=1.41 l=11.85
+xpre_lower vcm pre_bottom vss sky130_fd_pr__res_high_po w=1.41 l=11.94
 xpre_foot pre_bottom pre_buf vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * decoupler, 16 units

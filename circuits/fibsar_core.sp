@@ -19,7 +19,7 @@ xdac vdd vss vref vcm trk rst up10 up9 up8 up7 up6 up5 up4 up3 up2 up1 up0
 * the residue is inverted at the summing nodes, so topn goes to the positive input
 xcomparator vdd vss topn topp clkc cmp cmpb comparator
 
-xcm vdd vss pd pre vcm cm_gen
+xcm vdd vss pd pre doze vcm cm_gen
 
 * bottom-plate wiring between sampler and ladder, about 20 um of met2 each
 cwire_p7 bpp7 vss 3f
