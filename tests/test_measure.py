@@ -211,3 +211,86 @@ def test_sine_command_prints_figures():
     done = subprocess.run([sys.executable, str(ROOT / "tools" / "measure.py"), "sine", "--file", str(CASES / "sine_third.dat"),
                            "--vdd", "1.8", "--vref", "1.2"], capture_output=True, text=True)
     assert done.returncode == 0 and "sndr_db = 19.97" in done.stdout
+
+
+# idle sleep
+
+def idle_case(case, run=measure.idle):
+    return run(measure.read_table(CASES / case), 1.8, 1.2)
+
+
+def test_idle_exact_code_time_and_charge():
+    found = idle_case("idle_exact.dat")
+    assert found["code_error_lsb"] == 0 and found["first_code"] == 38
+    # from the rising edge of start at 446 ns, not the clock edge at 447.5 ns or the falling edge
+    assert found["first_code_ns"] == pytest.approx(876.5, abs=0.05)
+    assert found["doze_vdd_ua"] == pytest.approx(0.001, rel=1e-6)
+    assert found["doze_vref_ua"] == pytest.approx(0.0001, rel=1e-6)
+    assert found["charge_vdd_pc"] == pytest.approx(40, rel=1e-6)
+    assert found["charge_vref_pc"] == pytest.approx(4, rel=1e-6)
+    assert found["energy_pj"] == pytest.approx(1.8 * 40 + 1.2 * 4, rel=1e-6)
+    assert found["current_100ksps_ua"] == pytest.approx(4.4 + 0.9 * 0.0011, rel=1e-6)
+    assert found["current_10ksps_ua"] == pytest.approx(0.44 + 0.99 * 0.0011, rel=1e-6)
+
+
+def test_idle_time_follows_the_start_edge():
+    assert idle_case("idle_late_start.dat")["first_code_ns"] == pytest.approx(510 + 875 - 480, abs=0.05)
+
+
+def test_idle_wrong_code_leaves_time_unprinted():
+    found = idle_case("idle_wrong_code.dat")
+    assert found["code_error_lsb"] == 3 and "first_code_ns" not in found
+
+
+@pytest.mark.parametrize("case, message", [("idle_awake.dat", "not dozing"), ("idle_short.dat", "ends before"),
+                                           ("idle_twice.dat", "2 start edges"), ("idle_no_doze.dat", "v\\(doze\\)")])
+def test_idle_refuses_bad_runs(case, message):
+    with pytest.raises(measure.MeasureError, match=message):
+        idle_case(case)
+
+
+def test_average_current_between_conversions():
+    assert measure.average_current(44e-12, 1.1e-9, 1e5, 1e-6) == pytest.approx(4.4e-6 + 0.9 * 1.1e-9, rel=1e-9)
+    assert measure.average_current(44e-12, 1.1e-9, 1e6, 1e-6) == pytest.approx(44e-6, rel=1e-9)
+    for rate in (2e6, 0):
+        with pytest.raises(measure.MeasureError, match="does not fit"):
+            measure.average_current(44e-12, 1.1e-9, rate, 1e-6)
+
+
+def test_record_exact_rate_current_and_drift():
+    found = idle_case("record_exact.dat", measure.idle_record)
+    assert found["conversions"] == 3 and found["code_error_lsb"] == 0
+    assert found["rate_sps"] == pytest.approx(1e5, rel=1e-6)
+    assert found["last_code_ns"] == pytest.approx(876.5, abs=0.05)
+    assert found["vcm_drift_mv"] == pytest.approx(-2, abs=1e-6)
+    assert found["idle_us"] == pytest.approx(10.446 - 1.4485, abs=1e-3)
+    # one conversion of 44 pC with its two 1 ns current edges, and the doze current for the rest of 10 us
+    assert found["average_current_ua"] == pytest.approx((44.044 + 1.1e-3 * 9) / 10, rel=1e-4)
+    assert found["energy_pj"] == pytest.approx(76.8, rel=1e-6)
+
+
+@pytest.mark.parametrize("case, last", [("record_worst_first.dat", 1), ("record_worst_last.dat", 3)])
+def test_record_worst_code_in_either_order(case, last):
+    found = idle_case(case, measure.idle_record)
+    assert found["code_error_lsb"] == 3 and found["last_code_error_lsb"] == last
+    assert ("last_code_ns" in found) == (last <= 2)
+
+
+def test_record_needs_two_starts():
+    with pytest.raises(measure.MeasureError, match="1 start edges"):
+        idle_case("record_one_start.dat", measure.idle_record)
+
+
+def test_idle_garbled_file_fails(tmp_path):
+    lines = (CASES / "idle_exact.dat").read_text().splitlines()
+    lines[40] = lines[40].replace("e", "x", 1)
+    (tmp_path / "idle.dat").write_text("\n".join(lines) + "\n")
+    done = subprocess.run([sys.executable, str(ROOT / "tools" / "measure.py"), "idle", "--file", str(tmp_path / "idle.dat"),
+                           "--vdd", "1.8", "--vref", "1.2"], capture_output=True, text=True)
+    assert done.returncode != 0 and "not a number" in done.stderr
+
+
+def test_idle_command_prints_figures():
+    done = subprocess.run([sys.executable, str(ROOT / "tools" / "measure.py"), "idle", "--file", str(CASES / "idle_exact.dat"),
+                           "--vdd", "1.8", "--vref", "1.2"], capture_output=True, text=True)
+    assert done.returncode == 0 and "first_code_ns = 876.5" in done.stdout.splitlines()

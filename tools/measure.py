@@ -279,7 +279,7 @@ def sine(found, expected=SINE_CONVERSIONS, cycles=SINE_CYCLES):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["levels", "wake", "sleep", "sampler_track", "sine"])
+    parser.add_argument("bench", choices=["levels", "wake", "sleep", "sampler_track", "sine", *IDLE_BENCHES])
     parser.add_argument("--file", help="the wrdata file (default: BENCH.dat in $SIGNOFF_DIR)")
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
     parser.add_argument("--vref", type=float, default=float(os.environ.get("SIGNOFF_VREF", "nan")))
@@ -294,13 +294,133 @@ def main(argv=None):
                    "wake": lambda: wake(columns, args.vdd, args.vref),
                    "sleep": lambda: sleep(columns),
                    "sampler_track": lambda: sampler_track(columns, args.vdd, args.vref),
-                   "sine": lambda: sine(codes(columns, args.vdd))}[args.bench]()
+                   "sine": lambda: sine(codes(columns, args.vdd)),
+                   **{name: (lambda run=run: run(columns, args.vdd, args.vref)) for name, run in IDLE_BENCHES.items()}}[args.bench]()
     except MeasureError as error:
         print(f"measure {args.bench}: error: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
+
+
+# idle sleep
+
+CONVERSION_CYCLES = 16
+RATES = {"1msps": 1e6, "100ksps": 1e5, "10ksps": 1e4}
+DOZE_WINDOW = 150e-9
+DOZE_GUARD = 5e-9
+
+
+def source_currents(columns):
+    """Currents drawn from vdd and from vref, each positive when drawn."""
+    time, supply, reference = need(columns, "time", "i(vsupply)", "i(vreference)")
+    return time, [-value for value in supply], [-value for value in reference]
+
+
+def average_current(charge, doze_current, rate, conversion_time):
+    """Average current at a sample rate: the charge of each conversion, and the doze current between."""
+    if not 0 < rate * conversion_time <= 1 + 1e-6:
+        raise MeasureError(f"{rate:.4g} S/s does not fit conversions of {conversion_time:.4g} s")
+    return rate * charge + max(0.0, 1 - rate * conversion_time) * doze_current
+
+
+def clock_period(time, clock, vdd):
+    edges = crossings(time, clock, vdd / 2, rising=True)
+    if len(edges) < 3:
+        raise MeasureError("too few clock edges")
+    return (edges[-1] - edges[0]) / (len(edges) - 1), edges
+
+
+def idle(columns, vdd, vref):
+    """First conversion after a doze, from the rising edge of start.
+
+    The doze current is averaged over the last DOZE_WINDOW before that edge, where doze must be high,
+    and the conversion's charge is taken over its own 16 cycles from the clock edge that reads start."""
+    lsb = 2 * vref / FULL_SCALE_CODES
+    time, start, clock, doze = need(columns, "time", "v(start)", "v(clk)", "v(doze)")
+    starts = crossings(time, start, vdd / 2, rising=True)
+    if len(starts) != 1:
+        raise MeasureError(f"{len(starts)} start edges, not one")
+    begin = starts[0]
+    window = (begin - DOZE_WINDOW, begin - DOZE_GUARD)
+    if window[0] < time[0]:
+        raise MeasureError("start comes before a whole doze window")
+    if any(value < vdd / 2 for moment, value in zip(time, doze) if window[0] <= moment <= begin):
+        raise MeasureError("the core is not dozing before the start")
+
+    period, edges = clock_period(time, clock, vdd)
+    go = next((edge for edge in edges if edge > begin), None)
+    conversion_time = CONVERSION_CYCLES * period
+    if go is None or go + conversion_time > time[-1]:
+        raise MeasureError("the run ends before the conversion's last cycle")
+    done = [one for one in conversions(columns, vdd, lsb) if one[0] > begin]
+    if not done:
+        raise MeasureError("no conversion completed after the start")
+    _, ideal, code, edge = done[0]
+
+    figures = {"code_error_lsb": abs(code - ideal), "first_code": code, "ideal_code": ideal}
+    # with a wrong code the time is left unprinted, so the row reads as missed rather than met
+    if abs(code - ideal) <= CODE_LIMIT_LSB:
+        figures["first_code_ns"] = (edge - begin) * 1e9
+
+    time, supply, reference = source_currents(columns)
+    doze_supply, doze_reference = (average(time, values, *window) for values in (supply, reference))
+    charge_supply, charge_reference = (average(time, values, go, go + conversion_time) * conversion_time
+                                       for values in (supply, reference))
+    figures["doze_current_ua"] = (doze_supply + doze_reference) * 1e6
+    figures["doze_vdd_ua"] = doze_supply * 1e6
+    figures["doze_vref_ua"] = doze_reference * 1e6
+    figures["charge_vdd_pc"] = charge_supply * 1e12
+    figures["charge_vref_pc"] = charge_reference * 1e12
+    figures["energy_pj"] = (vdd * charge_supply + vref * charge_reference) * 1e12
+    for name, rate in RATES.items():
+        figures[f"current_{name}_ua"] = sum(average_current(charge, current, rate, conversion_time)
+                                            for charge, current in ((charge_supply, doze_supply),
+                                                                    (charge_reference, doze_reference))) * 1e6
+    return figures
+
+
+def idle_record(columns, vdd, vref):
+    """Conversions at a low rate, each waking the core from doze.
+
+    The rate is that of the last two start edges, and the average current is taken over the period
+    between them. The drift of vcm runs from the doze edge that ends the second-last conversion to the
+    last start edge."""
+    lsb = 2 * vref / FULL_SCALE_CODES
+    time, start, clock, doze, common = need(columns, "time", "v(start)", "v(clk)", "v(doze)", "v(xcore.vcm)")
+    starts = crossings(time, start, vdd / 2, rising=True)
+    if len(starts) < 2:
+        raise MeasureError(f"{len(starts)} start edges, not two or more")
+    done = [next((one for one in conversions(columns, vdd, lsb) if one[0] > begin), None) for begin in starts]
+    if None in done or len({one[0] for one in done}) != len(done):
+        raise MeasureError("a start gave no conversion of its own")
+    errors = [abs(code - ideal) for _, ideal, code, _ in done]
+    figures = {"conversions": len(done), "code_error_lsb": max(errors), "last_code_error_lsb": errors[-1]}
+    if errors[-1] <= CODE_LIMIT_LSB:
+        figures["last_code_ns"] = (done[-1][3] - starts[-1]) * 1e9
+
+    period, edges = clock_period(time, clock, vdd)
+    earlier, last = starts[-2], starts[-1]
+    entering = [edge for edge in crossings(time, doze, vdd / 2, rising=True) if earlier < edge < last]
+    if len(entering) != 1:
+        raise MeasureError(f"{len(entering)} doze entries between the last two starts, not one")
+    figures["rate_sps"] = 1 / (last - earlier)
+    figures["idle_us"] = (last - entering[0]) * 1e6
+    figures["vcm_drift_mv"] = (value_at(time, common, last) - value_at(time, common, entering[0])) * 1e3
+
+    time, supply, reference = source_currents(columns)
+    figures["average_current_ua"] = sum(average(time, values, earlier, last) for values in (supply, reference)) * 1e6
+    window = (max(entering[0], last - 1e-6), last - DOZE_GUARD)
+    figures["doze_current_ua"] = sum(average(time, values, *window) for values in (supply, reference)) * 1e6
+    go = next(edge for edge in edges if edge > earlier)
+    conversion_time = CONVERSION_CYCLES * period
+    figures["energy_pj"] = sum(voltage * average(time, values, go, go + conversion_time) * conversion_time
+                               for voltage, values in ((vdd, supply), (vref, reference))) * 1e12
+    return figures
+
+
+IDLE_BENCHES = {"idle": idle, "idle_100k": idle_record, "idle_10k": idle_record}
 
 
 if __name__ == "__main__":
