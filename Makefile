@@ -62,3 +62,16 @@ plots: setup rtl layout
 	signoff sim $(CONFIG) wake --corner tt --out build/datasheet/wake
 	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot -j 2 --out build/datasheet/model
 	$(PYTHON) doc/plots.py
+
+# idle sleep records
+IDLE_CORNERS ?= tt
+IDLE_RECORDS := build/idle_records
+
+.PHONY: idle-records
+
+idle-records: rtl layout
+	signoff sim signoff/fibsar.toml idle --corner tt,ss_cold,ff_hot -j 2 --out $(IDLE_RECORDS)/idle
+	signoff sim tools/idle_records.toml idle_leak --corner tt,ss_cold,ff_hot -j 2 --out $(IDLE_RECORDS)/leak
+	signoff sim signoff/fibsar.toml levels --corner $(IDLE_CORNERS) --samples 0 -j 2 --out $(IDLE_RECORDS)/levels
+	signoff sim tools/idle_records.toml idle_100k idle_10k --corner $(IDLE_CORNERS) -j 2 --out $(IDLE_RECORDS)/rates
+	$(PYTHON) doc/idle_plot.py $(IDLE_RECORDS)

@@ -6,11 +6,11 @@ fibsar idle: first conversion from the held state after the longest idle
 .option klu xtrtol=7
 
 * held state
-* The divider settles at 0.492 vdd within 3.5 mV at every corner (cm_settle). The leakage at ff_hot
-* lowers vcm and the ladder nodes, which follow it through the closed resets, by drift over the
-* longest idle (doc/idle_sleep.md).
+* The divider settles between 0.490 and 0.493 vdd over the corners (cm_settle), so the held level
+* starts from the lowest. The leakage at ff_hot lowers vcm and the ladder nodes, which follow it
+* through the closed resets, by drift over the longest idle of 100 us (idle_leak).
 .param drift=0.002
-.param held={0.492*vdd-drift}
+.param held={0.490*vdd-drift}
 .ic v(xcore.vcm)={held} v(xcore.topp)={held} v(xcore.topn)={held}
 
 * The comparator's latch holds the last decision of the conversion before the idle. Left to the
@@ -38,11 +38,10 @@ tran 1n 1500n
 set wr_singlescale
 set wr_vecnames
 wrdata idle.dat v(clk) v(start) v(doze) v(rst) v(valid) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0) v(vinp_source) v(vinn_source) i(vsupply) i(vreference) v(xcore.vcm)
-meas tran vcm_held find v(xcore.vcm) at=440n
+
+* vcm at the start and at the sampling instant, 93.75 ns after the start is seen
+meas tran vcm_held find v(xcore.vcm) at=446n
 meas tran vcm_sample find v(xcore.vcm) at=541n
-meas tran vcm_settled find v(xcore.vcm) at=1440n
-let vcm_sample_error_mv = (vcm_sample - vcm_settled)*1e3
-print vcm_sample_error_mv
 rusage time
 .endc
 .end

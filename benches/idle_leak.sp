@@ -7,7 +7,7 @@ fibsar idle_leak: drift of vcm and the summing nodes in doze
 
 * The logic stays cleared and the bench holds the core's doze levels, so nothing switches and the
 * run can take long steps. Two clock cycles set the logic's flops, which a clear alone leaves
-* unknown. The held level is the divider's, 0.492 vdd.
+* unknown. The held level is near the divider's, 0.492 vdd.
 .param held={0.492*vdd}
 .ic v(xcore.vcm)={held} v(xcore.topp)={held} v(xcore.topn)={held}
 
