@@ -86,5 +86,6 @@ On a fresh machine, from the repository's root:
 | `make flow` | runs the stock OpenROAD flow on sar_ctrl |
 | `make plots` | runs the wake and model benches and draws the datasheet's plots |
 | `make crossings`, `make mismatch`, `make records` | the long runs outside CI, recorded in doc/crossings.md, doc/mismatch.md and doc/model_records.md |
+| `make idle-records` | the idle sleep runs outside CI (leakage in doze, 100 kS/s and 10 kS/s records at IDLE_CORNERS, tt by default) and the plot of current against rate, recorded in doc/idle_sleep.md |
 
 `make signoff` runs the sign-off of the converter, and `bash .ci/run` runs everything CI runs: the build, the tests, `signoff run` on every configuration in signoff/, the CPU time of every deck run, and the open items.

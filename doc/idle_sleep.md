@@ -1,0 +1,97 @@
+# Idle sleep
+
+Idle sleep lets the converter draw almost nothing between conversions without losing the common-mode level of its ladder. While the idle input of sar_ctrl is high, the logic raises doze once a conversion has ended (cycle 16, resets closed). The cm_gen divider then switches off at both ends, so vcm stays on its decoupler and on the ladder nodes, which the closed resets tie to it. The next start wakes the core on the clock edge that reads it, with one cycle of precharge during tracking, and the conversion runs as usual.
+
+Only cm_gen has a doze input. At cycle 16 the logic already holds every other block at the levels that power-down gives it: trk and rst high, clkc low and every up and dn bit low. The comparator sits in reset, the reference switches hold mid-scale and the sampler tracks, and none of them draws a static current there. The doze current at ff_hot is 6.4 nA, against 14.2 nA in power-down (sleep bench), where vcm sits at vss.
+
+## cm_gen states
+
+The header gate is the buffered OR of pd and doze. The foot switch of the main divider is driven from the inverse of doze alone, so it stays on in power-down, where vcm must fall to vss as before, and opens in doze.
+
+| pd | doze | pre | Header | Foot switch | Precharge divider | vcm |
+|---|---|---|---|---|---|---|
+| 1 | 0 | 0 | off | on | off | falls to vss through the lower leg |
+| 0 | 1 | 0 | off | off | off | held on the decoupler and the ladder |
+| 0 | 0 | 0 | on | on | off | main divider, 10 µA at tt |
+| 0 | 0 | 1 | on | on | on | precharge divider in parallel, 30 times the current |
+
+The logic never raises doze in power-down. The foot switch is the precharge foot scaled by 1/30 (1.33 µm), so both dividers see the same drop at the bottom. The lower precharge resistor is drawn 0.06 µm short, at 11.94 µm, to cancel the higher current density of the precharge top switch. The levels of the two dividers then agree within 0.54 mV at every corner, and cm_settle gives 54.9 ns (tt), 66.3 ns (ss_cold) and 43.6 ns (ff_hot) against its 293 ns row.
+
+| Corner | Divider level (cm_settle) | Precharge level less main level |
+|---|---|---|
+| tt | 0.8859 V | −0.12 mV |
+| ss_cold | 0.7940 V | +0.54 mV |
+| ff_hot | 0.9758 V | −0.29 mV |
+
+## Wake
+
+The start is read on a rising clock edge (go). doze falls and pre rises at go, the resets open at go + 93.75 ns (the sampling instant) and the code is valid at go + 875 ns. The idle bench raises start 1.5 ns before the edge that reads it, and gives 877.9 ns from that start edge to a correct code at every corner, against the project's 1200 ns row. A start that is not aligned to the clock adds up to one cycle, 940.4 ns at most.
+
+## Holding vcm
+
+Whether holding vcm shortens the wake was decided from the idle bench, run once from the held state and once with vcm and the ladder at vss, which is where doze would leave them without the foot switch after any idle longer than a few microseconds. The table gives vcm at the first sampling instant against the divider level of the same corner.
+
+| Corner | Held (0.490 vdd − 2 mV) | Discharged (0 V) |
+|---|---|---|
+| tt | −3.0 mV | −19.8 mV |
+| ss_cold | −4.1 mV | −38.0 mV |
+| ff_hot | −0.6 mV | −6.9 mV |
+
+Both give the correct code (0 LSB) at every corner, because vcm only moves the common mode of the summing nodes. The discharged case misses the 10 mV that the plan allows at every sampling instant by a factor of two to four at tt and ss_cold, where one cycle of precharge recovers only 95 to 98 % of the whole level. The foot switch is therefore kept. With vcm held, the error at the sampling instant is set by the precharge itself. The precharge opens about 31 ns before the resets do and leaves vcm about 3 mV low, whatever the held level was within a few mV.
+
+## Held state after the longest idle
+
+The longest idle is 100 µs, one conversion period at 10 kS/s, the lowest rate stated here. idle_leak holds the core in doze with no clock and measures how fast vcm and the two summing nodes move.
+
+| Corner | vcm drift rate | vcm drift over 100 µs | P against N over 100 µs |
+|---|---|---|---|
+| tt | −0.0045 mV/µs | −0.45 mV | under 0.01 mV |
+| ss_cold | −0.0035 mV/µs | −0.35 mV | under 0.01 mV |
+| ff_hot | −0.0202 mV/µs | −2.0 mV | under 0.01 mV |
+
+With about 9.4 pF on vcm (decoupler, ladder and summing nodes, as in cm_settle) the ff_hot rate is a net leakage of about 0.19 nA, mostly the precharge foot switch with vcm across it. The summing nodes follow vcm through the closed resets, so no differential error builds up. A second, opposite term comes from the end of the conversion. The resets close at cycle 14.5 and return the charge that they took at the sampling instant, so vcm enters doze 1.4 mV above the divider level and creeps to 2.6 mV above it over the following 9 µs (100 kS/s record at tt).
+
+The held state therefore lies between 2.0 mV below and 2.6 mV above the divider level after 100 µs. The idle bench starts from 0.490 vdd − 2 mV, which is at or below the lowest of these at every corner (2.2 mV below the level at ss_cold, 5.9 mV at tt and 7.7 mV at ff_hot). At the ff_hot rate the drift alone stays within the plan's 10 mV for about 500 µs, an extrapolation that no run covers.
+
+## Current and energy
+
+The idle bench gives the doze current before the start and the charge drawn from vdd and from vref over the 16 cycles of the woken conversion. The average current at a rate f below 1 MS/s is f times that charge plus the doze current over the rest of the period. Back-to-back conversions at exactly 1 MS/s never doze and never fire the wake precharge, so that rate is taken from the levels bench instead.
+
+| Corner | Doze current | Charge, vdd | Charge, vref | Energy per woken conversion | 100 kS/s | 10 kS/s | 1 MS/s back to back (levels) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.45 nA | 40.3 pC | 4.07 pC | 77.4 pJ | 4.44 µA | 0.444 µA | LEVELS_TT |
+| ss_cold | 0.37 nA | 33.2 pC | 4.47 pC | 59.2 pJ | 3.77 µA | 0.377 µA | LEVELS_SS |
+| ff_hot | 6.40 nA | 49.0 pC | 3.67 pC | 101.4 pJ | 5.27 µA | 0.533 µA | LEVELS_FF |
+
+The real low-rate records run the whole converter through every doze, from a power-down release, with a wake for each conversion at an input of −90 LSB.
+
+RECORDS_TABLE
+
+![Average current against sample rate](plots/idle_current.png)
+
+The plot is made by doc/idle_plot.py from the runs of make idle-records. Its lines are the idle bench's figures at each corner and its points are the records and the levels bench at tt.
+
+## Wake precharge
+
+Of the 44.4 pC that a woken conversion draws at tt, about 18.6 pC is the cycle of precharge, whose divider carries about 300 µA. With vcm held it buys little. A copy of the idle bench was run outside the project with pre held low through the wake, from the same held state.
+
+| Corner | vcm at the sampling instant | Energy per woken conversion | 10 kS/s |
+|---|---|---|---|
+| tt | −4.9 mV | 43.9 pJ | 0.258 µA |
+| ss_cold | −1.9 mV | 34.6 pJ | 0.226 µA |
+| ff_hot | −5.9 mV | 57.2 pJ | 0.310 µA |
+
+The codes stayed correct and vcm stayed within 10 mV, and the low-rate current fell by about 40 %. Without the precharge, the error at the sampling instant is about four fifths of the held error, so this holds only while the drift stays well under 10 mV. Skipping the precharge on a wake from doze is a change to sar_ctrl, which this work does not make.
+
+## Benches and runs
+
+| Bench | Where it runs | What it gives |
+|---|---|---|
+| idle | CI, every corner (signoff/fibsar.toml) | idle_code (code error, at most 2 LSB) and idle_first_code (start edge to a correct code, at most 1200 ns), doze current, charge and energy per woken conversion, average current at 1 MS/s, 100 kS/s and 10 kS/s with a wake for each conversion |
+| idle_leak | make idle-records, every corner | drift of vcm and the summing nodes in doze, doze current |
+| idle_100k | make idle-records, IDLE_CORNERS (tt by default) | three conversions 10 µs apart |
+| idle_10k | make idle-records, IDLE_CORNERS | two conversions 100 µs apart |
+
+The idle bench starts the transient in doze. Its .ic sets vcm and both summing nodes to the held level and the comparator latch to a decision. The logic is cleared through its own pd input, which the core does not see, and counts out its precharge while the bench holds doze, trk and rst high and pre low at the core. Once the logic dozes by itself (at 260 ns) the hold is released, and the run checks that doze stays high up to the start. Every figure above comes from transistors, with fib_dac and the sampler extracted from their layout and the comparator and cm_gen as schematics.
+
+RUNS_TEXT
