@@ -2,7 +2,6 @@
 """Average current against sample rate with idle sleep (doc/plots/idle_current.png), from the runs of make idle-records."""
 
 import argparse
-import math
 import re
 import sys
 from pathlib import Path
@@ -54,18 +53,23 @@ def curve(idle, rates):
 
 
 def collect(records):
+    """Idle bench figures at every corner, and the levels current and record currents where they were run."""
     records = Path(records)
     idle = {}
     for corner in CORNERS:
         path = records / "idle" / "spec" / "idle" / corner / "post.log"
         idle[corner] = need(figures(path), path, "charge_vdd_pc", "charge_vref_pc", "doze_vdd_ua", "doze_vref_ua")
-    path = records / "levels" / "spec" / "levels" / "tt" / "post.log"
-    back_to_back = need(figures(path), path, "supply_current_ua")[0]
-    measured = {}
-    for bench, rate in RECORDS.items():
-        path = records / "rates" / "spec" / bench / "tt" / "post.log"
+    back_to_back, measured = {}, {}
+    for corner in CORNERS:
+        path = records / "levels" / "spec" / "levels" / corner / "post.log"
         if path.is_file():
-            measured[rate] = need(figures(path), path, "average_current_ua")[0]
+            back_to_back[corner] = need(figures(path), path, "supply_current_ua")[0]
+        for bench, rate in RECORDS.items():
+            path = records / "rates" / "spec" / bench / corner / "post.log"
+            if path.is_file():
+                measured[corner, rate] = need(figures(path), path, "average_current_ua")[0]
+    if "tt" not in back_to_back:
+        raise DataError(f"{records}: no levels run at tt")
     return idle, back_to_back, measured
 
 
@@ -75,11 +79,13 @@ def plot(idle, back_to_back, measured, path=PLOT, sources="build/idle_records"):
     import matplotlib.pyplot as pyplot
     rates = [10 ** (2 + step / 20) for step in range(81)]
     figure, axis = pyplot.subplots(figsize=(6, 4))
-    for corner, style in zip(CORNERS, ("-", "--", ":")):
-        axis.loglog(rates, curve(idle[corner], rates), style, label=f"each conversion a wake, {corner}")
-    axis.loglog([1e6], [back_to_back], "s", label="back to back, levels, tt")
-    if measured:
-        axis.loglog(list(measured), list(measured.values()), "o", label="low-rate records, tt")
+    for corner, style, colour in zip(CORNERS, ("-", "--", ":"), ("C0", "C1", "C2")):
+        axis.loglog(rates, curve(idle[corner], rates), style, color=colour, label=f"each conversion a wake, {corner}")
+        if corner in back_to_back:
+            axis.loglog([1e6], [back_to_back[corner]], "s", color=colour, label=f"back to back, levels, {corner}")
+        points = sorted((rate, value) for (where, rate), value in measured.items() if where == corner)
+        if points:
+            axis.loglog(*zip(*points), "o", color=colour, label=f"records, {corner}")
     axis.set_xlabel("sample rate (S/s)")
     axis.set_ylabel("average current from vdd and vref (uA)")
     axis.grid(alpha=0.3, which="both")
@@ -101,12 +107,14 @@ def main(argv=None):
         print(f"idle_plot: error: {error}", file=sys.stderr)
         return 1
     plot(idle, back_to_back, measured, Path(args.out), args.records)
-    print("| Rate | " + " | ".join(CORNERS) + " | Record, tt |")
-    print("|---|" + "---|" * (len(CORNERS) + 1))
-    for rate in (1e6, 1e5, 1e4):
-        computed = " | ".join(f"{curve(idle[corner], [rate])[0]:.3g} uA" for corner in CORNERS)
-        record = back_to_back if rate == 1e6 else measured.get(rate, math.nan)
-        print(f"| {rate:.0e} S/s | {computed} | {record:.3g} uA |")
+    print("| Corner | 1 MS/s back to back | 100 kS/s computed | 100 kS/s record | 10 kS/s computed | 10 kS/s record |")
+    print("|---|---|---|---|---|---|")
+    for corner in CORNERS:
+        cells = [f"{back_to_back[corner]:.3g} uA" if corner in back_to_back else "not run"]
+        for rate in (1e5, 1e4):
+            cells.append(f"{curve(idle[corner], [rate])[0]:.3g} uA")
+            cells.append(f"{measured[corner, rate]:.3g} uA" if (corner, rate) in measured else "not run")
+        print(f"| {corner} | " + " | ".join(cells) + " |")
     return 0
 
 

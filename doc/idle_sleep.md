@@ -92,6 +92,6 @@ The codes stayed correct and vcm stayed within 10 mV, and the low-rate current f
 | idle_100k | make idle-records, IDLE_CORNERS (tt by default) | three conversions 10 µs apart |
 | idle_10k | make idle-records, IDLE_CORNERS | two conversions 100 µs apart |
 
-The idle bench starts the transient in doze. Its .ic sets vcm and both summing nodes to the held level and the comparator latch to a decision. The logic is cleared through its own pd input, which the core does not see, and counts out its precharge while the bench holds doze, trk and rst high and pre low at the core. Once the logic dozes by itself (at 260 ns) the hold is released, and the run checks that doze stays high up to the start. Every figure above comes from transistors, with fib_dac and the sampler extracted from their layout and the comparator and cm_gen as schematics.
+The idle bench starts the transient in doze. Its .ic sets vcm and both summing nodes to the held level and the comparator latch to a decision. The logic is cleared through its own pd input, which the core does not see, and counts out its precharge while the bench holds doze, trk and rst high and pre low at the core. Once the logic dozes by itself (at 260 ns) the hold is released at 290 ns, and the measurement checks that doze stays high over the 150 ns before the start. Every figure above comes from transistors, with fib_dac and the sampler extracted from their layout and the comparator and cm_gen as schematics.
 
 RUNS_TEXT
