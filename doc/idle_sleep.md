@@ -59,17 +59,26 @@ The idle bench gives the doze current before the start and the charge drawn from
 
 | Corner | Doze current | Charge, vdd | Charge, vref | Energy per woken conversion | 100 kS/s | 10 kS/s | 1 MS/s back to back (levels) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.45 nA | 40.3 pC | 4.07 pC | 77.4 pJ | 4.44 µA | 0.444 µA | LEVELS_TT |
-| ss_cold | 0.37 nA | 33.2 pC | 4.47 pC | 59.2 pJ | 3.77 µA | 0.377 µA | LEVELS_SS |
-| ff_hot | 6.40 nA | 49.0 pC | 3.67 pC | 101.4 pJ | 5.27 µA | 0.533 µA | LEVELS_FF |
+| tt | 0.45 nA | 40.3 pC | 4.07 pC | 77.4 pJ | 4.44 µA | 0.444 µA | 25.8 µA |
+| ss_cold | 0.37 nA | 33.2 pC | 4.47 pC | 59.2 pJ | 3.77 µA | 0.377 µA | 22.6 µA |
+| ff_hot | 6.40 nA | 49.0 pC | 3.67 pC | 101.4 pJ | 5.27 µA | 0.533 µA | 30.0 µA |
 
 The real low-rate records run the whole converter through every doze, from a power-down release, with a wake for each conversion at an input of −90 LSB.
 
-RECORDS_TABLE
+| Record | Corner | Codes | Last start to code | Average current | Computed from idle | Doze before the last start | vcm over that doze | CPU time |
+|---|---|---|---|---|---|---|---|---|
+| 100 kS/s | tt | 3, all 0 LSB | 877.9 ns | 4.436 µA | 4.438 µA | 9.0 µs | +1.25 mV | 199 s |
+| 100 kS/s | ss_cold | 3, all 0 LSB | 877.9 ns | 3.770 µA | 3.770 µA | 9.0 µs | +0.94 mV | 189 s |
+| 100 kS/s | ff_hot | 3, all 0 LSB | 877.9 ns | 5.263 µA | 5.272 µA | 9.0 µs | +1.43 mV | 157 s |
+| 10 kS/s | tt | 2, all 0 LSB | 877.9 ns | 0.4441 µA | 0.4442 µA | 99.0 µs | +1.07 mV | 635 s |
+| 10 kS/s | ss_cold | 2, all 0 LSB | 877.9 ns | 0.3775 µA | 0.3773 µA | 99.0 µs | +0.80 mV | 631 s |
+| 10 kS/s | ff_hot | 2, all 0 LSB | 877.9 ns | 0.5327 µA | 0.5329 µA | 99.0 µs | −0.16 mV | 558 s |
+
+The records agree with the currents computed from the idle bench within 0.2 %. Over a doze, vcm rises as the charge returned by the resets settles, and at ff_hot the leakage takes it back down by about 2 mV per 100 µs. No record failed.
 
 ![Average current against sample rate](plots/idle_current.png)
 
-The plot is made by doc/idle_plot.py from the runs of make idle-records. Its lines are the idle bench's figures at each corner and its points are the records and the levels bench at tt.
+The plot is made by doc/idle_plot.py from the runs of make idle-records. Its lines are the idle bench's figures at each corner, and its points are the records and the levels bench at the same corners.
 
 ## Wake precharge
 
@@ -94,4 +103,4 @@ The codes stayed correct and vcm stayed within 10 mV, and the low-rate current f
 
 The idle bench starts the transient in doze. Its .ic sets vcm and both summing nodes to the held level and the comparator latch to a decision. The logic is cleared through its own pd input, which the core does not see, and counts out its precharge while the bench holds doze, trk and rst high and pre low at the core. Once the logic dozes by itself (at 260 ns) the hold is released at 290 ns, and the measurement checks that doze stays high over the 150 ns before the start. Every figure above comes from transistors, with fib_dac and the sampler extracted from their layout and the comparator and cm_gen as schematics.
 
-RUNS_TEXT
+The figures of this page were made by `make idle-records IDLE_CORNERS=tt,ss_cold,ff_hot`, whose runs are kept in build/idle_records (idle, leak, levels and rates). The CPU times are ngspice's analysis times, with two runs in parallel on a shared machine. The discharged case and the wake without precharge were run once each, outside every target, as edited copies of the idle bench (held level 0, and pre held low) in build/idle. The leakage beyond 100 µs was not run.
