@@ -37,7 +37,7 @@ Whether holding vcm shortens the wake was decided from the idle bench, run once 
 | ss_cold | −4.1 mV | −38.0 mV |
 | ff_hot | −0.6 mV | −6.9 mV |
 
-Both give the correct code (0 LSB) at every corner, because vcm only moves the common mode of the summing nodes. The discharged case misses the 10 mV that the plan allows at every sampling instant by a factor of two to four at tt and ss_cold, where one cycle of precharge recovers only 95 to 98 % of the whole level. The foot switch is therefore kept. With vcm held, the error at the sampling instant is set by the precharge itself. The precharge opens about 31 ns before the resets do and leaves vcm about 3 mV low, whatever the held level was within a few mV.
+Both give the correct code (0 LSB) at every corner, because vcm only moves the common mode of the summing nodes. vcm must lie within 10 mV of its divider level at every sampling instant, and the discharged case misses that by a factor of two to four at tt and ss_cold, where one cycle of precharge recovers only 95 to 98 % of the whole level. The foot switch is therefore kept. With vcm held, the error at the sampling instant is set by the precharge itself. The precharge opens about 31 ns before the resets do and leaves vcm about 3 mV low, whatever the held level was within a few mV.
 
 ## Held state after the longest idle
 
@@ -49,9 +49,9 @@ The longest idle is 100 µs, one conversion period at 10 kS/s, the lowest rate s
 | ss_cold | −0.0035 mV/µs | −0.35 mV | under 0.01 mV |
 | ff_hot | −0.0202 mV/µs | −2.0 mV | under 0.01 mV |
 
-With about 9.4 pF on vcm (decoupler, ladder and summing nodes, as in cm_settle) the ff_hot rate is a net leakage of about 0.19 nA, mostly the precharge foot switch with vcm across it. The summing nodes follow vcm through the closed resets, so no differential error builds up. A second, opposite term comes from the end of the conversion. The resets close at cycle 14.5 and return the charge that they took at the sampling instant, so vcm enters doze 1.4 mV above the divider level and creeps to 2.6 mV above it over the following 9 µs (100 kS/s record at tt).
+With about 9.4 pF on vcm (decoupler, ladder and summing nodes, as in cm_settle) the ff_hot rate is a net leakage of about 0.19 nA out of vcm. Which device carries it was not measured. The summing nodes follow vcm through the closed resets, so no differential error builds up. A second, opposite term comes from the end of the conversion. The resets close at cycle 14.5 and return the charge that they took at the sampling instant, so vcm enters doze 1.4 mV above the divider level and creeps to 2.6 mV above it over the following 9 µs (100 kS/s record at tt).
 
-The held state therefore lies between 2.0 mV below and 2.6 mV above the divider level after 100 µs. The idle bench starts from 0.490 vdd − 2 mV, which is at or below the lowest of these at every corner (2.2 mV below the level at ss_cold, 5.9 mV at tt and 7.7 mV at ff_hot). At the ff_hot rate the drift alone stays within the plan's 10 mV for about 500 µs, an extrapolation that no run covers.
+The held state therefore lies between 2.0 mV below and 2.6 mV above the divider level after 100 µs. The idle bench starts from 0.490 vdd − 2 mV, which is at or below the lowest of these at every corner (2.2 mV below the level at ss_cold, 5.9 mV at tt and 7.7 mV at ff_hot). At the ff_hot rate the drift alone stays within 10 mV for about 500 µs, an extrapolation that no run covers.
 
 ## Current and energy
 
@@ -103,4 +103,4 @@ The codes stayed correct and vcm stayed within 10 mV, and the low-rate current f
 
 The idle bench starts the transient in doze. Its .ic sets vcm and both summing nodes to the held level and the comparator latch to a decision. The logic is cleared through its own pd input, which the core does not see, and counts out its precharge while the bench holds doze, trk and rst high and pre low at the core. Once the logic dozes by itself (at 260 ns) the hold is released at 290 ns, and the measurement checks that doze stays high over the 150 ns before the start. Every figure above comes from transistors, with fib_dac and the sampler extracted from their layout and the comparator and cm_gen as schematics.
 
-The figures of this page were made by `make idle-records IDLE_CORNERS=tt,ss_cold,ff_hot`, whose runs are kept in build/idle_records (idle, leak, levels and rates). The CPU times are ngspice's analysis times, with two runs in parallel on a shared machine. The discharged case and the wake without precharge were run once each, outside every target, as edited copies of the idle bench (held level 0, and pre held low) in build/idle. The leakage beyond 100 µs was not run.
+The figures of this page were made by `make idle-records IDLE_CORNERS=tt,ss_cold,ff_hot`, whose runs are kept in build/idle_records (idle, leak, levels and rates). The CPU times are ngspice's analysis times, with two runs in parallel on a shared machine. The discharged case was run once on the idle bench with `--at held=0`, and the wake without precharge once as an edited copy of its deck with pre held low, both outside every target and kept in build/idle. The leakage beyond 100 µs was not run.
