@@ -7,9 +7,12 @@ all: rtl
 
 rtl: build/rtl/sar_cosim.vvp
 
-build/rtl/sar_cosim.vvp: rtl/sar_ctrl.sv rtl/sar_cosim.sv
+# kit cell models for the clock gates, read in place
+CELL_MODELS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+
+build/rtl/sar_cosim.vvp: rtl/sar_ctrl.sv rtl/sar_cosim.sv $(CELL_MODELS)/primitives.v $(CELL_MODELS)/sky130_fd_sc_hd.v
 	mkdir -p build/rtl
-	iverilog -g2012 -Wall -o $@ $^
+	iverilog -g2012 -Wall -DFUNCTIONAL -DUNIT_DELAY=\#0.05 -s sar_cosim -o $@ $^
 
 tables:
 	$(PYTHON) tools/tables.py

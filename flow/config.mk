@@ -18,6 +18,11 @@ export FAST_LIB_FILES = $(SKY130_LIB)/sky130_fd_sc_hd__ff_100C_1v95.lib
 export CORE_UTILIZATION = 35
 export PLACE_DENSITY = 0.55
 
+# The stock port buffering picks the delay cell clkdlybuf4s15_1 for every port, which
+# accounted for the delay buffers of earlier netlists. The ports are timed against their
+# stated loads and delays, so no port buffer is placed.
+export DONT_BUFFER_PORTS = 1
+
 # repair
 export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.1

@@ -28,8 +28,8 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
 
 # inputs
-set_input_delay -clock clk -max $budget [get_ports {pd start}]
-set_input_delay -clock clk -min 1.0 [get_ports {pd start}]
+set_input_delay -clock clk -max $budget [get_ports {pd start idle}]
+set_input_delay -clock clk -min 1.0 [get_ports {pd start idle}]
 
 # The comparator fires on the falling clk edge and its decision is registered
 # at the next rising edge, so cmp arrives half a period plus the decision time
@@ -40,6 +40,6 @@ set_input_delay -clock clk -min [expr {$period / 2}] [get_ports cmp]
 # outputs
 # clkc gets no output delay because it is a clock, and the comparator's timing
 # comes back through cmp.
-set outputs [get_ports {trk rst up[*] dn[*] pre data[*] valid raw[*]}]
+set outputs [get_ports {trk rst up[*] dn[*] pre doze data[*] valid raw[*]}]
 set_output_delay -clock clk -max $budget $outputs
 set_output_delay -clock clk -min 0.0 $outputs

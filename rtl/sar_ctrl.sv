@@ -38,8 +38,34 @@ module sar_ctrl (
   logic       go;
   logic       ending;
 
+  logic clock_live;
+  logic clock_busy;
+  logic clock_result;
+  logic [10:0] clock_step;
+
+  // clock gates
+  // The live clock stops only in power-down, where every flop is held in reset. Its gate is
+  // transparent while clk is low, so the first rising edge after a release still arrives.
+  sky130_fd_sc_hd__dlclkp_1 power_gate (.CLK(clk), .GATE(~pd), .GCLK(clock_live));
+
+  // The conversion flops see the live clock only while busy, which is itself on the live clock,
+  // so a start is never read behind a closed gate.
+  sky130_fd_sc_hd__dlclkp_1 busy_gate (.CLK(clock_live), .GATE(busy), .GCLK(clock_busy));
+
+  sky130_fd_sc_hd__dlclkp_1 result_gate (.CLK(clock_busy), .GATE(cycle == 4'd13),
+                                         .GCLK(clock_result));
+
+  // each decision pair is clocked at its own step and at the clear in cycle 13
+  for (genvar bit_index = 0; bit_index < Steps - 1; bit_index++) begin : step_gates
+    sky130_fd_sc_hd__dlclkp_1 step_gate (
+        .CLK (clock_busy),
+        .GATE(cycle == 4'(Steps - bit_index) || cycle == 4'd13),
+        .GCLK(clock_step[bit_index])
+    );
+  end
+
   // precharge window after release
-  always_ff @(posedge clk or posedge pd) begin
+  always_ff @(posedge clock_live or posedge pd) begin
     if (pd) hold_off <= 2'd3;
     else if (hold_off != 2'd0) hold_off <= hold_off - 2'd1;
   end
@@ -50,7 +76,7 @@ module sar_ctrl (
 
   // idle sleep: the core powers down once a conversion has ended with the resets closed, and a
   // start wakes it into a conversion at once, with one cycle of precharge during the tracking
-  always_ff @(posedge clk or posedge pd) begin
+  always_ff @(posedge clock_live or posedge pd) begin
     if (pd) begin
       dozing <= 1'b0;
       waking <= 1'b0;
@@ -65,22 +91,20 @@ module sar_ctrl (
   assign doze = dozing;
 
   // sequencer
-  always_ff @(posedge clk or posedge pd) begin
-    if (pd) begin
-      busy  <= 1'b0;
-      cycle <= 4'd0;
-    end else if (go) begin
-      busy  <= 1'b1;
-      cycle <= 4'd0;
-    end else if (busy && !ending) begin
-      cycle <= cycle + 4'd1;
-    end else begin
-      busy <= 1'b0;
-    end
+  always_ff @(posedge clock_live or posedge pd) begin
+    if (pd) busy <= 1'b0;
+    else if (go) busy <= 1'b1;
+    else if (ending) busy <= 1'b0;
+  end
+
+  // the count wraps to zero at the end of a conversion and rests there while not busy
+  always_ff @(posedge clock_busy or posedge pd) begin
+    if (pd) cycle <= 4'd0;
+    else cycle <= cycle + 4'd1;
   end
 
   // resets open from the falling edge of cycle 1 to that of cycle 14
-  always_ff @(negedge clk or posedge pd) begin
+  always_ff @(negedge clock_busy or posedge pd) begin
     if (pd) reset_closed <= 1'b1;
     else reset_closed <= ~(busy && cycle >= 4'd1 && cycle <= 4'd13);
   end
@@ -88,7 +112,7 @@ module sar_ctrl (
   assign rst = reset_closed;
 
   // sampled halves released at cycle 2, tracking again from cycle 14
-  always_ff @(posedge clk or posedge pd) begin
+  always_ff @(posedge clock_busy or posedge pd) begin
     if (pd) tracking <= 1'b1;
     else tracking <= ~(busy && cycle >= 4'd1 && cycle <= 4'd12);
   end
@@ -96,12 +120,12 @@ module sar_ctrl (
   assign trk = tracking;
 
   // comparator clock: high from each falling edge of cycles 2 to 13 to the next rising edge
-  always_ff @(negedge clk or posedge pd) begin
+  always_ff @(negedge clock_busy or posedge pd) begin
     if (pd) fire_edge <= 1'b0;
     else if (busy && cycle >= 4'd2 && cycle <= 4'd13) fire_edge <= ~fire_edge;
   end
 
-  always_ff @(posedge clk or posedge pd) begin
+  always_ff @(posedge clock_busy or posedge pd) begin
     if (pd) fire_copy <= 1'b0;
     else fire_copy <= fire_edge;
   end
@@ -109,16 +133,15 @@ module sar_ctrl (
   assign clkc = fire_edge ^ fire_copy;
 
   // successive approximation register
-  always_ff @(posedge clk or posedge pd) begin
-    if (pd) begin
-      up <= '0;
-      dn <= '0;
-    end else if (busy && cycle >= 4'd2 && cycle <= 4'd12) begin
-      up[4'd12 - cycle] <= cmp;
-      dn[4'd12 - cycle] <= ~cmp;
-    end else if (busy && cycle == 4'd13) begin
-      up <= '0;
-      dn <= '0;
+  for (genvar bit_index = 0; bit_index < Steps - 1; bit_index++) begin : decisions
+    always_ff @(posedge clock_step[bit_index] or posedge pd) begin
+      if (pd) begin
+        up[bit_index] <= 1'b0;
+        dn[bit_index] <= 1'b0;
+      end else begin
+        up[bit_index] <= cycle != 4'd13 && cmp;
+        dn[bit_index] <= cycle != 4'd13 && !cmp;
+      end
     end
   end
 
@@ -138,20 +161,21 @@ module sar_ctrl (
   assign total = weight_sum(up, cmp);
   assign corrected = total - 9'(Offset);
 
-  always_ff @(posedge clk or posedge pd) begin
+  always_ff @(posedge clock_result or posedge pd) begin
     if (pd) begin
-      data  <= '0;
-      raw   <= '0;
-      valid <= 1'b0;
-    end else if (busy && cycle == 4'd13) begin
-      raw   <= {up, cmp};
-      valid <= 1'b1;
+      data <= '0;
+      raw  <= '0;
+    end else begin
+      raw <= {up, cmp};
       if (total < 9'(Offset)) data <= 8'd0;
       else if (corrected > 9'd255) data <= 8'd255;
       else data <= corrected[7:0];
-    end else begin
-      valid <= 1'b0;
     end
+  end
+
+  always_ff @(posedge clock_busy or posedge pd) begin
+    if (pd) valid <= 1'b0;
+    else valid <= busy && cycle == 4'd13;
   end
 
 endmodule

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Builds the logic benches with Icarus, runs them and prints their figures (failures, unknown_outputs)."""
 
+import os
 import re
 import subprocess
 import sys
@@ -9,6 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "logic"
 SOURCES = ["rtl/sar_ctrl.sv", "rtl/sar_cosim.sv"]
+CELL_MODELS = ["primitives.v", "sky130_fd_sc_hd.v"]
 BENCHES = {"sar_ctrl_tb": "failures", "reset_tb": "unknown_outputs"}
 FIGURE = re.compile(r"\s*\w+\s*=")
 
@@ -43,10 +45,26 @@ def run(command, log):
     return done.stdout
 
 
+def cell_models():
+    """The kit's Verilog cell models, which hold the clock-gating cell."""
+    if not os.environ.get("PDK_ROOT"):
+        raise LogicError("PDK_ROOT is not set, so the kit's cell models can't be found")
+    folder = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
+    paths = [folder / name for name in CELL_MODELS]
+    for path in paths:
+        if not path.is_file():
+            raise LogicError(f"missing cell models {path}")
+    return [str(path) for path in paths]
+
+
 def bench(name, figure):
     program = BUILD / f"{name}.vvp"
     source = f"benches/logic/{name}.sv"
-    run(["iverilog", "-g2012", "-Wall", "-o", str(program), source, *SOURCES], BUILD / f"{name}.build.log")
+
+    # the model file holds every kit cell, so the bench is named as the one root
+    command = ["iverilog", "-g2012", "-Wall", "-DFUNCTIONAL", "-DUNIT_DELAY=#0.05", "-s", name,
+               "-o", str(program), source, *SOURCES, *cell_models()]
+    run(command, BUILD / f"{name}.build.log")
     return summary(run(["vvp", "-n", str(program)], BUILD / f"{name}.log"), figure)
 
 

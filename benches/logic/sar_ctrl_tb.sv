@@ -9,7 +9,7 @@ module sar_ctrl_tb;
   localparam int Shown = 30;
 
   logic        clk = 1'b0;
-  logic        pd = 1'b1;
+  logic        pd;
   logic        start = 1'b0;
   logic        idle_mode = 1'b0;
   logic        cmp = 1'b0;
@@ -208,7 +208,9 @@ module sar_ctrl_tb;
   real e0;
   int expected;
 
+  // the flops reset on the edge of pd, so pd rises from unknown rather than starting high
   initial begin
+    #1 pd = 1'b1;
     #(10 * Period);
     idle(2, "power-down");
 
