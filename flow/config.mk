@@ -23,6 +23,12 @@ export PLACE_DENSITY = 0.55
 # stated loads and delays, so no port buffer is placed.
 export DONT_BUFFER_PORTS = 1
 
+# clock tree
+# Every gated clock net has a few sinks at most, and the stock choice of clkbuf_16 for every
+# level made the tree the largest part of the logic's power.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load \
+    -buf_list sky130_fd_sc_hd__clkbuf_1 -root_buf sky130_fd_sc_hd__clkbuf_1
+
 # repair
 export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.1

@@ -31,6 +31,11 @@ set_load 0.01 [all_outputs]
 set_input_delay -clock clk -max $budget [get_ports {pd start idle}]
 set_input_delay -clock clk -min 1.0 [get_ports {pd start idle}]
 
+# The power gate latches pd at every rising edge, so no flop is clocked at the edge before a
+# release of pd. The removal checks of the resets are therefore false, and the release is timed
+# by the recovery checks against the next edge.
+set_false_path -hold -from [get_ports pd] -to [all_registers -async_pins]
+
 # The comparator fires on the falling clk edge and its decision is registered
 # at the next rising edge, so cmp arrives half a period plus the decision time
 # after the rising edge.

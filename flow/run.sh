@@ -3,8 +3,6 @@ set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
 work=${FLOW_WORK:-$root/build/flow}
-results=$work/results/sky130hd/sar_ctrl/base
-reports=$work/reports/sky130hd/sar_ctrl/base
 lib=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib
 
 export TMPDIR=/tmp
@@ -17,6 +15,9 @@ fail() {
 
 # stock flow, from a clean run folder
 mkdir -p "$work"
+work=$(cd "$work" && pwd)
+results=$work/results/sky130hd/sar_ctrl/base
+reports=$work/reports/sky130hd/sar_ctrl/base
 rm -rf -- "$work/logs" "$work/objects" "$work/reports" "$work/results"
 if ! make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
     > "$work/flow.log" 2>&1; then
@@ -49,6 +50,39 @@ for key in slow.setup_ns slow.hold_ns slow.antenna fast.setup_ns fast.hold_ns \
   [[ -n ${figures[$key]:-} ]] || fail "no $key in the timing logs"
 done
 
+# gate-level activity of the final netlist with the kit's cell models, read at the typical corner
+models=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+netlist=$results/6_final.v
+[[ -f $netlist ]] || fail "missing $netlist"
+if ! iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0.05 -s activity_tb -o "$work/activity.vvp" \
+    "$root/flow/activity_tb.sv" "$netlist" "$models/primitives.v" "$models/sky130_fd_sc_hd.v" \
+    > "$work/activity_build.log" 2>&1; then
+  cat "$work/activity_build.log" >&2
+  fail "gate-level build failed, see $work/activity_build.log"
+fi
+
+for mode in run pd idle; do
+  vcd=$work/activity_$mode.vcd
+  rm -f -- "$vcd"
+  if ! vvp -n "$work/activity.vvp" "+mode=$mode" "+vcd=$vcd" > "$work/activity_$mode.log" 2>&1; then
+    tail -n 20 "$work/activity_$mode.log" >&2
+    fail "gate-level simulation ($mode) failed, see $work/activity_$mode.log"
+  fi
+  [[ -s $vcd ]] || fail "no switching record $vcd"
+  log=$work/power_$mode.log
+  if ! FLOW_RESULTS=$results FLOW_LIBERTY=$lib/sky130_fd_sc_hd__tt_025C_1v80.lib FLOW_SCOPE=activity_tb/dut \
+      FLOW_VCD=$vcd openroad -no_init -no_splash -threads 1 -exit "$root/flow/activity.tcl" > "$log" 2>&1; then
+    tail -n 20 "$log" >&2
+    fail "power from activity ($mode) failed, see $log"
+  fi
+  while read -r _ key _ value; do
+    figures[$mode.$key]=$value
+  done < <(grep '^figure ' "$log")
+  for key in power_uw annotated_pct; do
+    [[ -n ${figures[$mode.$key]:-} ]] || fail "no $key in $log"
+  done
+done
+
 worst() {
   awk -v a="$1" -v b="$2" 'BEGIN { print (a + 0 < b + 0) ? a : b }'
 }
@@ -58,3 +92,8 @@ echo "slack_slow_ns = $(worst "${figures[slow.setup_ns]}" "${figures[slow.hold_n
 echo "slack_fast_ns = $(worst "${figures[fast.setup_ns]}" "${figures[fast.hold_ns]}")"
 echo "leakage_ua = ${figures[fast.leakage_ua]}"
 echo "power_uw = ${figures[typical.power_uw]}"
+echo "logic_power_uw = ${figures[run.power_uw]}"
+echo "logic_sleep_power_uw = ${figures[pd.power_uw]}"
+echo "logic_idle_power_uw = ${figures[idle.power_uw]}"
+echo "activity_annotated_pct = $(worst "$(worst "${figures[run.annotated_pct]}" "${figures[pd.annotated_pct]}")" \
+    "${figures[idle.annotated_pct]}")"

@@ -115,8 +115,9 @@ module sar_ctrl_tb;
   endtask
 
   // one conversion from the rising edge e0 on which start is seen, checked at each quarter cycle
-  // up to the cycle before stop; the code is checked from cycle 14
-  task automatic watch(input real e0, input real level, input int stop);
+  // up to the cycle before stop; the code is checked from cycle 14; a conversion that wakes the
+  // core from idle sleep has pre high through cycle 0
+  task automatic watch(input real e0, input real level, input int stop, input bit woke = 1'b0);
     logic [11:0] decisions;
     logic [10:0] expected_up;
     logic [10:0] expected_dn;
@@ -135,7 +136,8 @@ module sar_ctrl_tb;
               $sformatf("clkc %b at cycle %0.2f", clkc, position));
         check(valid === ((cycle == 14) ? 1'b1 : 1'b0),
               $sformatf("valid %b at cycle %0.2f", valid, position));
-        check(pre === 1'b0, $sformatf("pre %b at cycle %0.2f", pre, position));
+        check(pre === ((woke && cycle == 0) ? 1'b1 : 1'b0), $sformatf("pre %b at cycle %0.2f", pre, position));
+        check(doze === 1'b0, $sformatf("doze %b at cycle %0.2f", doze, position));
 
         made = (cycle >= 3 && cycle <= 13) ? cycle - 2 : 0;
         expected_up = '0;
@@ -200,6 +202,37 @@ module sar_ctrl_tb;
     check(pre === 1'b0, "pre still high four cycles after release");
     check($realtime >= released + 2 * Period && $realtime < released + 3 * Period + Period / 8,
           $sformatf("pre high for %0.2f ns after release", $realtime - released));
+  endtask
+
+  // a start high for one whole cycle, raised and dropped just after rising edges
+  task automatic pulse(input real level, output real e0);
+    @(posedge clk);
+    #2.0;
+    vin = level;
+    start = 1'b1;
+    @(posedge clk);
+    e0 = $realtime;
+    #2.0 start = 1'b0;
+  endtask
+
+  // idle sleep: doze high, resets closed, no precharge
+  task automatic asleep(input int count, input string where);
+    for (int cycle = 0; cycle < count; cycle++) begin
+      @(posedge clk);
+      #(Period / 4);
+      check(doze === 1'b1 && pre === 1'b0 && rst === 1'b1 && trk === 1'b1 && clkc === 1'b0
+            && valid === 1'b0 && up === '0 && dn === '0,
+            $sformatf("%s: doze %b pre %b rst %b trk %b clkc %b valid %b up %b dn %b", where, doze, pre,
+                      rst, trk, clkc, valid, up, dn));
+    end
+  endtask
+
+  // every output at rest, as in power-down
+  task automatic at_rest(input string where);
+    check(rst === 1'b1 && trk === 1'b1 && clkc === 1'b0 && valid === 1'b0 && up === '0 && dn === '0
+          && pre === 1'b0 && doze === 1'b0,
+          $sformatf("%s: rst %b trk %b clkc %b valid %b up %b dn %b pre %b doze %b", where, rst, trk, clkc,
+                    valid, up, dn, pre, doze));
   endtask
 
   real over_range[10] = '{-261.5, 261.5, -300.3, 300.3, -376.6, 376.6, -383.7, 383.7, -420.2, 420.2};
@@ -319,6 +352,105 @@ module sar_ctrl_tb;
       e0 = e0 + Cycles * Period;
     end
     idle(4, "after the held start");
+
+    // one-cycle start, converted exactly once
+    pulse(-133.4, e0);
+    watch(e0, -133.4, Cycles);
+    expected++;
+    idle(3, "after a one-cycle start");
+
+    // idle set between conversions: the core dozes at the next edge
+    @(negedge clk) idle_mode = 1'b1;
+    @(posedge clk);
+    #(Period / 4);
+    check(doze === 1'b1, "doze low one cycle after idle was set");
+    asleep(5, "idle sleep");
+
+    // idle cleared while dozing: one cycle of precharge, then awake
+    @(negedge clk) idle_mode = 1'b0;
+    @(posedge clk);
+    #(Period / 4);
+    check(doze === 1'b0 && pre === 1'b1, $sformatf("wake by idle: doze %b pre %b", doze, pre));
+    @(posedge clk);
+    #(Period / 4);
+    check(pre === 1'b0, "pre still high two cycles after idle was cleared");
+    idle(2, "after idle was cleared");
+    convert(55.5);
+    expected++;
+
+    // conversions in idle sleep, each woken by a one-cycle start; the core dozes at the edge that
+    // ends the conversion
+    idle_mode = 1'b1;
+    asleep(2, "idle sleep at the end of a conversion");
+    for (int index = 0; index < 3; index++) begin
+      level = 171.2 - 97.6 * index;
+      pulse(level, e0);
+      watch(e0, level, Cycles, 1'b1);
+      expected++;
+      asleep(3 + 5 * index, "idle sleep between conversions");
+    end
+
+    // start held high in idle sleep: back to back, woken once
+    @(negedge clk);
+    vin = 33.3;
+    start = 1'b1;
+    @(posedge clk);
+    e0 = $realtime;
+    for (int index = 0; index < 3; index++) begin
+      level = vin;
+      fork
+        watch(e0, level, Cycles, index == 0);
+        begin
+          wait_until(e0 + 2.25 * Period);
+          vin = 140.1 - 120.0 * index;
+          if (index == 2) #(10 * Period) start = 1'b0;
+        end
+      join
+      expected++;
+      e0 = e0 + Cycles * Period;
+    end
+    asleep(3, "idle sleep after the held start");
+
+    // start while asleep in power-down is dropped, and idle sleep resumes after the precharge
+    @(negedge clk) pd = 1'b1;
+    #1 at_rest("power-down from idle sleep");
+    idle(3, "power-down from idle sleep");
+    pulse(12.0, e0);
+    idle(3, "power-down after a start");
+    wake(released);
+    precharge(released);
+    @(posedge clk);
+    #(Period / 4);
+    check(doze === 1'b1, "doze low after the precharge in idle sleep");
+    asleep(3, "idle sleep after the release");
+
+    // power-down during the wake from idle sleep
+    pulse(-77.7, e0);
+    wait_until(e0 + Period / 2);
+    check(pre === 1'b1, "pre low in the wake cycle");
+    pd = 1'b1;
+    #1 at_rest("power-down in the wake cycle");
+    idle(4, "power-down in the wake cycle");
+    idle_mode = 1'b0;
+
+    // pd released in the high half of the clock, then raised again during the precharge
+    @(posedge clk);
+    #(Period / 5);
+    pd = 1'b0;
+    released = $realtime;
+    wait_until(released + 1.5 * Period);
+    check(pre === 1'b1, "pre low during the precharge");
+    pd = 1'b1;
+    #1 at_rest("power-down during the precharge");
+    idle(3, "power-down during the precharge");
+    @(posedge clk);
+    #(Period / 5);
+    pd = 1'b0;
+    released = $realtime;
+    precharge(released);
+    idle(2, "after a release in the high half");
+    convert(-0.6);
+    expected++;
 
     check(conversions == expected, $sformatf("%0d conversions checked, %0d started", conversions, expected));
     $display("%0d checks over %0d conversions", checks, conversions);
