@@ -48,3 +48,34 @@ def test_failed_build_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(logic, "BUILD", tmp_path)
     with pytest.raises(logic.LogicError, match="iverilog exited"):
         logic.bench("no_such_bench", "failures")
+
+
+# kit cell models
+def test_cell_models_in_order(monkeypatch, tmp_path):
+    folder = tmp_path / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
+    folder.mkdir(parents=True)
+    for name in ("sky130_fd_sc_hd.v", "primitives.v"):
+        (folder / name).write_text("")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    assert logic.cell_models() == [str(folder / "primitives.v"), str(folder / "sky130_fd_sc_hd.v")]
+
+
+def test_cell_models_without_pdk_root_fail(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(logic.LogicError, match="PDK_ROOT"):
+        logic.cell_models()
+
+
+def test_cell_models_of_a_missing_kit_fail(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(logic.LogicError, match="missing cell models"):
+        logic.cell_models()
+
+
+def test_cell_models_with_one_file_missing_fail(monkeypatch, tmp_path):
+    folder = tmp_path / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
+    folder.mkdir(parents=True)
+    (folder / "primitives.v").write_text("")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(logic.LogicError, match="sky130_fd_sc_hd.v"):
+        logic.cell_models()

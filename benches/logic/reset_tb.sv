@@ -84,6 +84,12 @@ module reset_tb;
     tally("raw", 64'(raw), 12, when);
     tally("drive", 64'(drive), 28, when);
     tally("result", 64'(result), 20, when);
+
+    // an unknown gate enable would reach every flop behind it
+    tally("clock_live", 64'(dut.clock_live), 1, when);
+    tally("clock_busy", 64'(dut.clock_busy), 1, when);
+    tally("clock_result", 64'(dut.clock_result), 1, when);
+    tally("clock_step", 64'(dut.clock_step), 11, when);
   endtask
 
   task automatic probe_cycles(input int count, input string when);
@@ -120,6 +126,20 @@ module reset_tb;
     @(negedge clk) pd = 1'b0;
     #1 probe("just after the second release");
     probe_cycles(8, "after the second release");
+
+    // idle sleep, a wake by start, and power-down while dozing
+    @(negedge clk) idle = 1'b1;
+    @(negedge clk) start = 1'b1;
+    @(posedge clk) #(Period / 4) start = 1'b0;
+    probe_cycles(20, "conversion into idle sleep");
+    @(negedge clk) start = 1'b1;
+    @(posedge clk) #(Period / 4) start = 1'b0;
+    probe_cycles(20, "wake from idle sleep");
+    #(Period / 3) pd = 1'b1;
+    #1 probe("power-down while dozing");
+    probe_cycles(4, "power-down from idle sleep");
+    #(Period / 3) pd = 1'b0;
+    probe_cycles(6, "release into idle sleep");
 
     $display("%0d probes of every output", probes);
     $display("unknown_outputs = %0d", unknown_outputs);
