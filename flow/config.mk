@@ -24,9 +24,11 @@ export PLACE_DENSITY = 0.55
 export DONT_BUFFER_PORTS = 1
 
 # clock tree
-# Every gated clock net has a few sinks at most, and the stock choice of clkbuf_16 for every
-# level made the tree the largest part of the logic's power.
-export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load \
+# Every gated clock net has a few sinks at most. The stock tree used clkbuf_16 at every level
+# and added delay buffers to balance the latency under each clock gate, which made the tree the
+# largest part of the logic's power. Small buffers and no balancing leave skew that the
+# hold repair covers at far less cost.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load -no_insertion_delay \
     -buf_list sky130_fd_sc_hd__clkbuf_1 -root_buf sky130_fd_sc_hd__clkbuf_1
 
 # repair

@@ -7,6 +7,9 @@ set budget [expr {0.2 * $period}]
 # clocks
 create_clock -name clk -period $period [get_ports clk]
 
+# The clock gates pass clk through to their gated nets, so those nets carry clk itself and need no
+# clock of their own. The gates' enables are timed by the clock-gating cell's own setup and hold.
+
 # clkc is fire_edge xor fire_copy. The generated clock is placed on the xor
 # output because one on a register output stops the clock tree builder.
 proc clkc_gate {} {

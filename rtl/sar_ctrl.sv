@@ -158,7 +158,14 @@ module sar_ctrl (
     return sum;
   endfunction
 
-  assign total = weight_sum(up, cmp);
+  // The adder sees the decisions only in cycle 13, the one cycle whose sum is registered, so it
+  // stays still through the search.
+  logic [10:0] decided;
+  logic        last;
+
+  assign decided = up & {11{cycle == 4'd13}};
+  assign last    = cmp & (cycle == 4'd13);
+  assign total   = weight_sum(decided, last);
   assign corrected = total - 9'(Offset);
 
   always_ff @(posedge clock_result or posedge pd) begin
