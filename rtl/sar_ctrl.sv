@@ -38,10 +38,12 @@ module sar_ctrl (
   logic       go;
   logic       ending;
 
-  logic clock_live;
-  logic clock_busy;
-  logic clock_result;
-  logic [10:0] clock_step;
+  localparam int Groups = 4;
+
+  logic             clock_live;
+  logic             clock_busy;
+  logic             clock_result;
+  logic [Groups-1:0] clock_group;
 
   // clock gates
   // The live clock stops only in power-down, where every flop is held in reset. Its gate is
@@ -55,12 +57,15 @@ module sar_ctrl (
   sky130_fd_sc_hd__dlclkp_1 result_gate (.CLK(clock_busy), .GATE(cycle == 4'd13),
                                          .GCLK(clock_result));
 
-  // each decision pair is clocked at its own step and at the clear in cycle 13
-  for (genvar bit_index = 0; bit_index < Steps - 1; bit_index++) begin : step_gates
-    sky130_fd_sc_hd__dlclkp_1 step_gate (
+  // The decisions are clocked in four groups of steps (cycles 2 to 4, 5 to 7, 8 to 10, 11 and
+  // 12) and at the clear in cycle 13. Fewer gates on the busy clock cost less than the extra
+  // edges that the grouped flops see.
+  for (genvar group = 0; group < Groups; group++) begin : group_gates
+    sky130_fd_sc_hd__dlclkp_1 group_gate (
         .CLK (clock_busy),
-        .GATE(cycle == 4'(Steps - bit_index) || cycle == 4'd13),
-        .GCLK(clock_step[bit_index])
+        .GATE((cycle >= 4'(2 + 3 * group) && cycle <= 4'(4 + 3 * group) && cycle <= 4'd12)
+              || cycle == 4'd13),
+        .GCLK(clock_group[group])
     );
   end
 
@@ -134,13 +139,16 @@ module sar_ctrl (
 
   // successive approximation register
   for (genvar bit_index = 0; bit_index < Steps - 1; bit_index++) begin : decisions
-    always_ff @(posedge clock_step[bit_index] or posedge pd) begin
+    always_ff @(posedge clock_group[(Steps - 2 - bit_index) / 3] or posedge pd) begin
       if (pd) begin
         up[bit_index] <= 1'b0;
         dn[bit_index] <= 1'b0;
-      end else begin
-        up[bit_index] <= cycle != 4'd13 && cmp;
-        dn[bit_index] <= cycle != 4'd13 && !cmp;
+      end else if (cycle == 4'd13) begin
+        up[bit_index] <= 1'b0;
+        dn[bit_index] <= 1'b0;
+      end else if (cycle == 4'(Steps - bit_index)) begin
+        up[bit_index] <= cmp;
+        dn[bit_index] <= !cmp;
       end
     end
   end
@@ -159,13 +167,21 @@ module sar_ctrl (
   endfunction
 
   // The adder sees the decisions only in cycle 13, the one cycle whose sum is registered, so it
-  // stays still through the search.
-  logic [10:0] decided;
-  logic        last;
+  // stays still through the search. The isolating gates are kit cells because synthesis
+  // otherwise moves the condition behind the adder.
+  logic [Steps-2:0] decided;
+  logic             last;
+  logic             summing;
 
-  assign decided = up & {11{cycle == 4'd13}};
-  assign last    = cmp & (cycle == 4'd13);
-  assign total   = weight_sum(decided, last);
+  assign summing = cycle == 4'd13;
+
+  for (genvar bit_index = 0; bit_index < Steps - 1; bit_index++) begin : isolation
+    sky130_fd_sc_hd__and2_1 isolate (.A(up[bit_index]), .B(summing), .X(decided[bit_index]));
+  end
+
+  sky130_fd_sc_hd__and2_1 isolate_last (.A(cmp), .B(summing), .X(last));
+
+  assign total = weight_sum(decided, last);
   assign corrected = total - 9'(Offset);
 
   always_ff @(posedge clock_result or posedge pd) begin

@@ -89,7 +89,7 @@ module reset_tb;
     tally("clock_live", 64'(dut.clock_live), 1, when);
     tally("clock_busy", 64'(dut.clock_busy), 1, when);
     tally("clock_result", 64'(dut.clock_result), 1, when);
-    tally("clock_step", 64'(dut.clock_step), 11, when);
+    tally("clock_group", 64'(dut.clock_group), 4, when);
   endtask
 
   task automatic probe_cycles(input int count, input string when);
