@@ -26,6 +26,7 @@ module sar_ctrl (
                                             8'd8, 8'd5, 8'd3, 8'd2, 8'd1, 8'd1};
 
   logic [3:0] cycle;
+  logic [15:0] phase;
   logic       busy;
   logic [1:0] hold_off;
   logic       dozing;
@@ -45,6 +46,12 @@ module sar_ctrl (
   logic             clock_result;
   logic [Groups-1:0] clock_group;
 
+  // The cycle is decoded once into one line a cycle. Windows of the count are read as ors of
+  // these lines, because a magnitude compare maps to half adders that switch every cycle.
+  for (genvar index = 0; index < 16; index++) begin : decode
+    assign phase[index] = cycle == 4'(index);
+  end
+
   // clock gates
   // The live clock stops only in power-down, where every flop is held in reset. Its gate is
   // transparent while clk is low, so the first rising edge after a release still arrives.
@@ -54,8 +61,7 @@ module sar_ctrl (
   // so a start is never read behind a closed gate.
   sky130_fd_sc_hd__dlclkp_1 busy_gate (.CLK(clock_live), .GATE(busy), .GCLK(clock_busy));
 
-  sky130_fd_sc_hd__dlclkp_1 result_gate (.CLK(clock_busy), .GATE(cycle == 4'd13),
-                                         .GCLK(clock_result));
+  sky130_fd_sc_hd__dlclkp_1 result_gate (.CLK(clock_busy), .GATE(phase[13]), .GCLK(clock_result));
 
   // The decisions are clocked in four groups of steps (cycles 2 to 4, 5 to 7, 8 to 10, 11 and
   // 12) and at the clear in cycle 13. Fewer gates on the busy clock cost less than the extra
@@ -63,8 +69,7 @@ module sar_ctrl (
   for (genvar group = 0; group < Groups; group++) begin : group_gates
     sky130_fd_sc_hd__dlclkp_1 group_gate (
         .CLK (clock_busy),
-        .GATE((cycle >= 4'(2 + 3 * group) && cycle <= 4'(4 + 3 * group) && cycle <= 4'd12)
-              || cycle == 4'd13),
+        .GATE(|phase[4+3*group:2+3*group] || phase[13]),
         .GCLK(clock_group[group])
     );
   end
@@ -76,7 +81,7 @@ module sar_ctrl (
   end
 
   assign ready  = hold_off == 2'd0;
-  assign ending = busy && cycle == 4'd15;
+  assign ending = busy && phase[15];
   assign go     = start && ready && (!busy || ending);
 
   // idle sleep: the core powers down once a conversion has ended with the resets closed, and a
@@ -111,7 +116,7 @@ module sar_ctrl (
   // resets open from the falling edge of cycle 1 to that of cycle 14
   always_ff @(negedge clock_busy or posedge pd) begin
     if (pd) reset_closed <= 1'b1;
-    else reset_closed <= ~(busy && cycle >= 4'd1 && cycle <= 4'd13);
+    else reset_closed <= ~(busy && |phase[13:1]);
   end
 
   assign rst = reset_closed;
@@ -119,7 +124,7 @@ module sar_ctrl (
   // sampled halves released at cycle 2, tracking again from cycle 14
   always_ff @(posedge clock_busy or posedge pd) begin
     if (pd) tracking <= 1'b1;
-    else tracking <= ~(busy && cycle >= 4'd1 && cycle <= 4'd12);
+    else tracking <= ~(busy && |phase[12:1]);
   end
 
   assign trk = tracking;
@@ -127,7 +132,7 @@ module sar_ctrl (
   // comparator clock: high from each falling edge of cycles 2 to 13 to the next rising edge
   always_ff @(negedge clock_busy or posedge pd) begin
     if (pd) fire_edge <= 1'b0;
-    else if (busy && cycle >= 4'd2 && cycle <= 4'd13) fire_edge <= ~fire_edge;
+    else if (busy && |phase[13:2]) fire_edge <= ~fire_edge;
   end
 
   always_ff @(posedge clock_busy or posedge pd) begin
@@ -143,10 +148,10 @@ module sar_ctrl (
       if (pd) begin
         up[bit_index] <= 1'b0;
         dn[bit_index] <= 1'b0;
-      end else if (cycle == 4'd13) begin
+      end else if (phase[13]) begin
         up[bit_index] <= 1'b0;
         dn[bit_index] <= 1'b0;
-      end else if (cycle == 4'(Steps - bit_index)) begin
+      end else if (phase[Steps-bit_index]) begin
         up[bit_index] <= cmp;
         dn[bit_index] <= !cmp;
       end
@@ -173,7 +178,7 @@ module sar_ctrl (
   logic             last;
   logic             summing;
 
-  assign summing = cycle == 4'd13;
+  assign summing = phase[13];
 
   for (genvar bit_index = 0; bit_index < Steps - 1; bit_index++) begin : isolation
     sky130_fd_sc_hd__and2_1 isolate (.A(up[bit_index]), .B(summing), .X(decided[bit_index]));
@@ -198,7 +203,7 @@ module sar_ctrl (
 
   always_ff @(posedge clock_busy or posedge pd) begin
     if (pd) valid <= 1'b0;
-    else valid <= busy && cycle == 4'd13;
+    else valid <= busy && phase[13];
   end
 
 endmodule
