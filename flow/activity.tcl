@@ -1,3 +1,5 @@
+source [file join [file dirname [info script]] annotation.tcl]
+
 set results $::env(FLOW_RESULTS)
 
 read_db $results/6_final.odb
@@ -16,23 +18,12 @@ proc figure {name value {form %.4g}} {
 report_power
 report_activity_annotation -report_unannotated
 
-# annotated share: pins read from the record over every pin that the report counts
 with_output_to_variable annotation { report_activity_annotation }
-set pins 0
-set recorded ""
-foreach line [split $annotation "\n"] {
-  if {[regexp {^\s*(\w+)\s+(\d+)\s*$} $line -> source count]} {
-    incr pins $count
-    if {$source eq "vcd"} { set recorded $count }
-  }
-}
-if {$recorded eq "" || $pins == 0} {
-  error "no pin counts in the activity annotation report"
-}
+set share [annotated_share $annotation]
 
 # power from the switching record
 lassign [sta::design_power [sta::cmd_scene]] internal switching leakage total
 figure internal_uw [expr {$internal * 1e6}]
 figure switching_uw [expr {$switching * 1e6}]
 figure power_uw [expr {$total * 1e6}]
-figure annotated_pct [expr {100.0 * $recorded / $pins}] %.1f
+figure annotated_pct $share %.1f

@@ -1,4 +1,6 @@
+import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 import pytest
@@ -79,3 +81,35 @@ def test_cell_models_with_one_file_missing_fail(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(logic.LogicError, match="sky130_fd_sc_hd.v"):
         logic.cell_models()
+
+
+# annotated share of the flow's power script
+ANNOTATION = ROOT / "flow" / "annotation.tcl"
+
+
+def annotated_share(report):
+    # tclsh reading its script from stdin exits 0 on an error, so the script is a file
+    with tempfile.TemporaryDirectory() as folder:
+        script = Path(folder) / "share.tcl"
+        script.write_text(f"source {{{ANNOTATION}}}\nputs [annotated_share {{{report}}}]\n")
+        return subprocess.run(["tclsh", str(script)], capture_output=True, text=True)
+
+
+def test_share_known_answer():
+    done = annotated_share("vcd          900\nunannotated    100\nUnannotated pins:\n")
+    assert done.returncode == 0 and float(done.stdout) == pytest.approx(90.0)
+
+
+def test_share_counts_every_source_in_either_order():
+    done = annotated_share("unannotated 300\nvcd 100\n")
+    assert float(done.stdout) == pytest.approx(25.0)
+
+
+def test_share_of_a_full_record():
+    assert float(annotated_share("vcd 1211\nunannotated 0\n").stdout) == pytest.approx(100.0)
+
+
+@pytest.mark.parametrize("report", ["", "unannotated 1211\n", "vcd many\nunannotated 0\n"])
+def test_share_without_a_record_fails(report):
+    done = annotated_share(report)
+    assert done.returncode != 0 and "no pin counts" in done.stderr
