@@ -25,25 +25,24 @@ module sar_ctrl (
   localparam logic [Steps*8-1:0] Weights = {8'd144, 8'd89, 8'd55, 8'd34, 8'd21, 8'd13,
                                             8'd8, 8'd5, 8'd3, 8'd2, 8'd1, 8'd1};
 
-  logic [3:0] cycle;
-  logic [15:0] phase;
-  logic       busy;
-  logic [1:0] hold_off;
-  logic       dozing;
-  logic       waking;
-  logic       fire_edge;
-  logic       fire_copy;
-  logic       reset_closed;
-  logic       tracking;
-  logic       ready;
-  logic       go;
-  logic       ending;
-
   localparam int Groups = 4;
 
-  logic             clock_live;
-  logic             clock_busy;
-  logic             clock_result;
+  logic [3:0]        cycle;
+  logic [15:0]       phase;
+  logic              busy;
+  logic [1:0]        hold_off;
+  logic              dozing;
+  logic              waking;
+  logic              fire_edge;
+  logic              fire_copy;
+  logic              reset_closed;
+  logic              tracking;
+  logic              ready;
+  logic              go;
+  logic              ending;
+  logic              clock_live;
+  logic              clock_busy;
+  logic              clock_result;
   logic [Groups-1:0] clock_group;
 
   // The cycle is decoded once into one line a cycle. Windows of the count are read as ors of

@@ -19,7 +19,7 @@ Three levels of gates are placed. The power gate stops everything while pd is hi
 
 Edge k of a conversion is the rising edge k cycles after the edge on which start is seen (edge 0). The cycle counter wraps to zero at edge 16 and rests there while busy is low, so it needs no clock outside a conversion. Every window of the count is read from a one-hot decode of the counter (phase), because a magnitude compare maps to half adders that switch on every edge. The correction adder is fed through kit AND cells that pass the decisions only in cycle 13, the one cycle whose sum is registered. Synthesis would otherwise move that condition behind the adder, which then switches at every decision.
 
-A start is never read behind a closed gate. busy is on the live clock, so a start that arrives while the core is idle or in idle sleep sets busy at edge 0, and the busy gate passes edge 1, the first edge at which any conversion register changes. Likewise idle and its clearing are read on the live clock. In power-down every flop is held in its asynchronous reset, so the power gate stops even the live clock. Its latch is transparent while clk is low, so the first rising edge after a release of pd reaches hold_off, as it did before gating. The wake bench (`signoff sim signoff/fibsar.toml wake --corner tt --out build/logic/wake2`, extracted fib_dac and sampler, comparator and cm_gen as schematics) gives a first code 1076.4 ns after release, unchanged.
+A start is never read behind a closed gate. busy is on the live clock, so a start that arrives while the core is idle or in idle sleep sets busy at edge 0, and the busy gate passes edge 1, the first edge at which any conversion register changes. Likewise idle and its clearing are read on the live clock. In power-down every flop is held in its asynchronous reset, so the power gate stops even the live clock. Its latch is transparent while clk is low, so the first rising edge after a release of pd reaches hold_off, as it did before gating. The wake bench (`signoff sim signoff/fibsar.toml wake --corner tt --out build/logic/wake3`, commit 69adccb, extracted fib_dac and sampler with the comparator and cm_gen as schematics) gives a first code 1076.4 ns after release, unchanged.
 
 The comparator clock clkc stays the exclusive-or of fire_edge and fire_copy. A clock-gating cell on the inverted busy clock was tried and dropped, because its latch has no reset and holds an unknown or stale enable while the busy clock rests high, which can leave clkc high after power-down.
 
