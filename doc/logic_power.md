@@ -8,8 +8,7 @@ Three levels of gates are placed. The power gate stops everything while pd is hi
 
 | Gate | Clocked from | Enable | Registers | Edges that pass |
 |---|---|---|---|---|
-| power_gate | clk | pd low | none directly (the live clock) | every edge while pd is low |
-| live clock | power_gate | | hold_off, dozing (doze), waking, busy | every edge while pd is low |
+| power_gate | clk | pd low | hold_off, dozing (doze), waking, busy, on the live clock | every edge while pd is low |
 | busy_gate | live clock | busy | cycle, tracking (trk), reset_closed (rst), fire_edge, fire_copy, valid | edges 1 to 16 of a conversion |
 | group_gates[0] | busy clock | cycle 2 to 4 or 13 | up[10:8], dn[10:8] | 4 of 16 |
 | group_gates[1] | busy clock | cycle 5 to 7 or 13 | up[7:5], dn[7:5] | 4 of 16 |
@@ -44,7 +43,7 @@ Gating then raised the clock insertion delay to about 3 ns, more than the 1.0 ns
 
 ## Clock tree
 
-The stock clock tree synthesis put a clkbuf_16 root and leaf buffers on each of the 16 gated nets, most of which have two to five sinks, and added delay buffers to balance the latency under every gate. The flow now builds the tree from clkbuf_1 only and without latency balancing (CTS_ARGS in flow/config.mk), which leaves 21 clock buffers. The skew between gated nets is left to the hold repair, which costs a few delay cells on data paths rather than some 45 buffers on clock nets that switch on every edge.
+The stock clock tree synthesis put a clkbuf_16 root and leaf buffers on every gated net, most of which have two to five sinks (67 clkbuf_16 with one gate per decision pair), and added delay buffers to balance the latency under every gate. The flow now builds the tree from clkbuf_1 only and without latency balancing (CTS_ARGS in flow/config.mk), which leaves 21 clock buffers. The skew between gated nets is left to the hold repair, which costs a few delay cells on data paths rather than some 45 buffers on clock nets that switch on every edge.
 
 ## Power from activity
 
@@ -58,7 +57,7 @@ flow/run.sh simulates the flow's final netlist (6_final.v) in Icarus with the ki
 
 activity_annotated_pct is the share of the netlist's pins that the VCD annotated (report_activity_annotation), the lowest of the three cases. A figure that can't be read stops the script with an error.
 
-The figures below are from the flow bench (`signoff sim signoff/fibsar.toml flow --corner tt --out build/logic/sig_flow`, routed netlist of commit 69adccb with its extracted parasitics, gate-level activity, tt Liberty). The column before gating is the routed netlist of commit a159b40 (run folder build/logic/flow_base), put through the same testbench and power script by hand.
+The figures below are from the flow bench (`signoff sim signoff/fibsar.toml flow --corner tt --out build/logic/sig_flow2`, routed netlist of commit 3a22218 with its extracted parasitics, gate-level activity, tt Liberty). The column before gating is the routed netlist of commit a159b40 (run folder build/logic/flow_base), put through the same testbench and power script by hand.
 
 | Figure | Before gating | After |
 |---|---|---|
@@ -99,4 +98,4 @@ The logic_power row (at most 30 µW at 1 MS/s) is not met. Each attempt below is
 | build/logic/flow6 | denser placement (CORE_UTILIZATION 50, PLACE_DENSITY 0.75), not kept because routing took twice as long | 45.77 | 0.4153 |
 | build/logic/flow7 | clock tree synthesis limited to the net clk, so the gates drive their nets with no buffer, not kept because the gated nets then get no tree | 41.09 | 0.4179 |
 
-The row is out of reach for this register set at 16 MHz. A flip-flop of the kit dissipates about 41 fJ in its clock pin on every cycle (tt Liberty), 0.66 µW at 16 MHz, whether or not it changes, and a dlclkp_1 about 26 fJ, 0.42 µW. At 1 MS/s back to back, the live and busy clocks run on every edge, so the ten flops on them, the two gates that make them and the clock pins of the five group gates cost about 23 µW with their nets before any decision, sum or output switches. The best figure of the design as committed is 46.36 µW (build/logic/sig_flow), and 41.09 µW with no clock tree under the gates.
+The row is out of reach for this register set at 16 MHz. A flip-flop of the kit dissipates about 41 fJ in its clock pin on every cycle (tt Liberty), 0.66 µW at 16 MHz, whether or not it changes, and a dlclkp_1 about 26 fJ, 0.42 µW. At 1 MS/s back to back, the live and busy clocks run on every edge, so the ten flops on them, the two gates that make them and the clock pins of the five group gates cost about 23 µW with their nets before any decision, sum or output switches. The best figure of the design as committed is 46.36 µW (build/logic/sig_flow2), and 41.09 µW with no clock tree under the gates.
