@@ -18,6 +18,19 @@ export FAST_LIB_FILES = $(SKY130_LIB)/sky130_fd_sc_hd__ff_100C_1v95.lib
 export CORE_UTILIZATION = 35
 export PLACE_DENSITY = 0.55
 
+# The stock port buffering picks the delay cell clkdlybuf4s15_1 for every port, which
+# accounted for the delay buffers of earlier netlists. The ports are timed against their
+# stated loads and delays, so no port buffer is placed.
+export DONT_BUFFER_PORTS = 1
+
+# clock tree
+# Every gated clock net has a few sinks at most. The stock tree used clkbuf_16 at every level
+# and added delay buffers to balance the latency under each clock gate, which made the tree the
+# largest part of the logic's power. Small buffers and no balancing leave skew that the
+# hold repair covers at far less cost.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load -no_insertion_delay \
+    -buf_list sky130_fd_sc_hd__clkbuf_1 -root_buf sky130_fd_sc_hd__clkbuf_1
+
 # repair
 export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.1
