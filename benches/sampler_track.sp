@@ -18,12 +18,12 @@ vground vss 0 0
 vreference reference 0 {vref}
 rreference reference vref 10
 
-* common mode generator, awake, with no precharge
+* common mode generator, awake, with no precharge and out of idle sleep (doze low)
 vpower power 0 0
 rpower power pd 100
 vprecharge precharge 0 0
 rprecharge precharge pre 100
-xcm vdd vss pd pre vcm cm_gen
+xcm vdd vss pd pre vss vcm cm_gen
 
 * 31/64 MHz full-scale sine through 200 ohm, phase zero at the first sampling instant
 * The instants step by 31/64 of a period, so the 32 of them land on 32 different 64ths of the

@@ -134,3 +134,70 @@ The first cut was then reviewed as netlists and benches, with its CI run repeate
      - minor
      - None in the logic. A start held high through the release converts once pre has fallen, and the datasheet states that a pulse during the precharge is ignored.
      - logic (start held high through power-down and release)
+
+The plan beyond the specification (its steps 1 and 2, the whole analog core drawn with less current, and the modes with the power of the whole IP) was reviewed in the same way, against the drawn core and the logic's routed netlist, with concrete sequences and budgets worked through. Step 2 is built. Step 1 (findings B2 and B4 and the comparator's kick and the vcm dip) and step 3 (the ten-bit study) are not built yet, and their items stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - D1. The routed logic draws 88.6 uW at 1 MS/s and 65.3 uW in power-down, because its clock keeps running there, so the sleeping converter draws about 36 uA in its logic against 14 nA in its analog blocks. The netlist holds 50 hold-repair delay buffers among 53 flip-flops
+     - serious
+     - The kit's clock-gating cell stops the logic's clock in power-down and idle sleep, and gates below it clock the busy registers, each group of decision registers and the result registers only in their cycles. 52 of the 53 delay cells were the stock flow's port buffers, not hold repair; no port buffer is placed now, and 8 delay cells remain. The flow bench gives 46.36 uW at 1 MS/s, 0.416 uW in power-down and 6.95 uW in idle sleep at tt from gate-level activity. The 30 uW row is not met; it stands in signoff/pending with the records of its attempts (Logic power, section Attempts on logic_power).
+     - flow bench (rows logic_power, logic_sleep_power, logic_idle_power, logic_activity_annotated, flow_slack_slow, flow_slack_fast)
+   * - B1. Idle sleep that powers down at cycle 14 holds vcm about 25 mV low, and the foot switch of the precharge leaks about 2 nA into vcm at ff_hot over a long idle
+     - serious
+     - doze rises at cycle 16, once the resets have closed. cm_gen opens its header and a new foot switch, so vcm stays on its decoupler, and every wake fires one cycle of precharge before sampling. The leakage budget comes from idle_leak: vcm drifts by 2.0 mV over the longest idle of 100 us at ff_hot. The idle bench gives a code error of 0 LSB and a first code 877.9 ns after the start edge at every corner.
+     - idle at every corner (rows idle_code and idle_first_code), idle_leak and the 100 kS/s and 10 kS/s records of make idle-records (Idle sleep)
+   * - B3. A gated clock can lose a start, and a synchroniser on pd's release moves the first code of the wake bench to 1201.4 ns
+     - serious
+     - hold_off, dozing, waking and busy stay on the clock that runs whenever pd is low, and busy opens the busy gate from start at edge 0, so edge 1 reaches the conversion registers. pd is latched by the power gate and needs no synchroniser. The wake bench gives 1076.4 ns, unchanged.
+     - logic bench (start while asleep, a one-cycle start, pd released between edges, idle set and cleared between conversions, pd during a wake), the reset test on the gated clocks, wake (row wake_time)
+   * - B5. The long transients of idle sleep would cost about 400 CPU-seconds a conversion and a corner in CI
+     - serious
+     - CI runs the idle bench, which starts in doze from the held state that the leakage leaves, set by .ic, and computes the current at 100 kS/s and 10 kS/s from the doze current and the charge per woken conversion. make idle-records runs the real low-rate records, whose currents agree with the computed ones within 0.2 %. The transistor sine runs once a corner (see the last minor point).
+     - CPU time of every bench run, printed by .ci/run (CPU times); make idle-records (Idle sleep)
+   * - B2. The current goal can't come from the divider alone, and a weaker divider breaks the precharge
+     - serious
+     - Not built yet: it belongs to the analog core's current cut (step 1 of the plan beyond the specification).
+     - Not built yet (pending)
+   * - B4. Drawing the comparator consumes its offset and decision-time rows, which hold little margin
+     - serious
+     - Not built yet: the comparator is re-centred and drawn in step 1 of the plan beyond the specification.
+     - Not built yet (pending, with comparator_offset_sigma)
+   * - A VCD of the RTL lacks the synthesised net names, so the timing tool falls back to default activity
+     - minor
+     - The activity comes from the routed netlist simulated in Icarus with the kit's cell models, and the flow prints the share of pins that it annotated (100 % in all three cases).
+     - flow bench (row logic_activity_annotated)
+   * - A mode input read by a gated clock can't be cleared while that clock is stopped
+     - minor
+     - idle is read on the live clock, which runs whenever pd is low.
+     - logic bench (idle set and cleared between conversions, idle cleared while dozing)
+   * - A foot switch added to hold vcm shifts the match between the main and the precharge divider
+     - minor
+     - The foot switch is the precharge foot scaled by 1/30 (1.33 um), and the lower precharge resistor is drawn 0.06 um short (11.94 um), so the two levels agree within 0.54 mV at every corner. cm_gen is not drawn yet, so the segment drawn short is a schematic size.
+     - cm_settle at every corner
+   * - The input common mode is stated only at 0.6 V
+     - minor
+     - The datasheet states 0.5 V to 0.7 V.
+     - common_mode at every corner (row common_mode_code)
+   * - The reference's charge per conversion and the source impedance that holds were not stated
+     - minor
+     - The datasheet states 3.72 pC to 4.42 pC per conversion and a source of up to 1 kOhm with no decoupling.
+     - reference at every corner (rows reference_code, reference_source, reference_charge)
+   * - CI runs the transistor sine twice at each corner
+     - minor
+     - The model's sine comparison reads the sine bench's own codes and input, so the transistor sine runs once a corner.
+     - sine (rows sine_sndr and model_sine_agreement)
+   * - The comparator kicks the summing nodes by up to 0.2 V in common mode, and vcm dips by about 25 mV at each sampling instant
+     - minor
+     - Not built yet: both concern the comparator and cm_gen as drawn, and the divider's current (step 1).
+     - Not built yet (pending)
+   * - Ten bits need 15 Fibonacci steps and a faster clock, and the 8-bit logic can't force a decision
+     - minor
+     - Not built yet: the ten-bit study (step 3).
+     - Not built yet (pending)

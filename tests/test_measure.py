@@ -22,6 +22,10 @@ def test_levels_exact_codes_and_current():
     assert [found[f"code{index}"] for index in range(8)] == [8, 42, 76, 110, 145, 179, 213, 247]
     assert found["code_error_lsb"] == 0
     assert found["supply_current_ua"] == pytest.approx(15.0, rel=1e-6)
+    # 10 uA from vdd at 1.8 V and 5 uA from vref at 1.2 V; a swap of the sources gives 21 uW
+    assert found["vdd_current_ua"] == pytest.approx(10.0, rel=1e-6)
+    assert found["vref_current_ua"] == pytest.approx(5.0, rel=1e-6)
+    assert found["analog_power_uw"] == pytest.approx(24.0, rel=1e-6)
 
 
 @pytest.mark.parametrize("case", ["levels_worst_first.dat", "levels_worst_last.dat"])

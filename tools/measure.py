@@ -137,6 +137,11 @@ def levels(columns, vdd, vref, expected=8):
     figures["code_error_lsb"] = max(abs(code - ideal) for _, ideal, code, _ in done)
     time, current = supply_current(columns)
     figures["supply_current_ua"] = average(time, current, done[0][3], done[-1][3]) * 1e6
+    # the same window split by source, and the analog power that the two draw at their own levels
+    time, supply, reference = source_currents(columns)
+    figures["vdd_current_ua"] = average(time, supply, done[0][3], done[-1][3]) * 1e6
+    figures["vref_current_ua"] = average(time, reference, done[0][3], done[-1][3]) * 1e6
+    figures["analog_power_uw"] = vdd * figures["vdd_current_ua"] + vref * figures["vref_current_ua"]
     return figures
 
 

@@ -1,13 +1,14 @@
 # fibsar datasheet
 
-fibsar is an 8-bit, 1 MS/s differential successive-approximation ADC in SKY130 for the baseband of a duty-cycled radio receiver. Its DAC is the capacitive form of the Fibonacci-weighted ladder, built from cap_mim_m3_1 units. It draws no static current and needs no bias, so the converter can start a conversion 200 ns after power-down release and deliver a correct first code 1076.4 ns after release. Twelve comparisons with Fibonacci step weights (144 down to 1, in half-LSB units) leave every step a correctable range, and a correction adder in the logic removes early decision errors.
+fibsar is an 8-bit, 1 MS/s differential successive-approximation ADC in SKY130 for the baseband of a duty-cycled radio receiver. Its DAC is the capacitive form of the Fibonacci-weighted ladder, built from cap_mim_m3_1 units. It draws no static current and needs no bias, so the converter can start a conversion 200 ns after power-down release and deliver a correct first code 1076.4 ns after release. Between conversions it can doze in idle sleep, holding its common-mode level, and wake on the next start with a first code 877.9 ns after the start edge. Twelve comparisons with Fibonacci step weights (144 down to 1, in half-LSB units) leave every step a correctable range, and a correction adder in the logic removes early decision errors.
 
 | Parameter | Value |
 |---|---|
 | Resolution | 8 bits |
 | Sample rate | 1 MS/s with a 16 MHz clock, 16 cycles a conversion |
 | Full scale | ±1.2 V differential (vref = 1.2 V), one LSB is 9.375 mV |
-| Input common mode | 0.6 V (vref/2) |
+| Input common mode | 0.5 V to 0.7 V, nominal 0.6 V (vref/2) |
+| Reference | 1.2 V, 3.72 pC to 4.42 pC per conversion, source up to 1 kΩ |
 | Supply | 1.62 V to 1.98 V |
 | Temperature | -40 C to 85 C |
 | Trim | none |
@@ -24,10 +25,10 @@ fibsar is an 8-bit, 1 MS/s differential successive-approximation ADC in SKY130 f
              +----+----+      +--+-----+---+       +-----+------+  |
                   ^              ^     ^                 ^ clkc    v
                   |          vcm |     | trk, rst,  +----+---------+--+
-                  |          +---+--+  | up, dn     |    sar_ctrl     |<-- clk, pd, start
+                  |          +---+--+  | up, dn     |    sar_ctrl     |<-- clk, pd, start, idle
                   |          |cm_gen|  +------------+                 |--> data[7:0], valid, raw[11:0]
                   |          +---+--+               +--+---------+----+
-                  |              ^ pd, pre             |         |
+                  |              ^ pd, pre, doze       |         |
                   |              +---------------------|---------+
                   +------------- trk ------------------+
 ```
@@ -46,13 +47,14 @@ The drawn ladder is shown in the picture below (layout/fib_dac.png, drawn by lay
 |---|---|---|
 | vdd, vss | supply | 1.8 V supply and ground |
 | vref | supply | 1.2 V reference for the DAC switches |
-| vinp, vinn | input | differential input, common mode 0.6 V |
+| vinp, vinn | input | differential input, common mode 0.5 V to 0.7 V |
 | pd | input | power-down, active high |
 | pre | input | precharge of vcm, from sar_ctrl |
 | trk | input | sampler tracking, active high |
 | rst | input | reset of the ladder and summing nodes to vcm, active high |
 | clkc | input | comparator clock, the comparator fires on its rising edge |
 | up10 to up0, dn10 to dn0 | input | DAC moves of steps 1 to 11 |
+| doze | input | idle sleep of cm_gen, from sar_ctrl: the divider is switched off at both ends and vcm is held on its decoupler |
 | cmp, cmpb | output | comparator decision and its complement |
 
 ### Logic (sar_ctrl)
@@ -62,8 +64,10 @@ The drawn ladder is shown in the picture below (layout/fib_dac.png, drawn by lay
 | clk | input | 16 MHz clock |
 | pd | input | power-down, active high, asynchronous |
 | start | input | starts a conversion on the rising clk edge on which it is seen high, with no synchroniser |
+| idle | input | idle sleep between conversions while high, read on the clock that runs whenever pd is low |
 | cmp | input | comparator decision |
 | trk, rst, clkc, up[10:0], dn[10:0], pre | output | controls of the core |
+| doze | output | idle sleep of the core, high from cycle 16 of a conversion while idle is high, low from the edge that reads the next start |
 | data[7:0] | output | corrected code, held until the next code |
 | valid | output | high for one clock cycle when data is updated |
 | raw[11:0] | output | the twelve decisions, step 1 in bit 11 |
@@ -111,7 +115,53 @@ The wake time is set by the clock, as 200 ns to the start edge plus 14 cycles pl
 - **Start during the precharge.** start is ignored while pre is high, so a one-cycle start pulse that arrives in the first three clock cycles after release is dropped, not deferred. A start held high through the release converts on the first edge after pre falls.
 - **Start held high.** Conversions follow back to back every 16 cycles. Between them the resets are closed and the sampler tracks for 3 cycles, from cycle 14.5 to the next sampling instant.
 - **Over-range.** The search resolves inputs up to ±188.5 LSB, so inputs beyond full scale are clipped to 0 and 255, and raw keeps the decisions.
-- **Input common mode.** Every figure below holds for an input common mode of 0.6 V. vcm is the internal reset level near vdd/2 and is not the input common mode.
+- **Input common mode.** The codes hold for an input common mode from 0.5 V to 0.7 V (common_mode bench, every corner). Every other figure below holds for 0.6 V. vcm is the internal reset level near vdd/2 and is not the input common mode.
+
+## Idle sleep
+
+Bench figures in this section and the next two that name no other run come from the clean-clone CI run named under Electrical characteristics. Idle sleep lets a receiver convert at a low rate and draw almost nothing between conversions. While idle is high, sar_ctrl raises doze once a conversion has ended (cycle 16, with the resets closed), and cm_gen switches its divider off at both ends, so vcm stays on its decoupler and on the ladder, which the closed resets tie to it. Every other block already sits at its power-down levels there. The next start is read on the clock edge that also lowers doze, one cycle of precharge runs while the sampler tracks, and the conversion follows as usual. The logic's clock is stopped in idle sleep except for the five flip-flops that watch start and idle.
+
+| Figure | Value | Corner | Run and source |
+|---|---|---|---|
+| Start edge to a correct first code | 877.9 ns, against the project's 1200 ns row | every corner | idle bench, mixed |
+| Code error of the first conversion after the longest idle | 0 LSB | every corner | idle bench, mixed |
+| Longest idle | 100 µs, one period at 10 kS/s | | Idle sleep, section Held state after the longest idle |
+| vcm drift over the longest idle | −2.0 mV at ff_hot, −0.45 mV at tt | | idle_leak, make idle-records, mixed |
+| Doze current of the analog blocks | 0.45 nA at tt, 6.4 nA at ff_hot | | idle bench, mixed |
+| Energy per woken conversion | 77.4 pJ at tt (59.2 pJ ss_cold, 101.4 pJ ff_hot) | | idle bench, mixed |
+| Analog current at 100 kS/s | 4.44 µA at tt | | idle bench, mixed; 4.436 µA in the 100 kS/s record |
+| Analog current at 10 kS/s | 0.444 µA at tt | | idle bench, mixed; 0.4441 µA in the 10 kS/s record |
+| Logic power in idle sleep | 6.95 µW (3.9 µA at 1.8 V) | tt Liberty | flow bench, routed netlist |
+
+The idle bench starts in doze from the held state that the leakage leaves after the longest idle (vcm and the summing nodes set by .ic), so CI can run it at every corner; its currents at low rates are the doze current plus the rate times the charge of a woken conversion. The real 100 kS/s and 10 kS/s records of `make idle-records` run the whole converter through every doze, and agree with those currents within 0.2 %. The plot shows the analog current against sample rate at the three corners (lines from the idle bench, points from the records and the levels bench), made by doc/idle_plot.py from the runs of `make idle-records IDLE_CORNERS=tt,ss_cold,ff_hot`. At low rates the logic's 3.9 µA in idle sleep is larger than the analog current: at 10 kS/s and tt the whole converter draws about 4.3 µA, nine tenths of it in the logic's free clock. The Idle sleep page gives the states of cm_gen, the choice to hold vcm and the held-state budget.
+
+![Analog current against sample rate in idle sleep](plots/idle_current.png)
+
+## Input and reference
+
+The input common mode may lie from 0.5 V to 0.7 V. The common_mode bench converts six levels that cover both ends of full scale and two code edges at 0.5 V and at 0.7 V, with each input fed through 200 Ω, and the worst code error is 1 LSB at every corner (row common_mode_code).
+
+vref draws no static current, only the charge that the 48 reference switches move in each conversion, as pulses of up to a few hundred µA. The reference bench feeds vref through 1 kΩ with no decoupling capacitor and holds every code within 1 LSB at every corner, although vref dips by up to 249 mV at the switching instants, because the redundant steps absorb the early decisions' settling. The charge per conversion is 4.07 pC at tt, 4.42 pC at ss_cold and 3.72 pC at ff_hot (row reference_charge), an average of 3.72 µA to 4.42 µA at 1 MS/s, so 1 kΩ lowers the mean vref by at most 4.4 mV, a gain error of 0.47 LSB at full scale. A source of up to 1 kΩ is stated; higher values were run only outside CI (Input and reference interface).
+
+## Power
+
+All figures at 1 MS/s, back to back, at tt. The analog current is the levels bench's (vdd at 1.8 V, vref at 1.2 V); the logic power is the flow bench's, from the gate-level switching record of the routed netlist at the typical Liberty, with every pin of the netlist annotated.
+
+| Part | Current | Power | Run and source |
+|---|---|---|---|
+| Analog blocks, from vdd | 21.72 µA | 39.10 µW | levels bench, mixed |
+| Analog blocks, from vref | 4.08 µA | 4.90 µW | levels bench, mixed |
+| Logic, from vdd | 25.76 µA | 46.36 µW | flow bench, routed netlist, tt Liberty |
+| Whole IP | 51.56 µA | 90.36 µW | sum of the above |
+
+The Walden figure of merit, P / (2^ENOB · fs), is 397 fJ per conversion step, with the whole IP's 90.36 µW at tt and the ENOB of the transistor sine at its worst corner, 7.83 bits from 48.89 dB at ff_hot (ENOB = (SNDR − 1.76 dB) / 6.02 dB).
+
+| Mode | Analog blocks | Logic | Run and source |
+|---|---|---|---|
+| Power-down | 0.0142 µA at ff_hot (row sleep_current) | 0.416 µW, 0.23 µA at tt (row logic_sleep_power) | sleep bench, mixed; flow bench, routed netlist |
+| Idle sleep | 0.45 nA at tt, 6.4 nA at ff_hot | 6.95 µW, 3.9 µA at tt (row logic_idle_power) | idle bench, mixed; flow bench, routed netlist |
+
+The logic power at 1 MS/s misses the project's 30 µW row: 46.36 µW is the best figure kept after the attempts recorded in Logic power (section Attempts on logic_power), and the row stands in signoff/pending. In power-down only the clock pin of the power gate and the clk net switch. The logic leakage is 2.41 µA from the fast hot Liberty of the cell library (row logic_leakage), and the typical Liberty's leakage is included in the figures above.
 
 ## Electrical characteristics
 
@@ -155,7 +205,7 @@ The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C) and ff_h
 
 The comparator noise is an estimate from .noise at an operating point that stands for the integration phase, because ngspice has no periodic noise analysis and its devices make no noise in a transient. The comp_noise_ratio row holds that estimate against the integration-window estimate of the same corner.
 
-The supply_current row counts the analog blocks only. The logic draws 235 uW at 16 MHz and tt (about 131 uA at 1.8 V), from the flow's power report (`bash flow/run.sh`, typical Liberty) with the timing tool's default switching activity. Most of its nets toggle far less often than that, so the figure is an upper estimate of the logic current. The logic leakage is reported from the fast hot Liberty of the cell library.
+The supply_current row counts the analog blocks only; the Power section adds the logic.
 
 No block contains a feedback amplifier or a self-biased start-up circuit, so no stability or start-up row applies. The wake bench shows the start of cm_gen after release.
 

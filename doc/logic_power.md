@@ -86,7 +86,7 @@ At 1 MS/s the power divides as follows (report_power per instance, same run).
 
 ## Attempts on logic_power
 
-The logic_power row (at most 30 µW at 1 MS/s) is not met. Each attempt below is one flow run with the gate-level activity of its routed netlist at the tt Liberty. The figures of build/logic/flow1 and flow2 were read by hand with the same testbench and power script, the others by flow/run.sh.
+The logic_power row (at most 30 µW at 1 MS/s) is not met. Each attempt below is one flow run with the gate-level activity of its routed netlist at the tt Liberty. The figures of build/logic/flow1 and flow2 were read by hand with the same testbench and power script, the others by flow/run.sh. None of the run folders was kept. The commits of flow3, flow4 and flow5 (d8e8ab8, 2c1f619 and 69adccb) were run through flow/run.sh again, which gave the same figures, and the records of those runs (the figures printed and the power report of the 1 MS/s case) are kept in doc/logic_power_runs. They are the records that the logic_power row names as its attempts. flow6 and flow7 were edits of the flow's settings that were not committed and were not run again.
 
 | Run folder | Change | logic_power_uw | logic_sleep_power_uw |
 |---|---|---|---|
