@@ -44,7 +44,8 @@ clean:
 
 .PHONY: layout
 layout: setup
-	$(PYTHON) layout/draw.py build/gds
+	$(PYTHON) layout/fib_dac.py build/gds
+	$(PYTHON) layout/sampler.py build/gds
 
 .PHONY: crossings mismatch
 

@@ -1,7 +1,11 @@
+"""fib_dac layout: the P and N Fibonacci C-C ladders, their reference switches and resets
+(layout/README.md, section fib_dac). Writes DIR/fib_dac.gds (`make layout`)."""
 import os
 import sys
 
 import gdstk
+
+from primitives import box, hline, inverter, label, mim, place_row, rect, row_span, via12, via23, via34, vline
 
 # Compensation pieces are met1 and met2 finger capacitors, so that they follow the wiring
 # parasitic p that they cancel over every corner, where a MIM piece would move with the MIM.
@@ -11,14 +15,6 @@ FINGER_LENGTH = 7.4
 FINGER_ODD_LENGTH = 3.8
 FINGER_PITCH = 0.28
 BUS = 0.5
-
-# sampler sizes as in its schematic: gate width, length and fingers, inverter nmos and pmos widths
-SAMPLER_NMOS = (8.0, 0.15, 2)
-SAMPLER_PMOS = (20.0, 0.35, 4)
-SAMPLER_INPUT = (1.0, 2.0)
-SAMPLER_DRIVER_N = (2.0, 4.0)
-SAMPLER_DRIVER_P = (4.0, 8.0)
-
 UNIT = 8.0
 PLATE = UNIT + 0.28
 ROW_GAP = 1.72
@@ -27,16 +23,6 @@ NODE_PITCH = 1.6
 CHANNEL_INSET = 1.8
 CHANNEL = 2 * CHANNEL_INSET + 4 * NODE_PITCH + 4 * TRACK
 END_GAP = 2.0
-SLOT = 0.42
-
-LAYER = {
-    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
-    "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
-    "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
-    "via3": (70, 44), "met4": (71, 20), "capm": (89, 44), "nsdm": (93, 44),
-    "psdm": (94, 20), "lvtn": (125, 44), "npc": (95, 20),
-}
-TEXT = {"met2": (69, 5), "met3": (70, 5)}
 
 GLOBALS = ["vss", "vdd", "vref", "vcm", "trk_inv", "trk_buf", "rst_buf"]
 
@@ -45,90 +31,6 @@ BITS = {"e1": 10, "o1": 9, "e2": 8, "o2": 7, "e3": 6, "o3": 5,
 
 # bottom plates of the sampled halves are ports
 SAMPLED = {"e1": (7, 6), "o1": (5, 4), "e3": (3, 2), "o5": (1, 0)}
-
-
-def snap(value):
-    return round(value / 0.005) * 0.005
-
-
-def rect(cell, layer, x0, y0, x1, y1):
-    number, datatype = LAYER[layer]
-    cell.add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))),
-                             (snap(max(x0, x1)), snap(max(y0, y1))),
-                             layer=number, datatype=datatype))
-
-
-def box(cell, layer, x, y, width, height):
-    rect(cell, layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
-
-
-def label(cell, layer, text, x, y):
-    number, datatype = TEXT[layer]
-    cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=number, texttype=datatype))
-
-
-def via12(cell, x, y):
-    box(cell, "via", x, y, 0.15, 0.15)
-
-
-def via23(cell, x, y):
-    box(cell, "via2", x, y, 0.2, 0.2)
-    box(cell, "met2", x, y, 0.4, 0.4)
-    box(cell, "met3", x, y, 0.4, 0.4)
-
-
-def via34(cell, x, y):
-    box(cell, "via3", x, y, 0.2, 0.2)
-    box(cell, "met3", x, y, 0.4, 0.4)
-    box(cell, "met4", x, y, 0.4, 0.4)
-
-
-def vline(cell, layer, x, y0, y1, width=0.4):
-    rect(cell, layer, x - width / 2, min(y0, y1) - width / 2, x + width / 2, max(y0, y1) + width / 2)
-
-
-def hline(cell, layer, y, x0, x1, width=0.4):
-    rect(cell, layer, min(x0, x1) - width / 2, y - width / 2, max(x0, x1) + width / 2, y + width / 2)
-
-
-# devices
-
-def mos(cell, xg, y0, w, l):
-    xs, xd = xg - SLOT, xg + SLOT
-    rect(cell, "diff", xs - 0.145, y0, xd + 0.145, y0 + w)
-
-    pad = y0 + w + 0.45
-    rect(cell, "poly", xg - l / 2, y0 - 0.13, xg + l / 2, pad)
-    box(cell, "poly", xg, pad, 0.37, 0.37)
-    box(cell, "licon", xg, pad, 0.17, 0.17)
-    box(cell, "npc", xg, pad, 0.37, 0.37)
-    box(cell, "li", xg, pad, 0.23, 0.41)
-    box(cell, "mcon", xg, pad, 0.17, 0.17)
-
-    count = max(1, int((w - 0.25) / 0.34 + 1e-6) + 1)
-    first = y0 + w / 2 - (count - 1) * 0.17
-    last = first + (count - 1) * 0.34
-    for x in (xs, xd):
-        for index in range(count):
-            box(cell, "licon", x, first + index * 0.34, 0.17, 0.17)
-        rect(cell, "li", x - 0.115, first - 0.165, x + 0.115, last + 0.165)
-        box(cell, "mcon", x, last, 0.17, 0.17)
-    return {"s": (xs, last), "g": (xg, pad), "d": (xd, last)}
-
-
-def tap(cell, x, y0):
-    rect(cell, "tap", x - 0.145, y0, x + 0.145, y0 + 0.55)
-    centre = y0 + 0.275
-    box(cell, "licon", x, centre, 0.17, 0.17)
-    box(cell, "li", x, centre, 0.23, 0.41)
-    box(cell, "mcon", x, centre, 0.17, 0.17)
-    return (x, centre)
-
-
-def inverter(a, y, wn=0.42, wp=1.0):
-    return [("n", wn, 0.15, "vss", a, y), ("p", wp, 0.2, "vdd", a, y)]
-
-
 def switch(a, y):
     return [("pr", 5.0, 0.2, "vref", a, y), ("n", 0.5, 0.15, "vss", a, y)]
 
@@ -149,84 +51,10 @@ def nor_half(state, out, tag):
 def reset(node):
     return [("nl", 2.0, 0.15, "vcm", "rst_buf", node)]
 
-
-# one row of a slice, devices in order n, p, pr with their taps
-
-def place_row(cell, devices, x0, y0):
-    groups = {kind: [d for d in devices if d[0] in kinds]
-              for kind, kinds in (("n", ("n", "nl")), ("p", ("p", "pl")), ("pr", ("pr",)))}
-    terminals = []
-    slot = 0
-    last_kind = None
-    for kind in ("n", "p", "pr"):
-        members = groups[kind]
-        if not members:
-            continue
-        if last_kind == "n":
-            slot += 1
-        elif last_kind is not None:
-            slot += 4
-        start = slot
-        if kind == "n":
-            terminals.append((tap(cell, x0 + slot * SLOT, y0), "vss"))
-            slot += 2
-        gates = []
-        for device in members:
-            kind_name, w, l, source, gate, drain = device
-            xg = x0 + (slot + 1) * SLOT
-            pins = mos(cell, xg, y0, w, l)
-            terminals += [(pins["s"], source), (pins["g"], gate), (pins["d"], drain)]
-            gates.append((xg, w, kind_name))
-            slot += 4
-        if kind != "n":
-            terminals.append((tap(cell, x0 + slot * SLOT, y0), "vdd" if kind == "p" else "vref"))
-            slot += 1
-        left = x0 + start * SLOT
-        right = x0 + (slot - 2) * SLOT
-        top = y0 + max(w for _, w, _, _, _, _ in members)
-        if kind == "n":
-            rect(cell, "psdm", left - 0.27, y0 - 0.125, left + 0.27, y0 + 0.675)
-            rect(cell, "nsdm", left + 2 * SLOT - 0.27, y0 - 0.125, right + 0.27, top + 0.125)
-            lvt = [g for g in gates if g[2] == "nl"]
-            if lvt:
-                rect(cell, "lvtn", lvt[0][0] - 0.745, y0 - 0.31, lvt[-1][0] + 0.745,
-                     y0 + max(g[1] for g in lvt) + 0.31)
-        else:
-            well_right = x0 + (slot - 1) * SLOT
-            rect(cell, "psdm", left - 0.27, y0 - 0.125, well_right - 2 * SLOT + 0.27, top + 0.125)
-            rect(cell, "nsdm", well_right - 0.27, y0 - 0.125, well_right + 0.27, y0 + 0.675)
-            rect(cell, "nwell", left - 0.325, y0 - 0.18, well_right + 0.325, top + 0.18)
-            lvt = [g for g in gates if g[2] == "pl"]
-            if lvt:
-                rect(cell, "lvtn", lvt[0][0] - 0.745, y0 - 0.31, lvt[-1][0] + 0.745,
-                     y0 + max(g[1] for g in lvt) + 0.31)
-        last_kind = kind
-    width = slot * SLOT
-    height = max(d[1] for d in devices) + 0.45 + 0.185
-    return terminals, width, height
-
-
-def row_span(devices):
-    probe = gdstk.Cell("probe")
-    return place_row(probe, devices, 0, 0)[1:]
-
-
 # unit capacitors
 
 def finger_height(length):
     return length + 1.6
-
-def mim(cell, x0, y0, width, length):
-    rect(cell, "met3", x0, y0, x0 + width + 0.28, y0 + length + 0.28)
-    rect(cell, "capm", x0 + 0.14, y0 + 0.14, x0 + 0.14 + width, y0 + 0.14 + length)
-    rect(cell, "met4", x0 + 0.14, y0 + 0.14, x0 + 0.14 + width, y0 + 0.14 + length)
-    nx = max(1, int(width / 2))
-    ny = max(1, int(length / 2))
-    for i in range(nx):
-        for j in range(ny):
-            box(cell, "via3", x0 + 0.14 + width * (i + 0.5) / nx,
-                y0 + 0.14 + length * (j + 0.5) / ny, 0.2, 0.2)
-
 
 class Fibdac:
     def __init__(self, lib):
@@ -635,72 +463,6 @@ class Fibdac:
         jumper = self.rows["x_n"][0] + 1.0
         hline(cell, "met3", jumper, self.width - 0.5, self.spine_x("vss"), 0.5)
 
-
-def sampler(lib):
-    cell = lib.new_cell("sampler")
-
-    # Each inverter and each gate is a chunk of its own, with its taps, so that no diffusion lies
-    # more than 15 um from a tap.
-    rows = [[inverter("trk", "trkb", *SAMPLER_INPUT),
-             inverter("trkb", "gate_n_p", *SAMPLER_DRIVER_N), inverter("gate_n_p", "gate_p_p", *SAMPLER_DRIVER_P),
-             inverter("trkb", "gate_n_n", *SAMPLER_DRIVER_N), inverter("gate_n_n", "gate_p_n", *SAMPLER_DRIVER_P)]]
-    for side, source in (("p", "vinp"), ("n", "vinn")):
-        chunks = []
-        for bit in range(7, -1, -1):
-            out = "bp%s%d" % (side, bit)
-            gate = []
-            for kind, (width, length, fingers), drive in (("nl", SAMPLER_NMOS, "gate_n_"), ("pl", SAMPLER_PMOS, "gate_p_")):
-                gate += [(kind, width / fingers, length, out, drive + side, source)] * fingers
-            chunks.append(gate)
-        rows.append(chunks)
-
-    placed = []
-    y = 0.0
-    for chunks in rows:
-        terminals, x, height = [], 0.5, 0.0
-        for devices in chunks:
-            chunk_terminals, chunk_width, chunk_height = place_row(cell, devices, x, y + 0.4)
-            terminals += chunk_terminals
-            x += chunk_width + 2.0
-            height = max(height, chunk_height)
-        width = x - 2.0
-        nets = []
-        for _, net in terminals:
-            if net not in nets:
-                nets.append(net)
-        bus = y + 0.4 + height + 0.45
-        placed.append((terminals, {net: bus + 0.15 + i * 0.6 for i, net in enumerate(nets)}, width))
-        y = bus + len(nets) * 0.6 + 0.4
-
-    # nets shared between rows run on met3 at the right
-    right = max(width for _, _, width in placed) + 1.5
-    shared = []
-    for terminals, levels, _ in placed:
-        for net in levels:
-            if net not in shared and sum(net in other for _, other, _ in placed) > 1:
-                shared.append(net)
-    spine = {net: right + i * TRACK for i, net in enumerate(shared)}
-
-    for terminals, levels, _ in placed:
-        for (x, level), net in terminals:
-            rect(cell, "met1", x - 0.13, level - 0.145, x + 0.13, levels[net] + 0.16)
-            via12(cell, x, levels[net])
-        for net, level in levels.items():
-            xs = [x for (x, _), n in terminals if n == net]
-            if net in spine:
-                xs.append(spine[net])
-                box(cell, "via2", spine[net], level, 0.2, 0.2)
-            hline(cell, "met2", level, min(xs) - 0.1, max(xs) + 0.1, 0.3)
-            if net in ("trk", "vinp", "vinn") or net.startswith("bp"):
-                label(cell, "met2", net, xs[0], level)
-    for net, x in spine.items():
-        levels = [lv[net] for _, lv, _ in placed if net in lv]
-        vline(cell, "met3", x, min(levels), max(levels))
-        if net in ("vdd", "vss"):
-            label(cell, "met3", net, x, min(levels))
-    return right + len(spine) * TRACK, y
-
-
 def main():
     out = sys.argv[1] if len(sys.argv) > 1 else "build/gds"
     os.makedirs(out, exist_ok=True)
@@ -709,11 +471,6 @@ def main():
     dac.draw()
     lib.write_gds(os.path.join(out, "fib_dac.gds"))
     print("fib_dac %.1f x %.1f um" % (dac.width, dac.height))
-
-    lib = gdstk.Library(unit=1e-6, precision=5e-9)
-    width, height = sampler(lib)
-    lib.write_gds(os.path.join(out, "sampler.gds"))
-    print("sampler %.1f x %.1f um" % (width, height))
 
 
 if __name__ == "__main__":

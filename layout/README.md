@@ -1,6 +1,6 @@
 # Layout
 
-layout/draw.py draws fib_dac and the sampler with gdstk and writes build/gds/fib_dac.gds and build/gds/sampler.gds (`make layout`). Both are flat cells of kit devices: sky130_fd_pr__nfet_01v8, nfet_01v8_lvt, pfet_01v8 and cap_mim_m3_1. GDS is never committed.
+layout/fib_dac.py and layout/sampler.py draw fib_dac and the sampler with gdstk and write build/gds/fib_dac.gds and build/gds/sampler.gds (`make layout`). They share only layout/primitives.py, which holds the kit's layers, vias, one contacted MOS device, a tap, a row of devices with its taps and implants, and a MIM unit. Both are flat cells of kit devices: sky130_fd_pr__nfet_01v8, nfet_01v8_lvt, pfet_01v8 and cap_mim_m3_1. GDS is never committed.
 
 ## fib_dac
 
@@ -24,7 +24,7 @@ The node parasitics of the extracted layout and the weights that the pieces give
 
 ## sampler
 
-The sampler is three rows: the trk input inverter and the four gate drivers, then the eight transmission gates of each side. Each inverter and each gate is placed with its own taps, so that no diffusion lies more than 15 um from a tap. The LVT NMOS of a gate is drawn as two fingers and the LVT PMOS as four. Nets shared between rows join on met3 at the right. The sizes are constants at the head of draw.py (SAMPLER_NMOS, SAMPLER_PMOS and the inverter widths) and must follow circuits/sampler.sp, which LVS checks.
+The sampler is three rows: the trk input inverter and the four gate drivers, then the eight transmission gates of each side. Each inverter and each gate is placed with its own taps, so that no diffusion lies more than 15 um from a tap. The LVT NMOS of a gate is drawn as two fingers and the LVT PMOS as four. Nets shared between rows join on met3 at the right. The sizes are constants at the head of layout/sampler.py (SAMPLER_NMOS, SAMPLER_PMOS and the inverter widths) and must follow circuits/sampler.sp, which LVS checks.
 
 | Figure | Value | Command |
 |---|---|---|
