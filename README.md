@@ -1,6 +1,6 @@
 # fibsar
 
-fibsar is an 8-bit, 1 MS/s differential SAR ADC in SKY130 for the baseband of a duty-cycled radio receiver. Its DAC is a capacitive Fibonacci-weighted ladder in cap_mim_m3_1: an odd-term C-C ladder with C termination and an even-term ladder with C||C termination, summed on the comparator input. The DAC draws no static current and needs no bias, so the converter gives a correct first code 1076.4 ns after power-down release. Twelve comparisons with Fibonacci step weights (144 down to 1, in half-LSB units) give every step a correctable range, and a digital adder removes early decision errors.
+fibsar is an 8-bit, 1 MS/s differential SAR ADC in SKY130 for the baseband of a duty-cycled radio receiver. Its DAC is a capacitive Fibonacci-weighted ladder in cap_mim_m3_1: an odd-term C-C ladder with C termination and an even-term ladder with C||C termination, summed on the comparator input. The DAC draws no static current and needs no bias, so the converter gives a correct first code 1076.4 ns after power-down release. Between conversions it can doze in idle sleep and give a correct code 877.9 ns after the next start. Twelve comparisons with Fibonacci step weights (144 down to 1, in half-LSB units) give every step a correctable range, and a digital adder removes early decision errors.
 
 ```
                  vref 1.2 V                     vdd
@@ -13,14 +13,14 @@ fibsar is an 8-bit, 1 MS/s differential SAR ADC in SKY130 for the baseband of a 
         |   bp   |      | vcm                     | clkc             |
    +----+----+   |  +---+----+           +--------+----------------+ |
    | sampler |---+  | cm_gen |<-- pd --->| sar_ctrl (SystemVerilog) |<+
-   | 16 TGs  |      +--------+           | sequencer, SAR, adder    |<-- clk, start
+   | 16 TGs  |      +--------+   doze    | sequencer, SAR, adder    |<-- clk, start, idle
    +---------+                           +--------------------------+--> data[7:0], valid, raw[11:0]
                                               trk, rst, up, dn, pre
 ```
 
 ## Results
 
-Figures from `bash .ci/run` on a clean clone of commit 5d0fbc8, which ran `signoff run` on signoff/fibsar.toml, signoff/fib_dac.toml and signoff/sampler.toml and ended SIGNOFF PASS on all three. Mixed means a converter bench with fib_dac and the sampler as extracted layouts and the comparator and cm_gen as transistor schematics, the logic running as its RTL in Icarus. Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C). signoff/fib_dac.toml and signoff/sampler.toml find no DRC error in KLayout or Magic and an LVS match in netgen.
+Figures from `bash .ci/run` on a clean clone of commit 93e2305, which ran `signoff run` on signoff/fibsar.toml, signoff/fib_dac.toml and signoff/sampler.toml. fib_dac and the sampler ended SIGNOFF PASS. signoff/fibsar.toml ended SIGNOFF OPEN, because the project's logic_power row is missed and stands in signoff/pending as out of reach after three recorded attempts, while every row of the specification is met. Mixed means a converter bench with fib_dac and the sampler as extracted layouts and the comparator and cm_gen as transistor schematics, the logic running as its RTL in Icarus. Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C). signoff/fib_dac.toml and signoff/sampler.toml find no DRC error in KLayout or Magic and an LVS match in netgen.
 
 | Row | Limit | Worst | Where | From |
 |---|---|---|---|---|
@@ -32,13 +32,13 @@ Figures from `bash .ci/run` on a clean clone of commit 5d0fbc8, which ran `signo
 | Extracted ladder weight error, comparator load (ladder_weights) | 0.4 LSB | 0.042 LSB | ff_hot | extracted layout |
 | Model SNDR near Nyquist (sndr, stretch 47 dB) | 44 dB | 49.38 dB | ff_hot | model |
 | Model against transistors on the 8 levels (model_agreement) | 0.5 LSB | 0 LSB | every corner | model and mixed |
-| Supply plus reference current at 1 MS/s (supply_current) | 100 uA | 25.83 uA | tt | mixed |
+| Supply plus reference current at 1 MS/s (supply_current) | 100 uA | 25.80 uA | tt | mixed |
 | Power-down current of the analog blocks (sleep_current) | 1 uA | 0.014 uA | ff_hot | mixed |
 | Logic bench failures (logic_bench) | 0 | 0 |  | RTL in Icarus |
 | Unknown outputs after reset (logic_reset) | 0 | 0 |  | RTL in Icarus |
 | Routing violations (flow_violations) | 0 | 0 |  | stock OpenROAD flow |
-| Worst slack, slow and fast, 5 % derate (flow_slack_slow, flow_slack_fast) | 0 ns | 0.881 ns and 0.285 ns |  | stock OpenROAD flow |
-| Logic leakage, reported (logic_leakage) | none | 2.61 uA | ff_100C_1v95 | cell library |
+| Worst slack, slow and fast, 5 % derate (flow_slack_slow, flow_slack_fast) | 0 ns | 0.167 ns and 0.111 ns |  | stock OpenROAD flow |
+| Logic leakage, reported (logic_leakage) | none | 2.41 uA | ff_100C_1v95 | cell library |
 | Comparator decision time, 0.1 LSB input (comp_decision) | 10 ns | 8.16 ns | ss_cold | schematic |
 | Comparator offset, worst of 5 mismatch samples (comp_offset) | 1.56 mV | 1.445 mV | tt | schematic |
 | Comparator input noise, estimated from .noise (comp_noise) | 0.6 mV | 0.192 mV | ff_hot | schematic |
@@ -46,12 +46,21 @@ Figures from `bash .ci/run` on a clean clone of commit 5d0fbc8, which ran `signo
 | Weight error, one-unit load (dac_weight_error) | 0.15 LSB | 0.033 LSB | ff_hot | extracted layout |
 | Worst signed sum of weight errors (dac_weight_sum) | 0.5 LSB | 0.140 LSB | ff_hot | extracted layout |
 | Summing-node hold droop over 750 ns (dac_droop) | 0.2 LSB | 0.00026 LSB | ff_hot | extracted layout |
-| vcm within 20 mV after release (cm_settle) | 293 ns | 66.0 ns | ss_cold | schematic |
+| vcm within 20 mV after release (cm_settle) | 293 ns | 66.4 ns | ss_cold | schematic |
 | Sampler tracking error near Nyquist (sampler_tracking) | 0.1 LSB | 0.061 LSB | ss_cold | extracted layout |
-| SNDR of a full-scale sine near Nyquist, transistors (sine_sndr) | 44 dB | 48.89 dB | ff_hot | mixed |
+| SNDR of a full-scale sine near Nyquist, transistors (sine_sndr) | 44 dB | 48.95 dB | ff_hot | mixed |
 | Model against transistor sine SNDR (model_sine_agreement) | 1.5 dB | 0.22 dB | ss_cold | model and mixed |
+| Logic power at 1 MS/s, gate-level activity, project row (logic_power) | 30 uW | 46.36 uW, missed and pending | tt Liberty | routed netlist |
+| Logic power in power-down, project row (logic_sleep_power) | 1 uW | 0.416 uW | tt Liberty | routed netlist |
+| Logic power in idle sleep, reported (logic_idle_power) | none | 6.95 uW | tt Liberty | routed netlist |
+| Pins annotated by the activity, project row (logic_activity_annotated) | 90 % | 100 % | tt Liberty | routed netlist |
+| Code error at input common modes of 0.5 V and 0.7 V, project row (common_mode_code) | 2 LSB | 1 LSB | every corner | mixed |
+| Code error with vref through 1 kOhm, project row (reference_code) | 2 LSB | 1 LSB | every corner | mixed |
+| vref charge per conversion, reported (reference_charge) | none | 3.72 to 4.42 pC | every corner | mixed |
+| Code error after the longest idle, project row (idle_code) | 2 LSB | 0 LSB | every corner | mixed |
+| Start to first correct code in idle sleep, project row (idle_first_code) | 1200 ns | 877.9 ns | every corner | mixed |
 
-The eight codes at every corner are 8, 42, 76, 110, 145, 179, 213 and 247, equal to round(Vdiff / LSB) + 128 for the levels -120, -86, -52, -18, 17, 51, 85 and 119 LSB. The comparator noise is an estimate from .noise at the mid-integration point of a decision, because ngspice has no periodic noise analysis and its devices are silent in transient. The four planted faults (doc/faults.md) are caught in the same run. The comparator offset sigma over 30 and 300 mismatch samples exceeds the plan's budget of 0.8 mV while every row holds, and stands in signoff/pending. The datasheet is doc/datasheet.md.
+The eight codes at every corner are 8, 42, 76, 110, 145, 179, 213 and 247, equal to round(Vdiff / LSB) + 128 for the levels -120, -86, -52, -18, 17, 51, 85 and 119 LSB. The comparator noise is an estimate from .noise at the mid-integration point of a decision, because ngspice has no periodic noise analysis and its devices are silent in transient. The four planted faults (doc/faults.md) are caught in the same run. The comparator offset sigma over 30 and 300 mismatch samples exceeds the plan's budget of 0.8 mV while every row holds, and stands in signoff/pending. At 1 MS/s and tt the whole IP draws 51.6 uA (90.4 uW), analog and logic together, which gives a Walden figure of merit of 395 fJ per conversion step (datasheet, section Power). The datasheet is doc/datasheet.md.
 
 ## Blocks
 
@@ -82,7 +91,7 @@ On a fresh machine, from the repository's root:
 | `make setup` | creates build/venv and installs requirements.txt into it, again whenever requirements.txt changes |
 | `make levels` | builds the logic and the layout and runs the whole converter at the typical corner, printing its eight codes |
 | `make test` | runs `make setup` if needed, builds the logic and runs the project's tests, as CI does |
-| `make layout` | draws fib_dac and the sampler into build/gds |
+| `make layout` | draws fib_dac and the sampler into build/gds, each by its own script |
 | `make logic` | runs the logic's testbench and reset test |
 | `make flow` | runs the stock OpenROAD flow on sar_ctrl |
 | `make plots` | runs the wake and model benches and draws the datasheet's plots |

@@ -145,7 +145,7 @@ vref draws no static current, only the charge that the 48 reference switches mov
 
 ## Power
 
-All figures at 1 MS/s, back to back, at tt. The analog current is the levels bench's (vdd at 1.8 V, vref at 1.2 V); the logic power is the flow bench's, from the gate-level switching record of the routed netlist at the typical Liberty, with every pin of the netlist annotated.
+All figures at 1 MS/s, back to back, at tt. The analog current is the levels bench's (vdd at 1.8 V, vref at 1.2 V), which gives 18.14 µA and 4.41 µA (34.68 µW) at ss_cold and 26.17 µA and 3.78 µA (56.36 µW) at ff_hot; the logic power is the flow bench's, from the gate-level switching record of the routed netlist at the typical Liberty, with every pin of the netlist annotated.
 
 | Part | Current | Power | Run and source |
 |---|---|---|---|
@@ -154,7 +154,7 @@ All figures at 1 MS/s, back to back, at tt. The analog current is the levels ben
 | Logic, from vdd | 25.76 µA | 46.36 µW | flow bench, routed netlist, tt Liberty |
 | Whole IP | 51.56 µA | 90.36 µW | sum of the above |
 
-The Walden figure of merit, P / (2^ENOB · fs), is 397 fJ per conversion step, with the whole IP's 90.36 µW at tt and the ENOB of the transistor sine at its worst corner, 7.83 bits from 48.89 dB at ff_hot (ENOB = (SNDR − 1.76 dB) / 6.02 dB).
+The Walden figure of merit, P / (2^ENOB · fs), is 395 fJ per conversion step, with the whole IP's 90.36 µW at tt and the ENOB of the transistor sine at its worst corner, 7.84 bits from 48.95 dB at ff_hot (ENOB = (SNDR − 1.76 dB) / 6.02 dB, sine bench, mixed).
 
 | Mode | Analog blocks | Logic | Run and source |
 |---|---|---|---|
@@ -165,7 +165,7 @@ The logic power at 1 MS/s misses the project's 30 µW row: 46.36 µW is the best
 
 ## Electrical characteristics
 
-Every row of the specification and of the project is listed, from signoff/fibsar.toml with its locked limits, signoff/fib_dac.toml and signoff/sampler.toml. The From column says where each figure comes from: the behavioural model, a schematic, an extracted layout, the logic flow, or mixed (a converter bench with fib_dac and the sampler as extracted layouts and the comparator and cm_gen as schematics). Worst is the value with the least margin over every corner and sample that ran. The table is printed by `python3 doc/plots.py table` from the run folders of `bash .ci/run` on a clean clone of commit 5d0fbc8, which ran `signoff run` on signoff/fib_dac.toml, signoff/fibsar.toml and signoff/sampler.toml and ended SIGNOFF PASS on all three.
+Every row of the specification and of the project is listed, from signoff/fibsar.toml with its locked limits, signoff/fib_dac.toml and signoff/sampler.toml. The From column says where each figure comes from: the behavioural model, a schematic, an extracted layout, the logic flow, or mixed (a converter bench with fib_dac and the sampler as extracted layouts and the comparator and cm_gen as schematics). Worst is the value with the least margin over every corner and sample that ran. The table is printed by `python3 doc/plots.py table` from the run folders of `bash .ci/run` on a clean clone of commit 93e2305, which ran `signoff run` on signoff/fib_dac.toml, signoff/fibsar.toml and signoff/sampler.toml. fib_dac and the sampler ended SIGNOFF PASS. signoff/fibsar.toml ended SIGNOFF OPEN, because its one failing row, the project's logic_power row, stands in signoff/pending as out of reach after three recorded attempts (Power).
 
 | Row | What | Limit | Worst | Corner | From | Run |
 |---|---|---|---|---|---|---|
@@ -179,14 +179,14 @@ Every row of the specification and of the project is listed, from signoff/fibsar
 | fibsar:sndr | SNDR near Nyquist with extracted weights | at least 44 dB | 49.38 dB | ff_hot | model | build/signoff/fibsar |
 | fibsar:sndr_stretch | SNDR near Nyquist with extracted weights, stretch | at least 47 dB, stretch | 49.38 dB | ff_hot | model | build/signoff/fibsar |
 | fibsar:model_agreement | rms code difference on the 8 DC levels | at most 0.5 LSB | 0 LSB | tt | model | build/signoff/fibsar |
-| fibsar:supply_current | average current from supply and reference at 1 MS/s | at most 100 uA | 25.83 uA | tt | mixed | build/signoff/fibsar |
-| fibsar:sleep_current | power-down current of the analog blocks and switches | at most 1 uA | 0.01419 uA | ff_hot | mixed | build/signoff/fibsar |
+| fibsar:supply_current | average current from supply and reference at 1 MS/s | at most 100 uA | 25.8 uA | tt | mixed | build/signoff/fibsar |
+| fibsar:sleep_current | power-down current of the analog blocks and switches | at most 1 uA | 0.01418 uA | ff_hot | mixed | build/signoff/fibsar |
 | fibsar:logic_bench | self-checking bench failures against the model | at most 0 | 0 | tt | logic | build/signoff/fibsar |
 | fibsar:logic_reset | outputs unknown after reset in Icarus | at most 0 | 0 | tt | logic | build/signoff/fibsar |
 | fibsar:flow_violations | routing violations after the stock OpenROAD flow | at most 0 | 0 | tt | logic | build/signoff/fibsar |
-| fibsar:flow_slack_slow | worst setup or hold slack at the slow corner, 5% derate | at least 0 ns | 0.8809 ns | tt | logic | build/signoff/fibsar |
-| fibsar:flow_slack_fast | worst setup or hold slack at the fast corner, 5% derate | at least 0 ns | 0.285 ns | tt | logic | build/signoff/fibsar |
-| fibsar:logic_leakage | leakage from the cell library, reported | reported, stretch | 2.611 uA | tt | logic | build/signoff/fibsar |
+| fibsar:flow_slack_slow | worst setup or hold slack at the slow corner, 5% derate | at least 0 ns | 0.1672 ns | tt | logic | build/signoff/fibsar |
+| fibsar:flow_slack_fast | worst setup or hold slack at the fast corner, 5% derate | at least 0 ns | 0.1107 ns | tt | logic | build/signoff/fibsar |
+| fibsar:logic_leakage | leakage from the cell library, reported | reported, stretch | 2.412 uA | tt | logic | build/signoff/fibsar |
 | fibsar:comp_decision | comparator decision time for a 0.1 LSB input | at most 10 ns | 8.159 ns | ss_cold | schematic | build/signoff/fibsar |
 | fibsar:comp_offset | comparator offset magnitude, worst of 5 fixed-seed mismatch samples (0.4 LSB at the summing node) | at most 1.56 mV | 1.445 mV | tt sample 1 | schematic | build/signoff/fibsar |
 | fibsar:comp_noise | comparator input-referred noise, estimated from .noise | at most 0.6 mV | 0.1923 mV | ff_hot | schematic | build/signoff/fibsar |
@@ -194,12 +194,22 @@ Every row of the specification and of the project is listed, from signoff/fibsar
 | fibsar:dac_weight_error | worst weight error against the input gain | at most 0.15 LSB | 0.03331 LSB | ff_hot | extracted layout | build/signoff/fibsar |
 | fibsar:dac_weight_sum | worst signed sum of weight errors over all codes | at most 0.5 LSB | 0.1402 LSB | ff_hot | extracted layout | build/signoff/fibsar |
 | fibsar:dac_droop | summing-node hold droop over 750 ns, P against N | at most 0.2 LSB | 0.0002594 LSB | ff_hot | extracted layout | build/signoff/fibsar |
-| fibsar:cm_settle | vcm within 20 mV of its final level after power-down release | at most 293 ns | 66.02 ns | ss_cold | schematic | build/signoff/fibsar |
-| fibsar:sampler_tracking | tracking error at the sampling instant, full-scale input near Nyquist | at most 0.1 LSB | 0.06115 LSB | ss_cold | extracted layout | build/signoff/fibsar |
-| fibsar:sine_sndr | SNDR of a full-scale sine near Nyquist, whole converter | at least 44 dB | 48.89 dB | ff_hot | mixed | build/signoff/fibsar |
+| fibsar:cm_settle | vcm within 20 mV of its final level after power-down release | at most 293 ns | 66.35 ns | ss_cold | schematic | build/signoff/fibsar |
+| fibsar:sampler_tracking | tracking error at the sampling instant, full-scale input near Nyquist | at most 0.1 LSB | 0.06117 LSB | ss_cold | extracted layout | build/signoff/fibsar |
+| fibsar:sine_sndr | SNDR of a full-scale sine near Nyquist, whole converter | at least 44 dB | 48.95 dB | ff_hot | mixed | build/signoff/fibsar |
 | fibsar:model_sine_agreement | SNDR difference on the transistor sine's own input, 64 conversions near Nyquist | at most 1.5 dB | 0.2192 dB | ss_cold | model | build/signoff/fibsar |
+| fibsar:logic_power | power of the routed netlist at 1 MS/s back to back, from its gate-level switching record | at most 30 uW | 46.36 uW, missed | tt | logic | build/signoff/fibsar |
+| fibsar:logic_sleep_power | power of the routed netlist in power-down with the clock running, from its gate-level switching record | at most 1 uW | 0.4158 uW | tt | logic | build/signoff/fibsar |
+| fibsar:logic_idle_power | power of the routed netlist in idle sleep with the clock running, reported | reported, stretch | 6.951 uW | tt | logic | build/signoff/fibsar |
+| fibsar:logic_activity_annotated | pins annotated from the gate-level switching record | at least 90 %, stretch | 100 % | tt | logic | build/signoff/fibsar |
+| fibsar:common_mode_code | worst code error over 6 DC levels at input common modes of 0.5 V and 0.7 V | at most 2 LSB | 1 LSB | tt | mixed | build/signoff/fibsar |
+| fibsar:reference_code | worst code error over 6 DC levels with vref fed through 1 kohm and no decoupling | at most 2 LSB | 1 LSB | tt | mixed | build/signoff/fibsar |
+| fibsar:reference_source | source resistance of vref, read back from the drop across it | at least 990 ohm | 1000 ohm | tt | schematic | build/signoff/fibsar |
+| fibsar:reference_charge | charge that vref delivers per conversion through 1 kohm, reported | reported, stretch | 4.416 pC | ss_cold | mixed | build/signoff/fibsar |
+| fibsar:idle_code | code error of the first conversion after the longest idle, from the held state | at most 2 LSB | 0 LSB | tt | mixed | build/signoff/fibsar |
+| fibsar:idle_first_code | start edge to the first code within 2 LSB after the longest idle, from the held state | at most 1200 ns | 877.9 ns | tt | mixed | build/signoff/fibsar |
 | fib_dac:ladder_weights | worst weight error against the input gain | at most 0.4 LSB | 0.036 LSB | ff_hot | extracted layout | build/signoff/fib_dac |
-| sampler:tracking_error | worst tracking error at the sampling instant, full-scale input near Nyquist | at most 0.1 LSB | 0.05464 LSB | ss_cold | extracted layout | build/signoff/sampler |
+| sampler:tracking_error | worst tracking error at the sampling instant, full-scale input near Nyquist | at most 0.1 LSB | 0.05461 LSB | ss_cold | extracted layout | build/signoff/sampler |
 
 The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C). A row with one corner in the Corner column and no mismatch samples ran at that corner alone in its run folder.
 
