@@ -59,6 +59,51 @@ def test_wake_late_code():
     assert found["first_code_ns"] == pytest.approx(2075, abs=1)
 
 
+def vcm(case, after=None):
+    return measure.vcm_error(measure.read_table(CASES / case), 1.8, after=after)
+
+
+@pytest.mark.parametrize("case, signed", [("vcm_worst_first.dat", -7.0), ("vcm_worst_last.dat", 7.0)])
+def test_vcm_error_worst_in_either_order(case, signed):
+    found = vcm(case)
+    # read before the 25 mV reset dip, against the midpoint of the divider's ends (0.91 V)
+    assert found["vcm_error_mv"] == pytest.approx(7.0, abs=0.01)
+    assert found["vcm_error_signed_mv"] == pytest.approx(signed, abs=0.01)
+    assert found["vcm_settled_v"] == pytest.approx(0.91, abs=1e-6)
+    assert found["vcm_instants"] == 8
+
+
+def test_vcm_error_after_release():
+    assert vcm("wake_vcm.dat")["vcm_error_signed_mv"] == pytest.approx(-6.0, abs=0.01)
+    assert vcm("wake_vcm.dat", after=700e-9)["vcm_error_signed_mv"] == pytest.approx(3.0, abs=0.01)
+    with pytest.raises(measure.MeasureError, match="no sampling instant"):
+        vcm("wake_vcm.dat", after=2.4e-6)
+
+
+def test_vcm_error_in_the_command():
+    done = subprocess.run([sys.executable, str(ROOT / "tools" / "measure.py"), "wake", "--file", str(CASES / "wake_vcm.dat"),
+                           "--vdd", "1.8", "--vref", "1.2"], capture_output=True, text=True)
+    assert done.returncode == 0 and "vcm_error_mv = 6\n" in done.stdout
+
+
+def test_vcm_error_missing_divider_end_fails(tmp_path):
+    lines = (CASES / "vcm_worst_first.dat").read_text().split("\n")
+    lines[1] = lines[1].replace("v(xcore.xcm.main_bottom)", "v(xcore.xcm.main_lower)")
+    (tmp_path / "renamed.dat").write_text("\n".join(lines))
+    with pytest.raises(measure.MeasureError, match="main_bottom"):
+        measure.vcm_error(measure.read_table(tmp_path / "renamed.dat"), 1.8)
+
+
+def test_vcm_error_garbled_value_fails(tmp_path):
+    lines = (CASES / "vcm_worst_first.dat").read_text().split("\n")
+    words = lines[6].split()
+    words[-3] = "0.9l"
+    lines[6] = " ".join(words)
+    (tmp_path / "garbled.dat").write_text("\n".join(lines))
+    with pytest.raises(measure.MeasureError, match="not a number"):
+        measure.read_table(tmp_path / "garbled.dat")
+
+
 def test_sleep_averages_last_microsecond():
     assert figures("sleep", "sleep_steps.dat")["pd_current_ua"] == pytest.approx(0.3, rel=1e-3)
 

@@ -147,19 +147,52 @@ def levels(columns, vdd, vref, expected=8):
 
 def wake(columns, vdd, vref, expected=2):
     lsb = 2 * vref / FULL_SCALE_CODES
-    time, power = need(columns, "time", "v(pd)")
-    releases = crossings(time, power, vdd / 2, rising=False)
-    if len(releases) != 1:
-        raise MeasureError(f"{len(releases)} power-down releases, not one")
-    done = [one for one in conversions(columns, vdd, lsb) if one[0] > releases[0]]
+    released = release(columns, vdd)
+    done = [one for one in conversions(columns, vdd, lsb) if one[0] > released]
     if len(done) != expected:
         raise MeasureError(f"{len(done)} conversions completed after release, not {expected}")
     good = [edge for _, ideal, code, edge in done if abs(code - ideal) <= CODE_LIMIT_LSB]
     figures = {"code_error_lsb": abs(done[0][2] - done[0][1]), "first_code": done[0][2], "ideal_code": done[0][1]}
     # with no good code the figure is left unprinted, so the row reads as missed rather than met
     if good:
-        figures["first_code_ns"] = (good[0] - releases[0]) * 1e9
+        figures["first_code_ns"] = (good[0] - released) * 1e9
     return figures
+
+
+# vcm and the two ends of its divider, as the levels and wake decks save them
+VCM = "v(xcore.vcm)"
+DIVIDER_ENDS = ("v(xcore.xcm.main_top)", "v(xcore.xcm.main_bottom)")
+
+
+def vcm_error(columns, vdd, after=None, lead=TRACK_LEAD):
+    """Worst distance of vcm from its settled level at the sampling instants.
+
+    The settled level is the midpoint of the divider's two ends at the same moment, which is where its
+    equal upper and lower legs hold vcm with no load. Each instant is where rst falls through vdd/2,
+    only those later than after if given, and both are read lead seconds earlier, before the reset
+    switches start to dump their charge into vcm."""
+    time, reset, common, top, bottom = need(columns, "time", "v(rst)", VCM, *DIVIDER_ENDS)
+    instants = [instant for instant in crossings(time, reset, vdd / 2, rising=False)
+                if after is None or instant > after]
+    if not instants:
+        raise MeasureError("no sampling instant to read vcm at")
+    errors, settled = [], []
+    for instant in instants:
+        reading = instant - lead
+        level = (value_at(time, top, reading) + value_at(time, bottom, reading)) / 2
+        errors.append(value_at(time, common, reading) - level)
+        settled.append(level)
+    worst = max(range(len(errors)), key=lambda index: abs(errors[index]))
+    return {"vcm_error_mv": abs(errors[worst]) * 1e3, "vcm_error_signed_mv": errors[worst] * 1e3,
+            "vcm_settled_v": settled[worst], "vcm_instants": len(errors)}
+
+
+def release(columns, vdd):
+    time, power = need(columns, "time", "v(pd)")
+    found = crossings(time, power, vdd / 2, rising=False)
+    if len(found) != 1:
+        raise MeasureError(f"{len(found)} power-down releases, not one")
+    return found[0]
 
 
 def sleep(columns, window=1e-6):
@@ -295,8 +328,9 @@ def main(argv=None):
         if not (math.isfinite(args.vdd) and math.isfinite(args.vref)):
             raise MeasureError("vdd and vref must be given (SIGNOFF_VDD and SIGNOFF_VREF, or --vdd and --vref)")
         columns = read_table(path)
-        figures = {"levels": lambda: levels(columns, args.vdd, args.vref),
-                   "wake": lambda: wake(columns, args.vdd, args.vref),
+        figures = {"levels": lambda: levels(columns, args.vdd, args.vref) | vcm_error(columns, args.vdd),
+                   "wake": lambda: wake(columns, args.vdd, args.vref)
+                   | vcm_error(columns, args.vdd, after=release(columns, args.vdd)),
                    "sleep": lambda: sleep(columns),
                    "sampler_track": lambda: sampler_track(columns, args.vdd, args.vref),
                    "sine": lambda: sine(codes(columns, args.vdd)),

@@ -9,7 +9,9 @@ VDD = 1.8
 LSB = 2 * 1.2 / 256
 EDGE = 1e-9
 NAMES = ["v(pd)", "v(rst)", "v(valid)", *[f"v(q{bit})" for bit in range(7, -1, -1)],
-         "v(vinp_source)", "v(vinn_source)", "i(vsupply)", "i(vreference)"]
+         "v(vinp_source)", "v(vinn_source)", "i(vsupply)", "i(vreference)",
+         "v(xcore.vcm)", "v(xcore.xcm.main_top)", "v(xcore.xcm.main_bottom)"]
+DIVIDER_TOP, DIVIDER_BOTTOM = 1.78, 0.04
 
 
 def level_at(points, when):
@@ -36,9 +38,16 @@ def write(name, signals, stop, names=NAMES):
     (HERE / name).write_text("\n".join(lines) + "\n")
 
 
-def converter(levels, codes, release=100e-9, first_start=322.5e-9, supply=-10e-6, reference=-5e-6):
-    """Waveforms of back-to-back conversions: input level i while conversion i samples, code i at its valid."""
+def converter(levels, codes, release=100e-9, first_start=322.5e-9, supply=-10e-6, reference=-5e-6, vcm_errors=None):
+    """Waveforms of back-to-back conversions: input level i while conversion i samples, code i at its valid.
+
+    vcm sits vcm_errors[i] volts off the divider's midpoint up to the sampling instant of conversion i,
+    and 25 mV below it from 0.5 ns after that instant until the resets close."""
     signals = {name: [(0.0, 0.0)] for name in NAMES}
+    middle = (DIVIDER_TOP + DIVIDER_BOTTOM) / 2
+    signals["v(xcore.xcm.main_top)"] = [(0.0, DIVIDER_TOP)]
+    signals["v(xcore.xcm.main_bottom)"] = [(0.0, DIVIDER_BOTTOM)]
+    signals["v(xcore.vcm)"] = [(0.0, middle)]
     signals["v(pd)"] = [(0.0, VDD)]
     step(signals["v(pd)"], release, 0.0)
     signals["v(rst)"] = [(0.0, VDD)]
@@ -48,6 +57,10 @@ def converter(levels, codes, release=100e-9, first_start=322.5e-9, supply=-10e-6
         start = first_start + index * 1e-6
         step(signals["v(rst)"], start + 93.75e-9, 0.0)
         step(signals["v(rst)"], start + 906.25e-9, VDD)
+        error = (vcm_errors or [0.0] * len(levels))[index]
+        step(signals["v(xcore.vcm)"], start + 50e-9, middle + error)
+        step(signals["v(xcore.vcm)"], start + 93.75e-9, middle - 0.025)
+        step(signals["v(xcore.vcm)"], start + 906.25e-9, middle)
         if index + 1 < len(levels):
             following = levels[index + 1]
             step(signals["v(vinp_source)"], start + 300e-9, 0.6 + following * LSB / 2)
@@ -138,11 +151,15 @@ def main():
     worst_last[5] -= 3
     write("levels_worst_last.dat", converter(LEVELS, worst_last), stop)
     write("levels_seven.dat", converter(LEVELS[:7], IDEAL[:7]), stop - 1e-6)
+    write("vcm_worst_first.dat", converter(LEVELS, IDEAL, vcm_errors=[0, 0.002, -0.007, 0, 0, 0.004, 0, 0]), stop)
+    write("vcm_worst_last.dat", converter(LEVELS, IDEAL, vcm_errors=[0, 0.002, -0.004, 0, 0, 0.007, 0, 0]), stop)
 
     signals = converter([102, 102], [230, 230], release=310e-9, first_start=510e-9)
     write("wake_exact.dat", signals, 2.45e-6)
     signals = converter([102, 102], [235, 230], release=310e-9, first_start=510e-9)
     write("wake_second.dat", signals, 2.45e-6)
+    signals = converter([102, 102], [230, 230], release=310e-9, first_start=510e-9, vcm_errors=[-0.006, 0.003])
+    write("wake_vcm.dat", signals, 2.45e-6)
 
     sleeping = {name: [(0.0, 0.0)] for name in NAMES}
     sleeping["v(pd)"] = [(0.0, VDD)]
