@@ -27,16 +27,28 @@ xpre_buf vdd vss pre_a pre_buf cm_gen_inv wn=1 wp=2
 xpass_n pre_a vdd pre_b vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpass_p pre_a vss pre_b vdd sky130_fd_pr__pfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* main divider, 10 uA at tt
+* main divider, 16 equal segments interleaved in the layout
 * The header is off in power-down and in doze. The foot switch stays on in power-down, so vcm
 * falls to vss through the lower leg, and opens in doze, so vcm stays on the decoupler for the wake.
-* At l=0.3 the header leaks under 1 pA/um at ff_hot with vdd across it (doc/tables/leakage.csv).
-xheader main_top sleep vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xupper1 main_top main_upper vss sky130_fd_pr__res_high_po w=0.35 l=40
-xupper2 main_upper vcm vss sky130_fd_pr__res_high_po w=0.35 l=40
-xlower1 vcm main_lower vss sky130_fd_pr__res_high_po w=0.35 l=40
-xlower2 main_lower main_bottom vss sky130_fd_pr__res_high_po w=0.35 l=40
-xfoot main_bottom doze_b vss vss sky130_fd_pr__nfet_01v8 w=1.33 l=0.15 ad=0.39 as=0.39 pd=3.24 ps=3.24
+* Both switches keep the drop that they had at 10 uA, so the precharge level still matches.
+xheader main_top sleep vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.63 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xupper1 main_top main_u1 vss sky130_fd_pr__res_high_po w=0.35 l=125
+xupper2 main_u1 main_u2 vss sky130_fd_pr__res_high_po w=0.35 l=125
+xupper3 main_u2 main_u3 vss sky130_fd_pr__res_high_po w=0.35 l=125
+xupper4 main_u3 main_u4 vss sky130_fd_pr__res_high_po w=0.35 l=125
+xupper5 main_u4 main_u5 vss sky130_fd_pr__res_high_po w=0.35 l=125
+xupper6 main_u5 main_u6 vss sky130_fd_pr__res_high_po w=0.35 l=125
+xupper7 main_u6 main_u7 vss sky130_fd_pr__res_high_po w=0.35 l=125
+xupper8 main_u7 vcm vss sky130_fd_pr__res_high_po w=0.35 l=125
+xlower1 vcm main_l1 vss sky130_fd_pr__res_high_po w=0.35 l=125
+xlower2 main_l1 main_l2 vss sky130_fd_pr__res_high_po w=0.35 l=125
+xlower3 main_l2 main_l3 vss sky130_fd_pr__res_high_po w=0.35 l=125
+xlower4 main_l3 main_l4 vss sky130_fd_pr__res_high_po w=0.35 l=125
+xlower5 main_l4 main_l5 vss sky130_fd_pr__res_high_po w=0.35 l=125
+xlower6 main_l5 main_l6 vss sky130_fd_pr__res_high_po w=0.35 l=125
+xlower7 main_l6 main_l7 vss sky130_fd_pr__res_high_po w=0.35 l=125
+xlower8 main_l7 main_bottom vss sky130_fd_pr__res_high_po w=0.35 l=125
+xfoot main_bottom doze_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.47 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * precharge divider, 30 times the main current
 * Both switches are the main divider's scaled by 30, so both dividers shift alike over corners. The
@@ -47,7 +59,7 @@ xpre_upper pre_top vcm vss sky130_fd_pr__res_high_po w=1.41 l=12
 xpre_lower vcm pre_bottom vss sky130_fd_pr__res_high_po w=1.41 l=11.94
 xpre_foot pre_bottom pre_buf vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
-* decoupler, 16 units
+* decoupler, 40 units
 xdecouple0 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xdecouple1 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xdecouple2 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
@@ -64,6 +76,30 @@ xdecouple12 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xdecouple13 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xdecouple14 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xdecouple15 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xdecouple16 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xdecouple17 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xdecouple18 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xdecouple19 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xdecouple20 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xdecouple21 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xdecouple22 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xdecouple23 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xdecouple24 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xdecouple25 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xdecouple26 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xdecouple27 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xdecouple28 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xdecouple29 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xdecouple30 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xdecouple31 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xdecouple32 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xdecouple33 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xdecouple34 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xdecouple35 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xdecouple36 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xdecouple37 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xdecouple38 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xdecouple39 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * vcm wiring to 26 reset switches, estimated at 40 fF of met2
 cwire vcm vss 40f
