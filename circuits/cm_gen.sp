@@ -59,7 +59,7 @@ xpre_upper pre_top vcm vss sky130_fd_pr__res_high_po w=1.41 l=12
 xpre_lower vcm pre_bottom vss sky130_fd_pr__res_high_po w=1.41 l=11.94
 xpre_foot pre_bottom pre_buf vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
-* decoupler, 40 units
+* decoupler, 64 units
 xdecouple0 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xdecouple1 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xdecouple2 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
@@ -100,6 +100,30 @@ xdecouple36 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xdecouple37 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xdecouple38 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xdecouple39 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xdecouple40 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xdecouple41 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xdecouple42 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xdecouple43 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xdecouple44 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xdecouple45 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xdecouple46 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xdecouple47 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xdecouple48 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xdecouple49 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xdecouple50 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xdecouple51 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xdecouple52 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xdecouple53 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xdecouple54 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xdecouple55 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xdecouple56 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xdecouple57 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xdecouple58 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xdecouple59 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xdecouple60 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xdecouple61 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xdecouple62 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xdecouple63 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * vcm wiring to 26 reset switches, estimated at 40 fF of met2
 cwire vcm vss 40f
