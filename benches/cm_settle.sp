@@ -78,11 +78,11 @@ xinput1 vcm 0 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 .control
 set num_threads=1
 save v(vcm) v(pd) v(supply)
-tran 0.5n 2200n
+tran 0.5n 40000n
 
 let pd_level = v(pd)/v(supply)
 meas tran release when pd_level=0.5 fall=1
-meas tran final avg v(vcm) from=2100n to=2200n
+meas tran final avg v(vcm) from=39900n to=40000n
 let error = abs(v(vcm) - final)
 meas tran settled when error=0.02 cross=last
 

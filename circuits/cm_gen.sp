@@ -27,11 +27,13 @@ xpre_buf vdd vss pre_a pre_buf cm_gen_inv wn=1 wp=2
 xpass_n pre_a vdd pre_b vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpass_p pre_a vss pre_b vdd sky130_fd_pr__pfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* main divider, 16 equal segments interleaved in the layout
+* main divider, 16 equal segments, about 1 uA at tt
 * The header is off in power-down and in doze. The foot switch stays on in power-down, so vcm
 * falls to vss through the lower leg, and opens in doze, so vcm stays on the decoupler for the wake.
-* Both switches keep the drop that they had at 10 uA, so the precharge level still matches.
-xheader main_top sleep vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.63 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* The header is two devices in series, 0.6 um of channel in all, because a contacted device in the
+* layout takes no more than 0.5 um.
+xheader1 header_mid sleep vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xheader2 main_top sleep header_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xupper1 main_top main_u1 vss sky130_fd_pr__res_high_po w=0.35 l=125
 xupper2 main_u1 main_u2 vss sky130_fd_pr__res_high_po w=0.35 l=125
 xupper3 main_u2 main_u3 vss sky130_fd_pr__res_high_po w=0.35 l=125
@@ -50,16 +52,16 @@ xlower7 main_l6 main_l7 vss sky130_fd_pr__res_high_po w=0.35 l=125
 xlower8 main_l7 main_bottom vss sky130_fd_pr__res_high_po w=0.35 l=125
 xfoot main_bottom doze_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.47 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* precharge divider, 30 times the main current
-* Both switches are the main divider's scaled by 30, so both dividers shift alike over corners. The
-* lower resistor is drawn 0.06 um short to cancel the higher current density of the top switch,
-* which holds the two levels within 0.6 mV of each other at every corner.
+* precharge divider, about 300 times the main current
+* Each switch has about 300 times the W/L of its main counterpart, so the two levels move alike over
+* corners. The lower resistor is drawn 0.05 um longer than the upper one to cancel what remains,
+* about 2 mV per volt of vdd, which holds the two levels within 0.6 mV of each other at every corner.
 xpre_top pre_top pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.3 ad=17.4 as=17.4 pd=120.58 ps=120.58
 xpre_upper pre_top vcm vss sky130_fd_pr__res_high_po w=1.41 l=12
-xpre_lower vcm pre_bottom vss sky130_fd_pr__res_high_po w=1.41 l=11.94
+xpre_lower vcm pre_bottom vss sky130_fd_pr__res_high_po w=1.41 l=12.05
 xpre_foot pre_bottom pre_buf vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
-* decoupler, 64 units
+* decoupler, 40 units
 xdecouple0 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xdecouple1 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xdecouple2 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
@@ -100,30 +102,6 @@ xdecouple36 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xdecouple37 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xdecouple38 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xdecouple39 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-xdecouple40 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-xdecouple41 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-xdecouple42 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-xdecouple43 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-xdecouple44 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-xdecouple45 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-xdecouple46 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-xdecouple47 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-xdecouple48 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-xdecouple49 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-xdecouple50 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-xdecouple51 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-xdecouple52 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-xdecouple53 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-xdecouple54 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-xdecouple55 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-xdecouple56 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-xdecouple57 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-xdecouple58 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-xdecouple59 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-xdecouple60 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-xdecouple61 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-xdecouple62 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-xdecouple63 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * vcm wiring to 26 reset switches, estimated at 40 fF of met2
 cwire vcm vss 40f
