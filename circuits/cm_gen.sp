@@ -31,7 +31,7 @@ xpass_p pre_a vss pre_b vdd sky130_fd_pr__pfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd
 * The header is off in power-down and in doze. The foot switch stays on in power-down, so vcm
 * falls to vss through the lower leg, and opens in doze, so vcm stays on the decoupler for the wake.
 * The header is two devices in series, 0.6 um of channel in all, because a contacted device in the
-* layout takes no more than 0.5 um.
+* layout takes no more than 0.5 um. A wider header tracks the precharge level worse over corners.
 xheader1 header_mid sleep vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xheader2 main_top sleep header_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xupper1 main_top main_u1 vss sky130_fd_pr__res_high_po w=0.35 l=125
@@ -102,7 +102,4 @@ xdecouple36 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xdecouple37 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xdecouple38 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xdecouple39 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-
-* vcm wiring to 26 reset switches, estimated at 40 fF of met2
-cwire vcm vss 40f
 .ends cm_gen

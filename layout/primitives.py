@@ -12,6 +12,7 @@ LAYER = {
     "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
     "via3": (70, 44), "met4": (71, 20), "capm": (89, 44), "nsdm": (93, 44),
     "psdm": (94, 20), "lvtn": (125, 44), "npc": (95, 20),
+    "polyres": (66, 13), "rpm": (86, 20),
 }
 TEXT = {"met2": (69, 5), "met3": (70, 5)}
 
@@ -165,3 +166,31 @@ def mim(cell, x0, y0, width, length):
         for j in range(ny):
             box(cell, "via3", x0 + 0.14 + width * (i + 0.5) / nx,
                 y0 + 0.14 + length * (j + 0.5) / ny, 0.2, 0.2)
+
+
+# res_high_po, as the kit's own generator draws it: 2.08 um poly heads, each with its contact slots
+
+RES_HEAD = 2.08
+
+
+def res_high_po(cell, x, y0, w, l):
+    rect(cell, "poly", x - w / 2, y0 - RES_HEAD, x + w / 2, y0 + l + RES_HEAD)
+    rect(cell, "polyres", x - w / 2, y0, x + w / 2, y0 + l)
+    rect(cell, "npc", x - w / 2 - 0.095, y0 - RES_HEAD - 0.095, x + w / 2 + 0.095, y0 + l + RES_HEAD + 0.095)
+    slots = [x] if w < 1.0 else [x - w / 2 + 0.35, x + w / 2 - 0.35]
+    metal = max(0.125, w / 2 - 0.05)
+    for edge, sign in ((y0, -1), (y0 + l, 1)):
+        for slot in slots:
+            rect(cell, "licon", slot - 0.095, edge, slot + 0.095, edge + sign * 2.0)
+        rect(cell, "li", x - w / 2, edge - sign * 0.08, x + w / 2, edge + sign * 2.16)
+        for index in range(6):
+            box(cell, "mcon", x, edge + sign * (0.1 + 0.36 * index), 0.17, 0.17)
+        rect(cell, "met1", x - metal, edge - sign * 0.055, x + metal, edge + sign * 2.055)
+    return {"bottom": (x, y0 - 1.0), "top": (x, y0 + l + 1.0)}
+
+
+def res_implants(cell, x0, x1, y0, l):
+    """Implants over res_high_po segments whose poly spans x0 to x1."""
+    rect(cell, "psdm", x0 - 0.11, y0 - RES_HEAD - 0.11, x1 + 0.11, y0 + l + RES_HEAD + 0.11)
+    middle, half = (x0 + x1) / 2, max((x1 - x0) / 2 + 0.46, 0.635)
+    rect(cell, "rpm", middle - half, y0 - RES_HEAD - 0.2, middle + half, y0 + l + RES_HEAD + 0.2)
