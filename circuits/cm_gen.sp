@@ -23,10 +23,11 @@ xpre_inv vdd vss pre pre_a cm_gen_inv wn=2 wp=4
 xpre_buf vdd vss pre_a pre_buf cm_gen_inv wn=1 wp=2
 
 * The precharge switches must open together, because each half left on alone pulls vcm by about
-* 30 mV/ns. The pass gate stands in for the inverter delay of the foot switch drive. At w=1.1 it
-* delays the top switch enough to cancel the downward kick that the drawn wiring gives at ss_cold.
-xpass_n pre_a vdd pre_b vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.32 as=0.32 pd=2.78 ps=2.78
-xpass_p pre_a vss pre_b vdd sky130_fd_pr__pfet_01v8 w=1.1 l=0.2 ad=0.32 as=0.32 pd=2.78 ps=2.78
+* 30 mV/ns. The pass gate stands in for the inverter delay of the foot switch drive. It is sized
+* at w=1 on the extracted block, where the opening kicks vcm down at ss_cold and up at ff_hot, so
+* that vcm at the first sampling instant after a wake lies about as far off at both corners.
+xpass_n pre_a vdd pre_b vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpass_p pre_a vss pre_b vdd sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * main divider, 16 equal segments, about 1 uA at tt
 * The header is off in power-down and in doze. The foot switch stays on in power-down, so vcm

@@ -138,7 +138,7 @@ def transistors(cell, y, spine):
          inverter("doze", "doze_b", 0.42, 1.0),
          inverter("pre", "pre_a", 2.0, 4.0),
          inverter("pre_a", "pre_buf", 1.0, 2.0),
-         [("n", 1.1, 0.15, "pre_a", "vdd", "pre_b"), ("p", 1.1, 0.2, "pre_a", "vss", "pre_b")],
+         [("n", 1.0, 0.15, "pre_a", "vdd", "pre_b"), ("p", 1.0, 0.2, "pre_a", "vss", "pre_b")],
          [("n", FOOT[0], FOOT[1], "vss", "doze_b", "main_bottom")],
          [("p", HEADER[0], HEADER[1], "vdd", "sleep", "header_mid"),
           ("p", HEADER[0], HEADER[1], "header_mid", "sleep", "main_top")]],
