@@ -6,8 +6,8 @@ fibsar idle: first conversion from the held state after the longest idle
 .option klu xtrtol=7
 
 * held state
-* The divider settles between 0.490 and 0.493 vdd over the corners (cm_settle), so the held level
-* starts from the lowest. The leakage at ff_hot lowers vcm and the ladder nodes, which follow it
+* The divider settles between 0.492 and 0.495 vdd over the corners (cm_settle), so the held level
+* starts below the lowest. The leakage at ff_hot lowers vcm and the ladder nodes, which follow it
 * through the closed resets, by drift over the longest idle of 100 us (idle_leak).
 .param drift=0.002
 .param held={0.490*vdd-drift}
