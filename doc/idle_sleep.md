@@ -12,10 +12,10 @@ The header gate is the buffered OR of pd and doze. The foot switch of the main d
 |---|---|---|---|---|---|---|
 | 1 | 0 | 0 | off | on | off | falls to vss through the lower leg |
 | 0 | 1 | 0 | off | off | off | held on the decoupler and the ladder |
-| 0 | 0 | 0 | on | on | off | main divider, 10 µA at tt |
-| 0 | 0 | 1 | on | on | on | precharge divider in parallel, 30 times the current |
+| 0 | 0 | 0 | on | on | off | main divider, about 1 µA at tt |
+| 0 | 0 | 1 | on | on | on | precharge divider in parallel, about 300 times the current |
 
-The logic never raises doze in power-down. The foot switch is the precharge foot scaled by 1/30 (1.33 µm), so both dividers see the same drop at the bottom. The lower precharge resistor is drawn 0.06 µm short, at 11.94 µm, to cancel the higher current density of the precharge top switch. The levels of the two dividers then agree within 0.54 mV at every corner, and cm_settle gives 54.9 ns (tt), 66.3 ns (ss_cold) and 43.6 ns (ff_hot) against its 293 ns row.
+The logic never raises doze in power-down. Each main switch has about 1/300 of the W/L of its precharge counterpart, so both dividers see similar drops. The lower precharge resistor is drawn 0.05 µm longer than the upper one to cancel what remains, and the two levels agree within 0.5 mV at every corner on the schematic. The sizes and the figures of the drawn block are given in Analog current, section cm_gen. The figures in the rest of this page were made before the divider was cut from 10 µA to 1 µA, and only the idle bench has been run again since (Analog current, section Figures).
 
 | Corner | Divider level (cm_settle) | Precharge level less main level |
 |---|---|---|

@@ -1,0 +1,83 @@
+# Analog current
+
+The analog blocks draw 15.91 µA at 1 MS/s and tt, against the project's goal of 16 µA (row supply_current_goal) and the specification's 100 µA. The cut came from cm_gen alone. Its main divider now carries about 1 µA in place of 10 µA, its decoupler holds 40 MIM units in place of 16, and its precharge divider keeps its own level match. Every figure on this page comes from transistors, with fib_dac, the sampler and cm_gen extracted from their layouts and the comparator as a schematic, unless a table says otherwise.
+
+## Where the current goes
+
+The split was measured with a zero-volt source (ammeter) on the supply pin of each block and on the vcm pin of fib_dac, in a copy of the levels deck and of circuits/fibsar_core.sp kept outside the project (build/cm/probe). Each current is averaged over the same seven whole conversion periods as supply_current, from the first to the last rising edge of valid. The sum of the blocks equals the levels bench's figure.
+
+| Block | Supply | Before the cut | After the cut |
+|---|---|---|---|
+| cm_gen (divider, precharge and control) | vdd | 10.79 µA | 0.88 µA |
+| comparator | vdd | 5.27 µA | 5.28 µA |
+| fib_dac (reference-switch drivers and bit buffers) | vdd | 4.16 µA | 4.16 µA |
+| fib_dac (reference switches) | vref | 4.08 µA | 4.07 µA |
+| sampler (trk gate drivers) | vdd | 1.49 µA | 1.49 µA |
+| Total | | 25.80 µA | 15.89 µA |
+
+The column before the cut was run at commit 3af6eba with cm_gen and the comparator as schematics (build/cm/probe_tt), and the column after it at commit b273148 with cm_gen extracted (build/cm/z_probe_tt). Only cm_gen was cut. The comparator is being re-centred elsewhere, and the drivers of fib_dac and the sampler set the edges that the ladder weights and the tracking rows were signed off with, so they were left alone.
+
+## Charge on vcm
+
+The 26 reset switches take charge from vcm when they open at the sampling instant and give most of it back when they close at cycle 14.5. The ammeter on the vcm pin of fib_dac gave, for the fourth conversion of the levels deck at tt after the cut:
+
+| Interval | Charge delivered by vcm |
+|---|---|
+| resets open (sampling instant to cycle 14.5) | 56.7 fC |
+| resets closed (cycle 14.5 to the next sampling instant) | −49.1 fC |
+| net, averaged over seven conversions | 3.5 fC per conversion (10.4 fC before the cut) |
+
+The net charge is a few nA of average current, so it does not size the divider. What sizes it is the step that the returned charge leaves on vcm at the next sampling instant, which the divider must pull back within three cycles, and the level that the precharge leaves after a wake.
+
+## vcm error
+
+vcm_error_mv, printed by the levels and wake benches, is the worst distance over the run between vcm and its settled level at the sampling instants. A sampling instant is where rst falls through vdd/2, and the wake bench counts only those after the power-down release. Both are read 1 ns before that crossing, before the reset switches start to dump their charge. The settled level is the midpoint of the main divider's two ends (main_top and main_bottom) at the same moment, which is where the equal upper and lower legs hold vcm with no load. It follows the corner and the supply of the same run. Resistor mismatch between the two legs moves the real level away from that midpoint, so the figure is judged without mismatch: the levels bench's mismatch samples print it but no row reads it there.
+
+The rows vcm_error_levels (back-to-back conversions) and vcm_error_wake (the first two conversions after a release) hold it within 10 mV at every corner.
+
+## cm_gen
+
+| Part | Size | Reason |
+|---|---|---|
+| Main divider | 16 res_high_po segments, w 0.35 µm, l 125 µm, 8 in each leg | about 1 µA at tt; equal segments interleaved with a dummy at each end |
+| Header | two pfet_01v8 in series, w 0.42 µm, l 0.3 µm | about 1/300 of the precharge top switch's W/L, so the levels track over corners |
+| Foot switch | nfet_01v8, w 0.42 µm, l 0.47 µm | about 1/300 of the precharge foot switch's W/L |
+| Decoupler | 40 cap_mim_m3_1 units of 8 µm x 8 µm | holds the step of the returned charge within the 10 mV budget on the weak divider |
+| Precharge divider | res_high_po w 1.41 µm, l 12 µm above and 12.05 µm below | unchanged current; the lower segment is 0.05 µm long on purpose for the level match |
+| Precharge pass gate | nfet and pfet, w 1 µm | delays the top switch so that the opening kick is centred over corners |
+
+A 2 µA divider with the old decoupler left vcm 10.4 mV off at a sampling instant, and the 40-unit decoupler brought a 1 µA divider to 3.3 mV on the schematic. A larger decoupler (64 units) did not lower the error further and slows the wake precharge at ss_cold. The precharge cannot be made stronger to finish its charge at ss_cold, because the kick of its switches grows with its current. The precharge level and the main level agree within 0.2 mV at every corner on the extracted block (build/cm/f_p_* and f_s_*).
+
+## Figures
+
+Single-corner runs of `signoff sim signoff/fibsar.toml BENCH --corner C` at commits e0160de and b273148, which hold the same circuits and layout (levels with `--samples 0`), cm_gen extracted. The run folders are build/cm/z_BENCH_C, and cm_settle comes from `signoff run signoff/cm_gen.toml`, which ended SIGNOFF PASS with no DRC error in KLayout or Magic and an LVS match.
+
+| Figure | tt | ss_cold | ff_hot | Row |
+|---|---|---|---|---|
+| supply_current (levels) | 15.91 µA | 14.26 µA | 17.83 µA | at most 16 µA at tt (goal), 100 µA (locked) |
+| vcm_error_mv (levels) | +4.90 mV | −2.86 mV | +7.79 mV | at most 10 mV |
+| code error (levels) | 0 LSB | 0 LSB | 0 LSB | at most 2 LSB |
+| vcm_error_mv (wake) | +1.78 mV | −6.92 mV | +7.34 mV | at most 10 mV |
+| wake code error, first code | 0 LSB, 1076.3 ns | 0 LSB, 1076.4 ns | 0 LSB, 1076.4 ns | at most 2 LSB, 1200 ns |
+| idle code error, first code | 0 LSB, 877.9 ns | 0 LSB, 877.9 ns | 0 LSB, 877.7 ns | at most 2 LSB, 1200 ns |
+| idle energy per woken conversion | 60.6 pJ | 46.4 pJ | 79.0 pJ | none |
+| sleep current | | | 9.6 nA | at most 1 µA at ff_hot |
+| cm_settle (extracted cm_gen alone) | 78.0 ns | 95.0 ns | 61.9 ns | at most 293 ns |
+
+The wake error is the tightest margin. At ss_cold the precharge stops about 3.6 mV short of the level in its window, and the opening of its switches kicks vcm down at ss_cold and up at ff_hot, by a few mV that depend on the drawn wiring of pre_b and pre_buf.
+
+## Attempts on supply_current_goal
+
+| Record | Commit | Divider, decoupler | supply_current at tt | vcm_error_mv (levels, tt) |
+|---|---|---|---|---|
+| doc/supply_current_runs/attempt1.txt | not committed | 2 µA, 16 units | 16.82 µA | 10.45 mV |
+| doc/supply_current_runs/attempt2.txt | not committed | 2 µA, 40 units | 16.78 µA | 5.50 mV |
+| doc/supply_current_runs/attempt3.txt | fd3fa11 | 1 µA, 40 units | 15.89 µA | 7.59 mV |
+| doc/supply_current_runs/attempt4.txt | 895c1fd | 1 µA, 64 units | 15.88 µA | 7.80 mV |
+| doc/supply_current_runs/attempt5.txt | 4397a08 | 1 µA, 40 units, levels matched | 15.89 µA | 3.30 mV |
+
+All five ran on schematics. The extracted figure of the kept design is in the table above.
+
+## Not run
+
+The levels bench's mismatch samples, the sine, model and agreement benches, the common-mode and reference benches and the long idle records were not run on the cut cm_gen, and neither were the configurations of fib_dac and the sampler. Their GDS is unchanged by the new resistor primitive (the same polygons, compared shape by shape). The pages on idle sleep and the datasheet still give the figures of the 10 µA divider where they name no newer run.
