@@ -95,7 +95,8 @@ def resistors(cell, y, spine):
     pre = [("vss", "vss", PRE_UPPER), ("vcm", "pre_top", PRE_UPPER), ("vcm", "pre_bottom", PRE_LOWER),
            ("vss", "vss", PRE_UPPER)]
     bottom_nets = {bottom for bottom, _ in segments} | {bottom for bottom, _, _ in pre}
-    levels, count = pack([(net, 0, 0) for net in bottom_nets])
+    # room for one track a net below the heads, more than the packed tracks take
+    _, count = pack([(net, 0, 0) for net in bottom_nets])
     y0 = y + count * TRACK + 0.6 + 2.1
 
     below, above = [], []
@@ -116,7 +117,7 @@ def resistors(cell, y, spine):
         below.append((pins["bottom"], bottom))
         above.append((pins["top"], top))
         x += PRE_PITCH
-    res_implants(cell, first - PRE_WIDTH / 2, x - PRE_PITCH + PRE_WIDTH / 2, y0, PRE_UPPER)
+    res_implants(cell, first - PRE_WIDTH / 2, x - PRE_PITCH + PRE_WIDTH / 2, y0, max(PRE_UPPER, PRE_LOWER))
 
     route(cell, below, spine, y + 0.3, TRACK)
     top = y0 + MAIN_LENGTH + 2.1 + 0.6
