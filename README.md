@@ -65,7 +65,7 @@ The eight codes at every corner are 8, 42, 76, 110, 145, 179, 213 and 247, equal
 
 circuits/fibsar_core.sp wires the four blocks and is included by the converter benches. The benches are plain ngspice decks in benches/. The logic runs in every converter bench through ngspice's d_cosim with Icarus (rtl/sar_cosim.sv, built by `make rtl`). The device sizes come from the gm/ID, switch, leakage, hold and delay tables in doc/tables, which tools/tables.py generates with ngspice on the kit. doc/design_review.rst holds the design review and doc/failures/ one note for each design failure met.
 
-fib_dac, the sampler and cm_gen are drawn by their own gdstk scripts, layout/fib_dac.py, layout/sampler.py and layout/cm_gen.py, which share the kit primitives of layout/primitives.py (`make layout`, described in layout/README.md), and are checked by `signoff run` on signoff/fib_dac.toml, signoff/sampler.toml and signoff/cm_gen.toml (DRC in KLayout and Magic, LVS in netgen, extraction). signoff/fibsar.toml simulates all three as their extracted netlists in every bench, while the comparator stays a schematic. The analog current by block and the sizing of cm_gen are in doc/analog_current.md. doc/ladder_parasitics.md gives the extracted node parasitics and the weights that the compensation pieces give.
+fib_dac, the sampler and cm_gen are drawn by their own gdstk scripts, layout/fib_dac.py, layout/sampler.py and layout/cm_gen.py, which share the kit primitives of layout/primitives.py (`make layout`, described in layout/README.md), and are checked by `signoff run` on signoff/fib_dac.toml, signoff/sampler.toml and signoff/cm_gen.toml (DRC in KLayout and Magic, LVS in netgen, extraction). signoff/fibsar.toml simulates all three as their extracted netlists in every bench, while the comparator stays a schematic. The page Analog current gives the current of each block and the sizing of cm_gen. doc/ladder_parasitics.md gives the extracted node parasitics and the weights that the compensation pieces give.
 
 The behavioural model is model/fibsar_model.py, and model/parameters.py takes its parameters from block simulations at the corner that it runs at. The logic has a self-checking Icarus testbench and a reset test (benches/logic/, tools/logic.py), and flow/run.sh runs the stock OpenROAD flow on sar_ctrl. doc/datasheet.md is the datasheet.
 
