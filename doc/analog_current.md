@@ -64,6 +64,8 @@ Single-corner runs of `signoff sim signoff/fibsar.toml BENCH --corner C` at comm
 | sleep current | | | 9.6 nA | at most 1 µA at ff_hot |
 | cm_settle (extracted cm_gen alone) | 78.0 ns | 95.0 ns | 61.9 ns | at most 293 ns |
 
+Other locked rows were run once at a single corner on the same circuits: the levels bench at tt with its five mismatch samples gave 0 LSB in every sample (build/cm/z_levels_mm_tt), the common-mode bench 1 LSB at ss_cold and at ff_hot (build/cm/z_cm_ss_cold, z_cm_ff_hot), and the reference bench 1 LSB at ss_cold (build/cm/z_ref_ss_cold). DRC and LVS of fib_dac and the sampler pass with the new primitive (`signoff run signoff/fib_dac.toml --only drc,lvs`, and the same for the sampler).
+
 The wake error is the tightest margin. At ss_cold the precharge stops about 3.6 mV short of the level in its window, and the opening of its switches kicks vcm down at ss_cold and up at ff_hot, by a few mV that depend on the drawn wiring of pre_b and pre_buf.
 
 ## Attempts on supply_current_goal
@@ -80,4 +82,4 @@ All five ran on schematics. The extracted figure of the kept design is in the ta
 
 ## Not run
 
-The levels bench's mismatch samples, the sine, model and agreement benches, the common-mode and reference benches and the long idle records were not run on the cut cm_gen, and neither were the configurations of fib_dac and the sampler. Their GDS is unchanged by the new resistor primitive (the same polygons, compared shape by shape). The pages on idle sleep and the datasheet still give the figures of the 10 µA divider where they name no newer run.
+The sine, model and agreement benches, the other corners of the common-mode and reference benches and the long idle records were not run on the cut cm_gen, and the configurations of fib_dac and the sampler were run for DRC and LVS only. Their GDS is unchanged by the new resistor primitive (the same polygons, compared shape by shape). The planted header fault was run once on a patched copy with its GDS rebuilt (build/cm/fault2_sleep_ff). The pages on idle sleep and the datasheet still give the figures of the 10 µA divider where they name no newer run.
