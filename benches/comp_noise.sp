@@ -50,7 +50,7 @@ vgamma_gate gamma_gate 0 dc 0 ac 1
 vgamma_source gamma_source 0 dc 0
 vgamma_drain gamma_drain 0 dc 0
 hgamma gamma_current 0 vgamma_drain 1
-xgamma gamma_drain gamma_gate gamma_source 0 sky130_fd_pr__nfet_01v8 w=32 l=1.25 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xgamma gamma_drain gamma_gate gamma_source 0 sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * temperature in kelvin
 btemperature kelvin 0 v=temper+273.15

@@ -23,21 +23,25 @@ xclock_inv vdd vss clkc clock_b comparator_inv wn=0.42 wp=1
 xclock_buf vdd vss clock_b clock comparator_inv wn=1 wp=2
 
 * tail
-* Drawn narrow and long so that it limits the evaluation current. A wider tail is faster at
-* ss_cold but shortens the integration window, which raises the noise.
-xtail tail clock vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* At w=8 the decision takes 8.2 ns at ss_cold, so about 1.8 ns are left for the extracted drain
+* wiring. The noise stays near 0.17 mV at tt, because the window is now set mostly by the latch.
+xtail tail clock vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * input pair
-* WL = 40 um2 gives 0.75 mV of pair sigma at 3.356 mV.um per device. Integration starts near
-* vgs = 0.5 V, where doc/tables/gmid.csv gives gm/ID of about 25, so the pair works in weak inversion.
-xinput_p drain_p inp tail vss sky130_fd_pr__nfet_01v8 w=32 l=1.25 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xinput_n drain_n inn tail vss sky130_fd_pr__nfet_01v8 w=32 l=1.25 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* WL = 64 um2 gives 0.59 mV of pair sigma at 3.356 mV.um per device, inside the 0.8 mV budget with
+* the latch and reset devices added. The length grows, not the width, because the width sets the
+* gate-drain charge that lifts the drains at turn-on (a wider pair raised the offset before).
+* Integration starts near vgs = 0.5 V, where doc/tables/gmid.csv gives gm/ID of about 24 at l = 1,
+* its longest length, so the pair works in weak inversion.
+xinput_p drain_p inp tail vss sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xinput_n drain_n inn tail vss sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * cross-coupled pair
-* The NMOS pair carries about 0.04 of its own threshold mismatch to the input, so 1.6 um2 keeps it
-* near 0.15 mV. The PMOS pair turns on late and adds almost nothing.
-xlatch_np latch_p latch_n drain_p vss sky130_fd_pr__nfet_01v8 w=4 l=0.4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xlatch_nn latch_n latch_p drain_n vss sky130_fd_pr__nfet_01v8 w=4 l=0.4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The NMOS pair carries a small part of its threshold mismatch to the input. At 2.4 um2 it took
+* about 0.3 mV off the worst of five samples against 1.6 um2, while a longer device slowed the
+* decision by 3 ns at ss_cold. The PMOS pair turns on late and adds almost nothing.
+xlatch_np latch_p latch_n drain_p vss sky130_fd_pr__nfet_01v8 w=6 l=0.4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xlatch_nn latch_n latch_p drain_n vss sky130_fd_pr__nfet_01v8 w=6 l=0.4 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xlatch_pp latch_p latch_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlatch_pn latch_n latch_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -56,7 +60,7 @@ xset vdd vss latch_p outn outp comparator_nand
 xclear vdd vss latch_n outp outn comparator_nand
 
 * estimated wire, about 0.1 fF per um of met1
-* The drain and tail nets run along the 32 um input devices, the others about 20 um.
+* The drain and tail nets run along the input devices, the others about 20 um.
 cwire_dp drain_p vss 4f
 cwire_dn drain_n vss 4f
 cwire_lp latch_p vss 2f
