@@ -46,6 +46,7 @@ clean:
 layout: setup
 	$(PYTHON) layout/fib_dac.py build/gds
 	$(PYTHON) layout/sampler.py build/gds
+	$(PYTHON) layout/comparator.py build/gds
 
 .PHONY: crossings mismatch
 

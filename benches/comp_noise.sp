@@ -50,7 +50,20 @@ vgamma_gate gamma_gate 0 dc 0 ac 1
 vgamma_source gamma_source 0 dc 0
 vgamma_drain gamma_drain 0 dc 0
 hgamma gamma_current 0 vgamma_drain 1
-xgamma gamma_drain gamma_gate gamma_source 0 sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xgamma gamma_drain gamma_gate gamma_source 0 sky130_fd_pr__nfet_01v8 w=48 l=1.33 ad=13.92 as=13.92 pd=96.58 ps=96.58
+
+* input device replicas
+* Each copies the gate, source and drain voltages of one input device through ideal sources, so
+* its gm follows that device in the transient. The comparator may be an extracted netlist, whose
+* devices are renumbered and split into fingers, so its own devices can't be probed. The replicas
+* make no noise at the comparator's nodes, because their terminals sit on ideal sources.
+ereplica_gate_p replica_gate_p 0 inp 0 1
+ereplica_gate_n replica_gate_n 0 sum_n 0 1
+ereplica_source replica_source 0 xdut.tail 0 1
+ereplica_drain_p replica_drain_p 0 xdut.drain_p 0 1
+ereplica_drain_n replica_drain_n 0 xdut.drain_n 0 1
+xreplica_p replica_drain_p replica_gate_p replica_source 0 sky130_fd_pr__nfet_01v8 w=48 l=1.33 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xreplica_n replica_drain_n replica_gate_n replica_source 0 sky130_fd_pr__nfet_01v8 w=48 l=1.33 ad=13.92 as=13.92 pd=96.58 ps=96.58
 
 * temperature in kelvin
 btemperature kelvin 0 v=temper+273.15
@@ -62,7 +75,7 @@ set num_threads=1
 * It runs from the clock edge until the latch nodes fall to 3/4 of vdd, where the latch PMOS turn
 * on and regeneration takes over.
 save supply kelvin xdut.clock xdut.latch_p xdut.latch_n xdut.drain_p xdut.drain_n
-+ @m.xdut.xinput_p.msky130_fd_pr__nfet_01v8[gm] @m.xdut.xinput_n.msky130_fd_pr__nfet_01v8[gm]
++ @m.xreplica_p.msky130_fd_pr__nfet_01v8[gm] @m.xreplica_n.msky130_fd_pr__nfet_01v8[gm]
 tran 10p 110n
 let supply_level = v(supply)[0]
 let half = 0.5*supply_level
@@ -73,8 +86,8 @@ meas tran window_start when v(xdut.clock)=$&half rise=2
 meas tran window_end when v(xdut.latch_p)=$&three_quarters fall=2
 let window = window_end - window_start
 let middle = window_start + 0.5*window
-let gm_p = @m.xdut.xinput_p.msky130_fd_pr__nfet_01v8[gm]
-let gm_n = @m.xdut.xinput_n.msky130_fd_pr__nfet_01v8[gm]
+let gm_p = @m.xreplica_p.msky130_fd_pr__nfet_01v8[gm]
+let gm_n = @m.xreplica_n.msky130_fd_pr__nfet_01v8[gm]
 meas tran gm_p_mean avg gm_p from=$&window_start to=$&window_end
 meas tran gm_n_mean avg gm_n from=$&window_start to=$&window_end
 meas tran drain_p_middle find v(xdut.drain_p) at=$&middle
@@ -114,13 +127,14 @@ alter rhold_ln = 1m
 delete all
 
 * hold check
-* A hold that missed the subcircuit node would leave the pair's own drain free.
+* A hold that missed the subcircuit node would sit on a node of its own and carry no current,
+* while on the drain it carries the input device's current.
 op
 let tail_level = v(xdut.tail)
-let hold_error_mv = 1000*abs(@m.xdut.xinput_p.msky130_fd_pr__nfet_01v8[vds] + tail_level - $drain_level)
-let gm_hold_us = 1e6*@m.xdut.xinput_p.msky130_fd_pr__nfet_01v8[gm]
-print hold_error_mv gm_hold_us
-if hold_error_mv > 1
+let hold_current_ua = 1e6*abs(lhold_dp#branch)
+let gm_hold_us = 1e6*@m.xreplica_p.msky130_fd_pr__nfet_01v8[gm]
+print hold_current_ua gm_hold_us
+if hold_current_ua < 1
   echo "error: the drain hold does not reach the comparator"
   quit 1
 end

@@ -1,6 +1,6 @@
 """Kit primitives shared by the layout scripts: sky130 layers, shapes, vias, one MOS device with its
-contacts, a tap, a row of devices with their taps and implants, and a MIM unit. Each drawn block has
-its own script, which places and wires these."""
+contacts, a device of several gates on one diffusion, a tap, a row of devices with their taps and
+implants, and a MIM unit. Each drawn block has its own script, which places and wires these."""
 import gdstk
 
 # gate-to-gate slot of a device row: a contacted source or drain between two gates
@@ -165,3 +165,34 @@ def mim(cell, x0, y0, width, length):
         for j in range(ny):
             box(cell, "via3", x0 + 0.14 + width * (i + 0.5) / nx,
                 y0 + 0.14 + length * (j + 0.5) / ny, 0.2, 0.2)
+
+
+# a device of several gates on one diffusion, for gates too long for the slot of mos; the source
+# and drain columns alternate between the gates
+
+def mos_fingers(cell, x0, y0, w, l, count):
+    pitch = l + 0.5
+    columns = [x0 + index * pitch for index in range(count + 1)]
+    rect(cell, "diff", columns[0] - 0.145, y0, columns[-1] + 0.145, y0 + w)
+
+    pad = y0 + w + 0.45
+    gates = []
+    for index in range(count):
+        xg = columns[index] + pitch / 2
+        rect(cell, "poly", xg - l / 2, y0 - 0.13, xg + l / 2, pad)
+        box(cell, "poly", xg, pad, 0.37, 0.37)
+        box(cell, "licon", xg, pad, 0.17, 0.17)
+        box(cell, "npc", xg, pad, 0.37, 0.37)
+        box(cell, "li", xg, pad, 0.23, 0.41)
+        box(cell, "mcon", xg, pad, 0.17, 0.17)
+        gates.append((xg, pad))
+
+    count = max(1, int((w - 0.25) / 0.34 + 1e-6) + 1)
+    first = y0 + w / 2 - (count - 1) * 0.17
+    last = first + (count - 1) * 0.34
+    for x in columns:
+        for index in range(count):
+            box(cell, "licon", x, first + index * 0.34, 0.17, 0.17)
+        rect(cell, "li", x - 0.115, first - 0.165, x + 0.115, last + 0.165)
+        box(cell, "mcon", x, last, 0.17, 0.17)
+    return [(x, last) for x in columns], gates
