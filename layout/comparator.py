@@ -99,7 +99,8 @@ class Comparator:
             placed += [(cx, cy, net) for (cx, cy), net in zip(contacts, columns)]
             placed += [(gx, gy, net) for (gx, gy), net in zip(pads, gates)]
             x += span(island) + ISLAND_GAP
-        rect(cell, "nsdm", -total / 2 - 0.125, y0 - 0.125, total / 2 + 0.125, y0 + INPUT[0] + 0.125)
+        height = max(INPUT[0], TAIL[0])
+        rect(cell, "nsdm", -total / 2 - 0.125, y0 - 0.125, total / 2 + 0.125, y0 + height + 0.125)
 
         # substrate taps in one strip below the fingers
         bottom = y0 - 1.2
@@ -113,7 +114,7 @@ class Comparator:
             box(cell, "mcon", start + index * 0.51, centre, 0.17, 0.17)
         rect(cell, "li", start - 0.165, centre - 0.165, -start + 0.165, centre + 0.165)
         self.strip = (centre, start - 0.2, -start + 0.2)
-        self.route(placed, order, y0 + INPUT[0] + 0.45 + 0.185)
+        self.route(placed, order, y0 + height + 0.45 + 0.185)
         self.bottom = bottom - 1.0
 
     # the reset PMOS on either side of the axis, in one well with three taps
