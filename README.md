@@ -59,13 +59,13 @@ The eight codes at every corner are 8, 42, 76, 110, 145, 179, 213 and 247, equal
 |---|---|---|
 | sampler | circuits/sampler.sp, drawn by layout/sampler.py | 16 transmission gates (nfet_01v8_lvt 8/0.15 and pfet_01v8_lvt 20/0.35) from vinp and vinn to the sampled half plates, with their trk drivers |
 | fib_dac | circuits/fib_dac.sp, drawn by layout/fib_dac.py | per side an odd ladder (89, 34, 13, 5, 2, 1) and an even ladder (144, 55, 21, 8, 3, 1) of 49 units, 24 half-unit reference switches, 13 reset switches to vcm, and in the layout met1 and met2 finger pieces that cancel the node parasitic |
-| comparator | circuits/comparator.sp | StrongARM with a 32/1.25 input pair and a NAND SR latch |
+| comparator | circuits/comparator.sp, drawn by layout/comparator.py | StrongARM with a 48/1.33 input pair in common-centroid fingers and a NAND SR latch |
 | cm_gen | circuits/cm_gen.sp | gated res_high_po divider near vdd/2, 16-unit MIM decoupler, switched precharge divider |
 | sar_ctrl | rtl/sar_ctrl.sv | sequencer, SAR register, Fibonacci correction adder, power-down and precharge control |
 
 circuits/fibsar_core.sp wires the four blocks and is included by the converter benches. The benches are plain ngspice decks in benches/. The logic runs in every converter bench through ngspice's d_cosim with Icarus (rtl/sar_cosim.sv, built by `make rtl`). The device sizes come from the gm/ID, switch, leakage, hold and delay tables in doc/tables, which tools/tables.py generates with ngspice on the kit. doc/design_review.rst holds the design review and doc/failures/ one note for each design failure met.
 
-fib_dac and the sampler are drawn by their own gdstk scripts, layout/fib_dac.py and layout/sampler.py, which share the kit primitives of layout/primitives.py (`make layout`, described in layout/README.md), and are checked by `signoff run` on signoff/fib_dac.toml and signoff/sampler.toml (DRC in KLayout and Magic, LVS in netgen, extraction). signoff/fibsar.toml simulates both as their extracted netlists in every bench, while the comparator and cm_gen stay schematics. doc/ladder_parasitics.md gives the extracted node parasitics and the weights that the compensation pieces give.
+fib_dac, the sampler and the comparator are drawn by their own gdstk scripts, layout/fib_dac.py, layout/sampler.py and layout/comparator.py, which share the kit primitives of layout/primitives.py (`make layout`, described in layout/README.md), and are checked by `signoff run` on signoff/fib_dac.toml, signoff/sampler.toml and signoff/comparator.toml (DRC in KLayout and Magic, LVS in netgen, extraction). signoff/fibsar.toml simulates all three as their extracted netlists in every bench, while cm_gen stays a schematic. doc/ladder_parasitics.md gives the extracted node parasitics and the weights that the compensation pieces give.
 
 The behavioural model is model/fibsar_model.py, and model/parameters.py takes its parameters from block simulations at the corner that it runs at. The logic has a self-checking Icarus testbench and a reset test (benches/logic/, tools/logic.py), and flow/run.sh runs the stock OpenROAD flow on sar_ctrl. doc/datasheet.md is the datasheet.
 

@@ -6,9 +6,9 @@ Each planted fault is a patch in tests/faults/ that signoff applies to a copy of
 |---|---|---|---|
 | the series capacitor from e1 to e2, next to the even ladder output, drawn as 1 u | ladder_series_one_unit.patch (layout/fib_dac.py, GDS rebuilt) | signoff/fib_dac.toml | lvs |
 | the cm_gen divider header driven from the inverted sleep signal (pd or doze) | cm_gen_header_polarity.patch | signoff/fibsar.toml | sleep_current at ff_hot (13.13 uA against 1 uA in a run of the patched copy) |
-| the comparator input pair drawn at a tenth of its width | comparator_pair_tenth.patch | signoff/fibsar.toml | comp_offset (2.5 to 4.8 mV over the 5 samples against 1.56 mV in a run of the patched copy) |
+| the comparator input pair drawn at a tenth of its width | comparator_pair_tenth.patch (circuits/comparator.sp and layout/comparator.py, GDS rebuilt) | signoff/fibsar.toml | comp_offset (1.68 to 4.63 mV over the 5 samples of the extracted comparator against 1.56 mV in a run of the patched copy, with LVS matching) |
 | the adder constant 60 written as 59 | adder_constant.patch | signoff/fibsar.toml | logic_bench (6136 failures in a run of the patched copy) |
 
 ## Comparator fault in the model
 
-`signoff sim signoff/fibsar.toml model --corner tt` on a copy with comparator_pair_tenth.patch applied gives a model SNDR of 49.06 dB, against 49.46 dB without it. The narrow pair raises the noise from 0.16 mV to 0.40 mV and the systematic offset from 0.09 mV to 2.27 mV (0.45 LSB), and the SNDR moves by 0.40 dB. A corner run carries no mismatch, so the model sees only the systematic part of the offset, and the fault stays far above the 44 dB row. The fault is caught by comp_offset, whose 5 mismatch samples see the offset that the narrow pair draws.
+Before the comparator was re-centred and drawn, `signoff sim signoff/fibsar.toml model --corner tt` on a copy with comparator_pair_tenth.patch applied gave a model SNDR of 49.06 dB, against 49.46 dB without it. The narrow pair raised the noise from 0.16 mV to 0.40 mV and the systematic offset from 0.09 mV to 2.27 mV (0.45 LSB), and the SNDR moved by 0.40 dB. That run has not been repeated on the drawn comparator. A corner run carries no mismatch, so the model sees only the systematic part of the offset, and the fault stays far above the 44 dB row. The fault is caught by comp_offset, whose 5 mismatch samples see the offset that the narrow pair draws.
