@@ -5,7 +5,7 @@ import sys
 
 import gdstk
 
-from primitives import box, hline, label, mos_fingers, place_row, rect, tap, via12, via23, vline
+from primitives import box, hline, label, mos_fingers, place_row, rect, row_span, tap, via12, via23, vline
 
 # sizes as in circuits/comparator.sp: finger width and length, four fingers for each input
 # device and two for the tail; inverter nmos and pmos widths
@@ -69,8 +69,7 @@ class Comparator:
         self.route(placed, order, y0 + height)
 
     def centred_row(self, devices, order):
-        half = gdstk.Cell("half")
-        _, width, _ = place_row(half, devices, 0, 0)
+        width, _ = row_span(devices)
         terminals, width, height = place_row(self.cell, devices, -width / 2, self.y)
         self.route([(x, y, net) for (x, y), net in terminals], order, self.y + height)
 
