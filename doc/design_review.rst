@@ -135,7 +135,7 @@ The first cut was then reviewed as netlists and benches, with its CI run repeate
      - None in the logic. A start held high through the release converts once pre has fallen, and the datasheet states that a pulse during the precharge is ignored.
      - logic (start held high through power-down and release)
 
-The plan beyond the specification (its steps 1 and 2, the whole analog core drawn with less current, and the modes with the power of the whole IP) was reviewed in the same way, against the drawn core and the logic's routed netlist, with concrete sequences and budgets worked through. Step 2 is built. Step 1 (findings B2 and B4 and the comparator's kick and the vcm dip) and step 3 (the ten-bit study) are not built yet, and their items stand in signoff/pending.
+The plan beyond the specification (its steps 1 and 2, the whole analog core drawn with less current, and the modes with the power of the whole IP) was reviewed in the same way, against the drawn core and the logic's routed netlist, with concrete sequences and budgets worked through. Step 2 is built. Of step 1, the comparator is re-centred and drawn (finding B4 and the comparator's kick), while finding B2 and the vcm dip are not built yet. Step 3 (the ten-bit study) is not built yet either. Their items stand in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -167,8 +167,8 @@ The plan beyond the specification (its steps 1 and 2, the whole analog core draw
      - Not built yet (pending)
    * - B4. Drawing the comparator consumes its offset and decision-time rows, which hold little margin
      - serious
-     - Not built yet: the comparator is re-centred and drawn in step 1 of the plan beyond the specification.
-     - Not built yet (pending, with comparator_offset_sigma)
+     - The input pair is 48/1.33 (64 um2 a device) in four fingers each, the tail 16 um, the latch 8 um (NMOS) and 3 um (PMOS), the reset PMOS 3 um by 2 um, and the clock buffer and NAND gates are twice their former size. On the extracted comparator comp_offset holds 1.06 mV (worst of 5 samples) and comp_decision 8.74 ns at ss_cold, and the offset sigma over 30 samples is 0.798 mV, with two of them beyond 1.56 mV (Mismatch record). The layout's own offset is at most 0.058 mV at every corner. The sigma stands in signoff/pending as comparator_offset_sigma.
+     - comp_offset and comp_decision on the extracted comparator, layout_offset and decision in signoff/comparator.toml, make mismatch (Mismatch record)
    * - A VCD of the RTL lacks the synthesised net names, so the timing tool falls back to default activity
      - minor
      - The activity comes from the routed netlist simulated in Icarus with the kit's cell models, and the flow prints the share of pins that it annotated (100 % in all three cases).
@@ -195,8 +195,8 @@ The plan beyond the specification (its steps 1 and 2, the whole analog core draw
      - sine (rows sine_sndr and model_sine_agreement)
    * - The comparator kicks the summing nodes by up to 0.2 V in common mode, and vcm dips by about 25 mV at each sampling instant
      - minor
-     - Not built yet: both concern the comparator and cm_gen as drawn, and the divider's current (step 1).
-     - Not built yet (pending)
+     - The comparator's N half is drawn as the mirror of its P half with P and N exchanged, wiring included, so the drain and input nets of the extracted comparator agree within 0.05 fF and its offset with no mismatch is at most 0.058 mV. The vcm dip is not built yet: it concerns cm_gen as drawn and the divider's current (step 1).
+     - layout_offset in signoff/comparator.toml at every corner; the vcm dip is pending
    * - Ten bits need 15 Fibonacci steps and a faster clock, and the 8-bit logic can't force a decision
      - minor
      - Not built yet: the ten-bit study (step 3).

@@ -8,46 +8,46 @@ The levels deck and the comparator offset bench run over 30 fixed-seed mismatch 
 
 | Item | Value |
 |---|---|
-| Commit | efa7c79 |
+| Commit | 77d4098 |
 | Tree | clean |
-| Sampler | circuits/sampler.sp as committed, modified 2026-12-24 07:59 UTC, sha256 6d56be7952c7 |
-| Netlists | Schematic of comparator, cm_gen |
+| Sampler | circuits/sampler.sp as committed, modified 2026-12-24 19:19 UTC, sha256 6d56be7952c7 |
+| Netlists | Schematic of cm_gen |
 | Command | `signoff sim signoff/fibsar.toml levels comp_offset --corner tt --samples 30 -j 2 --out build/mismatch` |
 
 ## Samples
 
 | Sample | Codes | Code error (LSB) | Supply current (uA) | Offset (mV) | Flip (ns) | Failure |
 |---|---|---|---|---|---|---|
-| 1 | 8 42 76 110 145 179 213 247 | 0 | 25.82 | -1.445 | 3148 |  |
-| 2 | 8 42 76 110 145 179 213 247 | 0 | 25.76 | -1.072 | 3649 |  |
-| 3 | 8 42 76 110 145 179 213 247 | 0 | 25.90 | -0.801 | 3898 |  |
-| 4 | 8 42 76 110 145 179 213 247 | 0 | 25.83 | -0.195 | 4711 |  |
-| 5 | 8 42 76 110 145 179 213 247 | 0 | 25.83 | 0.022 | 4836 |  |
-| 6 | 8 42 76 110 145 179 213 247 | 0 | 25.78 | 0.319 | 5086 |  |
-| 7 | 8 42 76 110 145 179 213 247 | 0 | 25.83 | 0.500 | 5586 |  |
-| 8 | 8 42 76 110 145 179 213 247 | 0 | 25.88 | 0.126 | 4961 |  |
-| 9 | 8 42 76 110 145 179 213 247 | 0 | 25.94 | -0.420 | 4336 |  |
-| 10 | 8 42 76 110 145 179 213 247 | 0 | 25.82 | 0.141 | 4962 |  |
-| 11 | 8 42 76 110 145 179 213 248 | 1 | 25.87 | -0.709 | 4150 |  |
-| 12 | 8 42 76 110 145 179 213 247 | 0 | 25.93 | 0.086 | 4961 |  |
-| 13 | 8 42 76 110 145 179 213 247 | 0 | 25.87 | -2.137 | 2148 |  |
-| 14 | 8 42 76 110 145 179 213 247 | 0 | 25.80 | 0.463 | 5523 |  |
-| 15 | 8 42 76 110 145 179 213 247 | 0 | 25.78 | 0.696 | 5648 |  |
-| 16 | 8 42 76 110 145 179 213 247 | 0 | 25.85 | -0.250 | 4523 |  |
-| 17 | 8 42 76 110 145 179 213 247 | 0 | 25.89 | -0.766 | 3899 |  |
-| 18 | 8 42 76 110 145 179 213 247 | 0 | 25.93 | 0.835 | 5899 |  |
-| 19 | 8 42 76 110 145 179 213 247 | 0 | 25.81 | 0.136 | 4897 |  |
-| 20 | 8 42 76 110 145 179 213 247 | 0 | 25.89 | 0.519 | 5461 |  |
-| 21 | 8 42 76 110 145 179 213 247 | 0 | 25.84 | -0.224 | 4648 |  |
-| 22 | 8 42 76 110 145 179 213 247 | 0 | 25.87 | -0.321 | 4461 |  |
-| 23 | 8 42 76 110 145 179 213 247 | 0 | 25.76 | -1.261 | 3211 |  |
-| 24 | 8 42 76 110 145 179 213 247 | 0 | 25.87 | 0.163 | 5024 |  |
-| 25 | 8 42 76 110 145 179 213 247 | 0 | 25.91 | 0.128 | 5149 |  |
-| 26 | 8 42 76 110 145 179 213 247 | 0 | 25.85 | -0.039 | 4711 |  |
-| 27 | 8 42 76 110 145 179 213 247 | 0 | 25.85 | -0.497 | 4211 |  |
-| 28 | 8 42 76 110 145 179 213 247 | 0 | 25.90 | -2.807 | 1522 |  |
-| 29 | 8 42 76 110 145 179 213 247 | 0 | 25.77 | 0.327 | 5211 |  |
-| 30 | 8 42 76 110 145 179 213 247 | 0 | 25.86 | 0.033 | 4961 |  |
+| 1 | 8 42 76 110 145 179 213 247 | 0 | 33.73 | 1.060 | 6585 |  |
+| 2 | 8 42 76 110 145 179 213 247 | 0 | 33.66 | 0.062 | 5397 |  |
+| 3 | 8 42 76 110 145 179 213 247 | 0 | 33.74 | -0.330 | 4835 |  |
+| 4 | 8 42 76 110 145 179 213 247 | 0 | 33.80 | 0.616 | 6022 |  |
+| 5 | 8 42 76 110 145 179 213 247 | 0 | 33.66 | 0.681 | 6210 |  |
+| 6 | 8 42 76 110 145 179 213 247 | 0 | 33.81 | 0.386 | 5585 |  |
+| 7 | 8 42 76 110 145 179 213 247 | 0 | 33.71 | -0.944 | 4147 |  |
+| 8 | 8 42 76 110 145 179 213 247 | 0 | 33.62 | 1.804 | 7335 |  |
+| 9 | 8 42 76 110 145 179 213 247 | 0 | 33.75 | 0.409 | 5772 |  |
+| 10 | 8 42 76 110 145 179 213 247 | 0 | 33.72 | -0.876 | 4147 |  |
+| 11 | 8 42 76 110 145 179 213 247 | 0 | 33.75 | -1.290 | 3772 |  |
+| 12 | 8 42 76 110 145 179 213 247 | 0 | 33.74 | -0.251 | 5022 |  |
+| 13 | 8 42 76 110 145 179 214 248 | 1 | 33.62 | 0.235 | 5522 |  |
+| 14 | 8 42 76 110 145 179 213 247 | 0 | 33.73 | 1.066 | 6397 |  |
+| 15 | 8 42 76 110 145 179 213 247 | 0 | 33.58 | -0.355 | 4835 |  |
+| 16 | 8 42 76 110 145 179 213 247 | 0 | 33.65 | -1.004 | 4147 |  |
+| 17 | 8 42 76 110 145 179 213 247 | 0 | 33.71 | -0.501 | 4710 |  |
+| 18 | 8 42 76 110 145 179 213 247 | 0 | 33.73 | -0.232 | 5147 |  |
+| 19 | 8 42 76 110 145 179 213 247 | 0 | 33.73 | -1.143 | 3835 |  |
+| 20 | 8 42 76 110 145 179 213 247 | 0 | 33.71 | -1.715 | 3273 |  |
+| 21 | 8 42 76 110 145 179 213 247 | 0 | 33.74 | -0.251 | 5022 |  |
+| 22 | 8 42 76 110 145 179 213 247 | 0 | 33.76 | 1.465 | 7147 |  |
+| 23 | 8 42 76 110 145 179 213 247 | 0 | 33.69 | -0.244 | 5022 |  |
+| 24 | 8 42 76 110 145 179 213 247 | 0 | 33.71 | -0.100 | 5335 |  |
+| 25 | 8 42 76 110 145 179 213 247 | 0 | 33.65 | 0.286 | 5647 |  |
+| 26 | 8 42 76 110 145 179 213 247 | 0 | 33.76 | -0.213 | 4960 |  |
+| 27 | 8 42 76 110 145 179 213 247 | 0 | 33.81 | 0.392 | 5773 |  |
+| 28 | 8 42 76 110 145 179 213 247 | 0 | 33.71 | -0.233 | 5022 |  |
+| 29 | 8 42 76 110 145 179 213 247 | 0 | 33.76 | 0.010 | 5210 |  |
+| 30 | 8 42 76 110 145 179 213 247 | 0 | 33.73 | -0.092 | 5085 |  |
 
 The offset bench ramps its input from -5 mV at 100 ns and reads the offset where the output first rises. A flip within the first clock edges is therefore a start-up decision of the bench and not the offset, and it still counts in the statistics below.
 
@@ -56,12 +56,12 @@ The offset bench ramps its input from -5 mV at 100 ns and reads the offset where
 | Figure | Value |
 |---|---|
 | Samples measured | 30 of 30 |
-| Mean | -0.282 mV |
-| Sigma | 0.821 mV |
+| Mean | -0.043 mV |
+| Sigma | 0.798 mV |
 | Sigma budget | 0.8 mV |
-| Worst | -2.807 mV |
+| Worst | 1.804 mV |
 
-The sigma is over the budget of 0.8 mV in the Budgets section of the fibsar architecture. The mean is the part of the offset that the samples share.
+The sigma is within the budget of 0.8 mV in the Budgets section of the fibsar architecture. The mean is the part of the offset that the samples share.
 
 ## Rows
 
@@ -69,10 +69,10 @@ The sigma is over the budget of 0.8 mV in the Budgets section of the fibsar arch
 |---|---|---|---|---|
 | function_typical | 0 LSB | at most 2 | tt | met on the schematic |
 | dc_levels | 0 LSB | at most 2 | tt | met on the schematic |
-| dc_levels_mismatch | 1 LSB | at most 2 | tt sample 11 | met on the schematic |
-| supply_current | 25.8279 uA | at most 100 | tt | met on the schematic |
-| comp_offset | 2.80722 mV | at most 1.56 | tt sample 28 | missed on the schematic |
+| dc_levels_mismatch | 1 LSB | at most 2 | tt sample 13 | met on the schematic |
+| supply_current | 33.6996 uA | at most 100 | tt | met on the schematic |
+| comp_offset | 1.80353 mV | at most 1.56 | tt sample 8 | missed |
 
 ## Failed cases
 
-- row comp_offset missed on the schematic: 2.807221 mV (at most 1.56) at tt sample 28; 30 values from 0.022481 to 2.8072, 2 outside
+- row comp_offset missed: 1.803532 mV (at most 1.56) at tt sample 8; 30 values from 0.0099795 to 1.8035, 2 outside
