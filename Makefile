@@ -47,6 +47,7 @@ layout: setup
 	$(PYTHON) layout/fib_dac.py build/gds
 	$(PYTHON) layout/sampler.py build/gds
 	$(PYTHON) layout/cm_gen.py build/gds
+	$(PYTHON) layout/comparator.py build/gds
 
 .PHONY: crossings mismatch
 
