@@ -49,6 +49,11 @@ layout: setup
 	$(PYTHON) layout/cm_gen.py build/gds
 	$(PYTHON) layout/comparator.py build/gds
 
+.PHONY: floorplan
+
+floorplan: layout
+	$(PYTHON) doc/floorplan.py
+
 .PHONY: crossings mismatch
 
 crossings: rtl layout

@@ -92,6 +92,7 @@ On a fresh machine, from the repository's root:
 | `make levels` | builds the logic and the layout and runs the whole converter at the typical corner, printing its eight codes |
 | `make test` | runs `make setup` if needed, builds the logic and runs the project's tests, as CI does |
 | `make layout` | draws fib_dac, the sampler, the comparator and cm_gen into build/gds, each by its own script |
+| `make floorplan` | draws the blocks and writes doc/floorplan.md, whose wire loads circuits/fibsar_core.sp carries |
 | `make logic` | runs the logic's testbench and reset test |
 | `make flow` | runs the stock OpenROAD flow on sar_ctrl |
 | `make plots` | runs the wake and model benches and draws the datasheet's plots |
