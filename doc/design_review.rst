@@ -135,7 +135,7 @@ The first cut was then reviewed as netlists and benches, with its CI run repeate
      - None in the logic. A start held high through the release converts once pre has fallen, and the datasheet states that a pulse during the precharge is ignored.
      - logic (start held high through power-down and release)
 
-The plan beyond the specification (its steps 1 and 2, the whole analog core drawn with less current, and the modes with the power of the whole IP) was reviewed in the same way, against the drawn core and the logic's routed netlist, with concrete sequences and budgets worked through. Step 2 is built. Of step 1, the comparator is re-centred and drawn (finding B4 and the comparator's kick), while finding B2 and the vcm dip are not built yet. Step 3 (the ten-bit study) is not built yet either. Their items stand in signoff/pending.
+The plan beyond the specification (its steps 1 and 2, the whole analog core drawn with less current, and the modes with the power of the whole IP) was reviewed in the same way, against the drawn core and the logic's routed netlist, with concrete sequences and budgets worked through. Steps 1 and 2 are built, with the comparator re-centred and drawn (finding B4) and cm_gen cut and drawn (finding B2). The current goal of step 1 is missed and stands in signoff/pending. Step 3 (the ten-bit study) is not built yet, and stands there too.
 
 .. list-table::
    :header-rows: 1
@@ -163,8 +163,8 @@ The plan beyond the specification (its steps 1 and 2, the whole analog core draw
      - CPU time of every bench run, printed by .ci/run (CPU times); make idle-records (Idle sleep)
    * - B2. The current goal can't come from the divider alone, and a weaker divider breaks the precharge
      - serious
-     - Not built yet: it belongs to the analog core's current cut (step 1 of the plan beyond the specification).
-     - Not built yet (pending)
+     - The current was itemised by block with an ammeter on each block's supply, and cm_gen alone was cut. Its main divider is 16 equal res_high_po segments at about 1 uA, its decoupler 40 MIM units, and its precharge divider keeps its current with its own level match (within 0.2 mV on the extracted block). With the former comparator the levels bench gave 15.91 uA at tt. The re-centred comparator (B4) takes about 8 uA more, so the merged core draws 24.11 uA against the 16 uA goal, which stands in signoff/pending with the records of its attempts (Analog current).
+     - levels (rows supply_current_goal and vcm_error_levels), wake (row vcm_error_wake), cm_settle, signoff/cm_gen.toml
    * - B4. Drawing the comparator consumes its offset and decision-time rows, which hold little margin
      - serious
      - The input pair is 48/1.33 (64 um2 a device) in four fingers each, the tail 16 um, the latch 8 um (NMOS) and 3 um (PMOS), the reset PMOS 3 um by 2 um, and the clock buffer and NAND gates are twice their former size. On the extracted comparator comp_offset holds 1.06 mV (worst of 5 samples) and comp_decision 8.74 ns at ss_cold, and the offset sigma over 30 samples is 0.798 mV, with two of them beyond 1.56 mV (Mismatch record). The layout's own offset is at most 0.058 mV at every corner. The sigma stands in signoff/pending as comparator_offset_sigma.
@@ -195,8 +195,8 @@ The plan beyond the specification (its steps 1 and 2, the whole analog core draw
      - sine (rows sine_sndr and model_sine_agreement)
    * - The comparator kicks the summing nodes by up to 0.2 V in common mode, and vcm dips by about 25 mV at each sampling instant
      - minor
-     - The comparator's N half is drawn as the mirror of its P half with P and N exchanged, wiring included, so the drain and input nets of the extracted comparator agree within 0.05 fF and its offset with no mismatch is at most 0.058 mV. The vcm dip is not built yet: it concerns cm_gen as drawn and the divider's current (step 1).
-     - layout_offset in signoff/comparator.toml at every corner; the vcm dip is pending
+     - The comparator's N half is drawn as the mirror of its P half with P and N exchanged, wiring included, so the drain and input nets of the extracted comparator agree within 0.05 fF and its offset with no mismatch is at most 0.058 mV. The vcm dip was measured as charge. vcm gives 56.7 fC when the resets open and takes back 49.1 fC when they close, a net 3.5 fC a conversion, so the divider is sized by the vcm error at the next sampling instant and not by a load (Analog current, section Charge on vcm).
+     - layout_offset in signoff/comparator.toml at every corner; vcm_error_levels and vcm_error_wake at every corner
    * - Ten bits need 15 Fibonacci steps and a faster clock, and the 8-bit logic can't force a decision
      - minor
      - Not built yet: the ten-bit study (step 3).

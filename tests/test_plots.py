@@ -97,6 +97,19 @@ def test_table_known_answer():
     assert rows["demo:absent"][3] == "not run"
 
 
+@pytest.mark.parametrize("row, netlist, expected", [
+    ({"figure": "levels.code_error_lsb", "about": "transistors: worst code error"}, "configured", "extracted layout"),
+    ({"figure": "levels.code_error_lsb", "about": "transistors: worst code error"}, "schematic", "mixed"),
+    ({"figure": "comp_delay.delay_ns", "about": "comparator decision time"}, "configured", "extracted layout"),
+    ({"figure": "comp_delay.delay_ns", "about": "comparator decision time"}, "schematic", "schematic"),
+    ({"figure": "logic.failures", "about": "self-checking bench failures"}, "configured", "logic"),
+    ({"figure": "flow.slack_slow_ns", "about": "worst slack"}, "configured", "logic"),
+    ({"figure": "model.sndr_db", "about": "SNDR"}, "configured", "model"),
+])
+def test_source_of_a_figure(row, netlist, expected):
+    assert plots.source(row, netlist) == expected
+
+
 @pytest.mark.parametrize("row, entries, expected", [
     ({"max": 10}, [8.1, 9.5, 3.0], 9.5),
     ({"min": 44}, [49.0, 45.5, 47.0], 45.5),

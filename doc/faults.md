@@ -11,4 +11,4 @@ Each planted fault is a patch in tests/faults/ that signoff applies to a copy of
 
 ## Comparator fault in the model
 
-Before the comparator was re-centred and drawn, `signoff sim signoff/fibsar.toml model --corner tt` on a copy with comparator_pair_tenth.patch applied gave a model SNDR of 49.06 dB, against 49.46 dB without it. The narrow pair raised the noise from 0.16 mV to 0.40 mV and the systematic offset from 0.09 mV to 2.27 mV (0.45 LSB), and the SNDR moved by 0.40 dB. That run has not been repeated on the drawn comparator. A corner run carries no mismatch, so the model sees only the systematic part of the offset, and the fault stays far above the 44 dB row. The fault is caught by comp_offset, whose 5 mismatch samples see the offset that the narrow pair draws.
+Before the comparator was re-centred and drawn, `signoff sim signoff/fibsar.toml model --corner tt` on a copy with comparator_pair_tenth.patch applied gave a model SNDR of 49.06 dB, against 49.46 dB without it. The narrow pair raised the noise from 0.16 mV to 0.40 mV and the systematic offset from 0.09 mV to 2.27 mV (0.45 LSB), and the SNDR moved by 0.40 dB. On the drawn comparator the same run (a worktree of commit 5dabb16 with the patch applied and the GDS rebuilt, `signoff sim signoff/fibsar.toml model --corner tt --out build/fault_model`) gives no SNDR. The model's comp_noise block run finds no second decision of the narrow pair within its window (window_end, latch_p falling, is not reached), so the model has no noise figure and the model bench stops with an error. A corner run carries no mismatch, so the model sees only the systematic part of the offset, and the fault stays far above the 44 dB row. The fault is caught by comp_offset, whose 5 mismatch samples see the offset that the narrow pair draws.
