@@ -35,7 +35,7 @@ fibsar is an 8-bit, 1 MS/s differential successive-approximation ADC in SKY130 f
 
 The sampler tracks the input on the bottom plates of the ladder's own shunt capacitors at the four nodes whose weights sum to 256 half-LSB units (144, 89, 21 and 2). Each side of fib_dac holds an odd-term ladder (89, 34, 13, 5, 2, 1) with C termination and an even-term ladder (144, 55, 21, 8, 3, 1) with C||C termination, 49 units in all, summed on the summing node (topp or topn). Every ladder node carries two half-unit shunt capacitors with their own reference switches, which start at vref and at ground, so every node starts at mid-scale and the summing-node common mode holds still during the search. The residue is inverted at the summing nodes, so topn drives the comparator's positive input and cmp is 1 when the input lies above the DAC. cm_gen supplies vcm, the reset level of the ladder and summing nodes near vdd/2, from a gated res_high_po divider with a MIM decoupler and a switched precharge divider. sar_ctrl is synthesised for sky130_fd_sc_hd.
 
-The drawn ladder is shown in the picture below (layout/fib_dac.png, drawn by layout/plot.py). The floorplan is described in the Layout document (section fib_dac), and the extracted node parasitics and the weights that they give in Ladder node parasitics.
+All four analog blocks are drawn, each by its own script, and every converter bench runs them extracted. Their placement with the logic's routed macro, and the wire load of every net between them, are given in the Floorplan document. The drawn ladder is shown in the picture below (layout/fib_dac.png, drawn by layout/plot.py), and the comparator, cm_gen and the sampler beside it in layout/. The floorplan is described in the Layout document (section fib_dac), and the extracted node parasitics and the weights that they give in Ladder node parasitics.
 
 ![fib_dac layout](../layout/fib_dac.png)
 
@@ -165,7 +165,7 @@ The logic power at 1 MS/s misses the project's 30 µW row: 46.36 µW is the best
 
 ## Electrical characteristics
 
-Every row of the specification and of the project is listed, from signoff/fibsar.toml with its locked limits, signoff/fib_dac.toml and signoff/sampler.toml. The From column says where each figure comes from: the behavioural model, a schematic, an extracted layout, the logic flow, or mixed (a converter bench with fib_dac and the sampler as extracted layouts and the comparator and cm_gen as schematics). Worst is the value with the least margin over every corner and sample that ran. The table is printed by `python3 doc/plots.py table` from the run folders of `bash .ci/run` on a clean clone of commit 93e2305, which ran `signoff run` on signoff/fib_dac.toml, signoff/fibsar.toml and signoff/sampler.toml. fib_dac and the sampler ended SIGNOFF PASS. signoff/fibsar.toml ended SIGNOFF OPEN, because its one failing row, the project's logic_power row, stands in signoff/pending as out of reach after three recorded attempts (Power).
+Every row of the specification and of the project is listed, from signoff/fibsar.toml with its locked limits and from the configurations of the four drawn blocks (signoff/fib_dac.toml, signoff/sampler.toml, signoff/comparator.toml and signoff/cm_gen.toml). The From column says where each figure comes from: the behavioural model, a schematic, an extracted layout or the logic flow. A converter bench marked extracted layout runs all four analog blocks as their extracted netlists, with the logic as its RTL in Icarus. Worst is the value with the least margin over every corner and sample that ran. The table is printed by `python3 doc/plots.py table` from the run folders of `bash .ci/run` on a clean clone of commit CICOMMIT, which ran `signoff run` on every configuration. The four block configurations ended SIGNOFF PASS. signoff/fibsar.toml ended SIGNOFF CIVERDICT, because the rows that it misses stand in signoff/pending (logic_power and supply_current_goal, both the project's own).
 
 | Row | What | Limit | Worst | Corner | From | Run |
 |---|---|---|---|---|---|---|
