@@ -167,8 +167,8 @@ The plan beyond the specification (its steps 1 and 2, the whole analog core draw
      - levels (rows supply_current_goal and vcm_error_levels), wake (row vcm_error_wake), cm_settle, signoff/cm_gen.toml
    * - B4. Drawing the comparator consumes its offset and decision-time rows, which hold little margin
      - serious
-     - The input pair is 48/1.33 (64 um2 a device) in four fingers each, the tail 16 um, the latch 8 um (NMOS) and 3 um (PMOS), the reset PMOS 3 um by 2 um, and the clock buffer and NAND gates are twice their former size. On the extracted comparator comp_offset holds 1.06 mV (worst of 5 samples) and comp_decision 8.74 ns at ss_cold, and the offset sigma over 30 samples is 0.798 mV, with two of them beyond 1.56 mV (Mismatch record). The layout's own offset is at most 0.058 mV at every corner. The sigma stands in signoff/pending as comparator_offset_sigma.
-     - comp_offset and comp_decision on the extracted comparator, layout_offset and decision in signoff/comparator.toml, make mismatch (Mismatch record)
+     - The input pair is 48/1.33 (64 um2 a device) in four fingers each, the tail 16 um, the latch 8 um (NMOS) and 3 um (PMOS), the reset PMOS 3 um by 2 um, and the clock buffer and NAND gates are twice their former size. On the extracted comparator comp_offset holds 1.06 mV (worst of 5 samples) and comp_decision 8.74 ns at ss_cold, and the offset sigma over 30 samples is 0.798 mV, with two of them beyond 1.56 mV (Mismatch record). The layout's own offset is at most 0.058 mV at every corner. The sigma stands in signoff/pending as comparator_offset_sigma. With the floorplan's wire loads in the core, the drawn comparator costs the transistor sine 1.6 dB at ff_hot that the model does not see, so model_sine_agreement is missed and stands in signoff/pending too (failure note on the sine and the wire loads).
+     - comp_offset and comp_decision on the extracted comparator, layout_offset and decision in signoff/comparator.toml, make mismatch (Mismatch record), sine (rows sine_sndr and model_sine_agreement)
    * - A VCD of the RTL lacks the synthesised net names, so the timing tool falls back to default activity
      - minor
      - The activity comes from the routed netlist simulated in Icarus with the kit's cell models, and the flow prints the share of pins that it annotated (100 % in all three cases).

@@ -60,7 +60,7 @@ Figures from `bash .ci/run` on a clean clone of commit 93e2305, which ran `signo
 | Code error after the longest idle, project row (idle_code) | 2 LSB | 0 LSB | every corner | mixed |
 | Start to first correct code in idle sleep, project row (idle_first_code) | 1200 ns | 877.9 ns | every corner | mixed |
 
-The eight codes at every corner are 8, 42, 76, 110, 145, 179, 213 and 247, equal to round(Vdiff / LSB) + 128 for the levels -120, -86, -52, -18, 17, 51, 85 and 119 LSB. The comparator noise is an estimate from .noise at the mid-integration point of a decision, because ngspice has no periodic noise analysis and its devices are silent in transient. The four planted faults (doc/faults.md) are caught in the same run. The comparator offset sigma over 30 and 300 mismatch samples exceeds the plan's budget of 0.8 mV while every row holds, and stands in signoff/pending. At 1 MS/s and tt the whole IP draws 51.6 uA (90.4 uW), analog and logic together, which gives a Walden figure of merit of 395 fJ per conversion step (datasheet, section Power). The datasheet is doc/datasheet.md.
+The eight codes at every corner are 8, 42, 76, 110, 145, 179, 213 and 247, equal to round(Vdiff / LSB) + 128 for the levels -120, -86, -52, -18, 17, 51, 85 and 119 LSB. The comparator noise is an estimate from .noise at the mid-integration point of a decision, because ngspice has no periodic noise analysis and its devices are silent in transient. The four planted faults (doc/faults.md) are caught in the same run. The comparator offset sigma is 0.798 mV over 30 mismatch samples of the extracted comparator (doc/mismatch.md), at the plan's budget of 0.8 mV, and two of those samples lie beyond the 1.56 mV line of comp_offset, whose 5 samples in CI hold. That item stands in signoff/pending. At 1 MS/s and tt the whole IP draws TOTALUA uA (TOTALUW uW), analog and logic together, which gives a Walden figure of merit of FOMFJ fJ per conversion step (datasheet, section Power). The datasheet is doc/datasheet.md.
 
 ## Blocks
 

@@ -1,6 +1,6 @@
 # Analog current
 
-The analog blocks draw 15.91 µA at 1 MS/s and tt, against the project's goal of 16 µA (row supply_current_goal) and the specification's 100 µA. The cut came from cm_gen alone. Its main divider now carries about 1 µA in place of 10 µA, its decoupler holds 40 MIM units in place of 16, and its precharge divider keeps its own level match. Every figure on this page comes from transistors, with fib_dac, the sampler and cm_gen extracted from their layouts and the comparator as a schematic, unless a table says otherwise.
+With the former comparator the analog blocks drew 15.91 µA at 1 MS/s and tt after the cut, against the project's goal of 16 µA (row supply_current_goal) and the specification's 100 µA, and with the re-centred, drawn comparator they draw 24.11 µA (section With the drawn comparator). The cut came from cm_gen alone. Its main divider now carries about 1 µA in place of 10 µA, its decoupler holds 40 MIM units in place of 16, and its precharge divider keeps its own level match. Every figure on this page comes from transistors, with fib_dac, the sampler and cm_gen extracted from their layouts and the comparator as a schematic, unless a table says otherwise.
 
 ## Where the current goes
 
@@ -16,6 +16,10 @@ The split was measured with a zero-volt source (ammeter) on the supply pin of ea
 | Total | | 25.80 µA | 15.89 µA |
 
 The column before the cut was run at commit 3af6eba with cm_gen and the comparator as schematics (build/cm/probe_tt), and the column after it at commit b273148 with cm_gen extracted (build/cm/z_probe_tt). Only cm_gen was cut. The comparator is being re-centred elsewhere, and the drivers of fib_dac and the sampler set the edges that the ladder weights and the tracking rows were signed off with, so they were left alone.
+
+## With the drawn comparator
+
+The comparator was re-centred and drawn at the same time, outside this itemisation (design review, finding B4). With all four blocks extracted and the core's wire loads taken from the Floorplan, the levels bench gives 24.11 µA at tt (doc/supply_current_runs/attempt6.txt and the clean-clone CI run named in the datasheet). The other blocks were left as they are above, so the comparator draws about 13.4 µA by difference, against 5.3 µA before. Its clock buffer now drives a 16 µm tail and four reset PMOS of 3 µm by 2 µm at every firing, twelve times a conversion, and its input pair and latch switch larger drain nodes. No ammeter run was made on the merged core. The goal of 16 µA is missed and stands in signoff/pending.
 
 ## Charge on vcm
 
@@ -77,8 +81,9 @@ The wake error is the tightest margin. At ss_cold the precharge stops about 3.6 
 | doc/supply_current_runs/attempt3.txt | fd3fa11 | 1 µA, 40 units | 15.89 µA | 7.59 mV |
 | doc/supply_current_runs/attempt4.txt | 895c1fd | 1 µA, 64 units | 15.88 µA | 7.80 mV |
 | doc/supply_current_runs/attempt5.txt | 4397a08 | 1 µA, 40 units, levels matched | 15.89 µA | 3.30 mV |
+| doc/supply_current_runs/attempt6.txt | f66f860 | attempt 5 drawn, with the re-centred comparator drawn and the floorplan's wire loads | 24.11 µA | 4.72 mV |
 
-All five ran on schematics. The extracted figure of the kept design is in the table above.
+Attempts 1 to 5 ran with cm_gen and the comparator as schematics, attempt 6 with all four blocks extracted. The extracted figure of the kept design is in the table above.
 
 ## Not run
 
