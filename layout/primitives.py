@@ -61,26 +61,36 @@ def hline(cell, layer, y, x0, x1, width=0.4):
 
 # devices
 
-def mos(cell, xg, y0, w, l):
-    xs, xd = xg - SLOT, xg + SLOT
-    rect(cell, "diff", xs - 0.145, y0, xd + 0.145, y0 + w)
-
-    pad = y0 + w + 0.45
-    rect(cell, "poly", xg - l / 2, y0 - 0.13, xg + l / 2, pad)
+def gate_contact(cell, xg, pad):
     box(cell, "poly", xg, pad, 0.37, 0.37)
     box(cell, "licon", xg, pad, 0.17, 0.17)
     box(cell, "npc", xg, pad, 0.37, 0.37)
     box(cell, "li", xg, pad, 0.23, 0.41)
     box(cell, "mcon", xg, pad, 0.17, 0.17)
 
+
+# a column of diffusion contacts over the width, strapped in li, with its mcon at the top
+def diffusion_contacts(cell, x, y0, w):
     count = max(1, int((w - 0.25) / 0.34 + 1e-6) + 1)
     first = y0 + w / 2 - (count - 1) * 0.17
     last = first + (count - 1) * 0.34
+    for index in range(count):
+        box(cell, "licon", x, first + index * 0.34, 0.17, 0.17)
+    rect(cell, "li", x - 0.115, first - 0.165, x + 0.115, last + 0.165)
+    box(cell, "mcon", x, last, 0.17, 0.17)
+    return last
+
+
+def mos(cell, xg, y0, w, l):
+    xs, xd = xg - SLOT, xg + SLOT
+    rect(cell, "diff", xs - 0.145, y0, xd + 0.145, y0 + w)
+
+    pad = y0 + w + 0.45
+    rect(cell, "poly", xg - l / 2, y0 - 0.13, xg + l / 2, pad)
+    gate_contact(cell, xg, pad)
+
     for x in (xs, xd):
-        for index in range(count):
-            box(cell, "licon", x, first + index * 0.34, 0.17, 0.17)
-        rect(cell, "li", x - 0.115, first - 0.165, x + 0.115, last + 0.165)
-        box(cell, "mcon", x, last, 0.17, 0.17)
+        last = diffusion_contacts(cell, x, y0, w)
     return {"s": (xs, last), "g": (xg, pad), "d": (xd, last)}
 
 
@@ -209,19 +219,9 @@ def mos_fingers(cell, x0, y0, w, l, count):
     for index in range(count):
         xg = columns[index] + pitch / 2
         rect(cell, "poly", xg - l / 2, y0 - 0.13, xg + l / 2, pad)
-        box(cell, "poly", xg, pad, 0.37, 0.37)
-        box(cell, "licon", xg, pad, 0.17, 0.17)
-        box(cell, "npc", xg, pad, 0.37, 0.37)
-        box(cell, "li", xg, pad, 0.23, 0.41)
-        box(cell, "mcon", xg, pad, 0.17, 0.17)
+        gate_contact(cell, xg, pad)
         gates.append((xg, pad))
 
-    count = max(1, int((w - 0.25) / 0.34 + 1e-6) + 1)
-    first = y0 + w / 2 - (count - 1) * 0.17
-    last = first + (count - 1) * 0.34
     for x in columns:
-        for index in range(count):
-            box(cell, "licon", x, first + index * 0.34, 0.17, 0.17)
-        rect(cell, "li", x - 0.115, first - 0.165, x + 0.115, last + 0.165)
-        box(cell, "mcon", x, last, 0.17, 0.17)
+        last = diffusion_contacts(cell, x, y0, w)
     return [(x, last) for x in columns], gates
