@@ -94,9 +94,9 @@ def average(time, values, start, stop):
 
 
 def supply_current(columns):
-    """Current drawn from vdd and vref together; ngspice gives a source's delivered current as negative."""
-    time, supply, reference = need(columns, "time", "i(vsupply)", "i(vreference)")
-    return time, [-(first + second) for first, second in zip(supply, reference)]
+    """Current drawn from vdd and vref together."""
+    time, supply, reference = source_currents(columns)
+    return time, [first + second for first, second in zip(supply, reference)]
 
 
 def ideal_code(difference, lsb):
@@ -135,12 +135,11 @@ def levels(columns, vdd, vref, expected=8):
     figures = {f"code{index}": code for index, (_, _, code, _) in enumerate(done)}
     figures |= {f"ideal{index}": ideal for index, (_, ideal, _, _) in enumerate(done)}
     figures["code_error_lsb"] = max(abs(code - ideal) for _, ideal, code, _ in done)
-    time, current = supply_current(columns)
-    figures["supply_current_ua"] = average(time, current, done[0][3], done[-1][3]) * 1e6
-    # the same window split by source, and the analog power that the two draw at their own levels
+    # averaged from the first to the last valid edge, by source, with the analog power at their own levels
     time, supply, reference = source_currents(columns)
     figures["vdd_current_ua"] = average(time, supply, done[0][3], done[-1][3]) * 1e6
     figures["vref_current_ua"] = average(time, reference, done[0][3], done[-1][3]) * 1e6
+    figures["supply_current_ua"] = figures["vdd_current_ua"] + figures["vref_current_ua"]
     figures["analog_power_uw"] = vdd * figures["vdd_current_ua"] + vref * figures["vref_current_ua"]
     return figures
 
@@ -413,7 +412,8 @@ DOZE_GUARD = 5e-9
 
 
 def source_currents(columns):
-    """Currents drawn from vdd and from vref, each positive when drawn."""
+    """Currents drawn from vdd and from vref, each positive when drawn; ngspice gives a source's delivered
+    current as negative."""
     time, supply, reference = need(columns, "time", "i(vsupply)", "i(vreference)")
     return time, [-value for value in supply], [-value for value in reference]
 
