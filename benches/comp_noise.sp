@@ -3,6 +3,11 @@
 .param vdd=1.8 vref=1.2
 .include ../circuits/comparator.sp
 
+* input device size
+* model/parameters.py comp_noise writes the schematic's own size here, so the gamma device and the
+* replicas follow any change of the pair. These values serve a run of the deck by hand.
+.param pair_w=48 pair_l=1.33
+
 * supply
 vsupply supply 0 {vdd}
 rsupply supply vdd 1
@@ -50,7 +55,7 @@ vgamma_gate gamma_gate 0 dc 0 ac 1
 vgamma_source gamma_source 0 dc 0
 vgamma_drain gamma_drain 0 dc 0
 hgamma gamma_current 0 vgamma_drain 1
-xgamma gamma_drain gamma_gate gamma_source 0 sky130_fd_pr__nfet_01v8 w=48 l=1.33 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xgamma gamma_drain gamma_gate gamma_source 0 sky130_fd_pr__nfet_01v8 w={pair_w} l={pair_l} ad={0.29*pair_w} as={0.29*pair_w} pd={2*(pair_w+0.29)} ps={2*(pair_w+0.29)}
 
 * input device replicas
 * Each copies the gate, source and drain voltages of one input device through ideal sources, so
@@ -62,8 +67,8 @@ ereplica_gate_n replica_gate_n 0 sum_n 0 1
 ereplica_source replica_source 0 xdut.tail 0 1
 ereplica_drain_p replica_drain_p 0 xdut.drain_p 0 1
 ereplica_drain_n replica_drain_n 0 xdut.drain_n 0 1
-xreplica_p replica_drain_p replica_gate_p replica_source 0 sky130_fd_pr__nfet_01v8 w=48 l=1.33 ad=13.92 as=13.92 pd=96.58 ps=96.58
-xreplica_n replica_drain_n replica_gate_n replica_source 0 sky130_fd_pr__nfet_01v8 w=48 l=1.33 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xreplica_p replica_drain_p replica_gate_p replica_source 0 sky130_fd_pr__nfet_01v8 w={pair_w} l={pair_l} ad={0.29*pair_w} as={0.29*pair_w} pd={2*(pair_w+0.29)} ps={2*(pair_w+0.29)}
+xreplica_n replica_drain_n replica_gate_n replica_source 0 sky130_fd_pr__nfet_01v8 w={pair_w} l={pair_l} ad={0.29*pair_w} as={0.29*pair_w} pd={2*(pair_w+0.29)} ps={2*(pair_w+0.29)}
 
 * temperature in kelvin
 btemperature kelvin 0 v=temper+273.15

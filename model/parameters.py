@@ -31,11 +31,14 @@ set numdgt=10
 set ngbehavior=hsa
 """
 
+NOISE_FIGURES = ("window_ns", "gm_mean_us", "gamma", "noise_mv", "window_noise_mv", "noise_ratio")
 WEIGHT_NAMES = [f"weight_{weight}" for weight in fibsar_model.FIBONACCI[:fibsar_model.DAC_STEPS]]
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
 SUPPLY_PARAMETERS = re.compile(r"^\s*\.param\s+vdd\s*=", re.IGNORECASE)
 ERROR = re.compile(r"^\s*(error|fatal)\b", re.IGNORECASE)
+INPUT_DEVICE = re.compile(r"^xinput_([pn])\s.*\bw\s*=\s*(\S+)\s+l\s*=\s*(\S+)", re.IGNORECASE)
+PAIR_PARAMETERS = re.compile(r"^\s*\.param\s+pair_w\s*=", re.IGNORECASE)
 
 
 class BenchError(Exception):
@@ -134,9 +137,39 @@ def comparator_offset(settings, folder):
     return figures(simulate("comp_offset", text, folder), ["offset_signed_mv"], "comp_offset")
 
 
-def comparator_noise(settings, folder):
-    text = deck(BENCHES / "comp_noise.sp", settings)
-    return figures(simulate("comp_noise", text, folder), ["noise_mv", "window_noise_mv"], "comp_noise")
+def input_pair(path=ROOT / "circuits" / "comparator.sp"):
+    """Width and length (um) of the comparator's input devices, which must be equal."""
+    sizes = {}
+    for line in Path(path).read_text().splitlines():
+        if match := INPUT_DEVICE.match(line):
+            try:
+                sizes[match[1]] = (float(match[2]), float(match[3]))
+            except ValueError:
+                raise BenchError(f"{path}: input device size {match[2]}/{match[3]} is not a number") from None
+    if set(sizes) != {"p", "n"}:
+        raise BenchError(f"{path}: xinput_p and xinput_n with w and l not found")
+    if sizes["p"] != sizes["n"]:
+        raise BenchError(f"{path}: the input devices differ, {sizes['p']} and {sizes['n']}")
+    return sizes["p"]
+
+
+def with_pair_size(text, size):
+    """The noise deck with the input device size of the schematic in place of its own."""
+    lines = text.splitlines()
+    found = [index for index, line in enumerate(lines) if PAIR_PARAMETERS.match(line)]
+    if len(found) != 1:
+        raise BenchError(f"the noise deck has {len(found)} .param pair_w lines, not 1")
+    lines[found[0]] = f".param pair_w={size[0]:g} pair_l={size[1]:g}"
+    return "\n".join(lines) + "\n"
+
+
+def comparator_noise(settings, folder, names=("noise_mv", "window_noise_mv")):
+    text = with_pair_size(deck(BENCHES / "comp_noise.sp", settings), input_pair())
+    return figures(simulate("comp_noise", text, folder), list(names), "comp_noise")
+
+
+def noise_bench(settings, folder):
+    return comparator_noise(settings, folder, NOISE_FIGURES)
 
 
 def step_settling(settings, folder):
@@ -325,7 +358,7 @@ def sine_bench(settings, folder):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["parameters", "model", "agreement", "sine"])
+    parser.add_argument("bench", choices=["parameters", "model", "agreement", "sine", "comp_noise"])
     args = parser.parse_args(argv)
     try:
         settings = corner()
@@ -334,7 +367,7 @@ def main(argv=None):
             result = block_parameters(settings, folder)[1]
         else:
             result = {"model": model_bench, "agreement": agreement_bench,
-                      "sine": sine_bench}[args.bench](settings, folder)
+                      "sine": sine_bench, "comp_noise": noise_bench}[args.bench](settings, folder)
     except (BenchError, fibsar_model.ParameterError, measure.MeasureError) as error:
         print(f"{args.bench}: error: {error}", file=sys.stderr)
         return 1

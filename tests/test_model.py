@@ -147,6 +147,34 @@ def test_missing_or_garbled_figure_fails(text, message):
         parameters.figures(text, ["gain", "noise_mv"])
 
 
+def test_input_pair_is_read_from_the_schematic(tmp_path):
+    assert parameters.input_pair() == (48.0, 1.33)
+    schematic = tmp_path / "comparator.sp"
+    schematic.write_text("xinput_p dp inp tail vss nfet w=4.8 l=2 ad=1\nxinput_n dn inn tail vss nfet w=4.8 l=2 ad=1\n")
+    assert parameters.input_pair(schematic) == (4.8, 2.0)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("xinput_p dp inp tail vss nfet w=4.8 l=2\n", "not found"),
+    ("xinput_p dp inp tail vss nfet w=4.8 l=2\nxinput_n dn inn tail vss nfet w=4.8 l=1\n", "differ"),
+    ("xinput_p dp inp tail vss nfet w=4.8 l=2\nxinput_n dn inn tail vss nfet w={a} l=2\n", "not a number"),
+])
+def test_missing_or_unequal_input_pair_fails(tmp_path, text, message):
+    schematic = tmp_path / "comparator.sp"
+    schematic.write_text(text)
+    with pytest.raises(parameters.BenchError, match=message):
+        parameters.input_pair(schematic)
+
+
+def test_noise_deck_takes_the_pair_size():
+    text = (ROOT / "benches" / "comp_noise.sp").read_text()
+    lines = parameters.with_pair_size(text, (4.8, 2.0)).splitlines()
+    assert ".param pair_w=4.8 pair_l=2" in lines
+    assert not any(line.startswith(".param pair_w=48") for line in lines)
+    with pytest.raises(parameters.BenchError, match="0 .param pair_w lines"):
+        parameters.with_pair_size("title\nxdut a b comparator\n", (4.8, 2.0))
+
+
 def test_tracking_fit_recovers_a_known_lag():
     vref = 1.2
     phase = np.arange(32) * 2 * np.pi * 31 / 64
