@@ -92,19 +92,30 @@ def deck(path, settings):
                       *rest]) + "\n"
 
 
-def simulate(name, text, folder):
-    """Runs one deck in folder and returns its output, which is also kept as NAME.log."""
+def start(name, text, folder):
+    """Starts one deck in folder and returns the running ngspice, whose output goes to NAME.log."""
     folder = Path(folder)
     (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / f"{name}.sp").write_text(text)
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    output = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(output)
-    if result.returncode != 0:
-        raise BenchError(f"{name}: ngspice exited with {result.returncode}, see {folder / name}.log")
+    with open(folder / f"{name}.log", "w") as log:
+        return subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+
+
+def finish(name, running, folder):
+    """Waits for a deck started by start() and returns its output."""
+    folder = Path(folder)
+    code = running.wait()
+    output = (folder / f"{name}.log").read_text()
+    if code != 0:
+        raise BenchError(f"{name}: ngspice exited with {code}, see {folder / name}.log")
     if errors := [line.strip() for line in output.splitlines() if ERROR.match(line)]:
         raise BenchError(f"{name}: {errors[0]}")
     return output
+
+
+def simulate(name, text, folder):
+    """Runs one deck in folder and returns its output, which is also kept as NAME.log."""
+    return finish(name, start(name, text, folder), folder)
 
 
 def figures(text, names, source="run"):
@@ -339,9 +350,15 @@ def sine_bench(settings, folder):
 
     The sine deck runs once a corner here, so the transistor SNDR and the model's agreement with it
     come from the same run."""
-    parameters, shown = block_parameters(settings, folder)
-
-    simulate("sine", with_sampling_vectors(deck(BENCHES / "sine.sp", settings)), folder)
+    # the sine deck is the longest run of the whole sign-off, so it starts ahead of the block runs
+    running = start("sine", with_sampling_vectors(deck(BENCHES / "sine.sp", settings)), folder)
+    try:
+        parameters, shown = block_parameters(settings, folder)
+    except BaseException:
+        running.kill()
+        running.wait()
+        raise
+    finish("sine", running, folder)
     try:
         columns = measure.read_table(Path(folder) / "sine.dat")
         inputs, slopes, codes = sampled_inputs(columns, settings["SIGNOFF_VDD"], parameters.vref)

@@ -161,6 +161,27 @@ def test_cpu_times(tmp_path):
     assert cpu_times.main(["cpu_times.py", str(tmp_path)]) == 1
 
 
+def test_cpu_times_of_command_benches(tmp_path):
+    import cpu_times
+
+    sine = tmp_path / "spec" / "sine" / "tt"
+    sine.mkdir(parents=True)
+    (sine / "command.log").write_text("sndr_db = 48\n")
+    for name, seconds in [("ladder", "40"), ("sine", "900.5")]:
+        (sine / f"{name}.sp").write_text("deck\n")
+        (sine / f"{name}.log").write_text(f"Total analysis time (seconds) = {seconds}\n")
+    logic = tmp_path / "spec" / "logic" / "tt"
+    logic.mkdir(parents=True)
+    (logic / "command.log").write_text("errors = 0\n")
+    found, missing = cpu_times.times(tmp_path)
+    assert found == {("sine", "tt"): 940.5} and missing == []
+    (sine / "ladder.log").write_text("doAnalyses: TRAN: Timestep too small\n")
+    found, missing = cpu_times.times(tmp_path)
+    assert found == {("sine", "tt"): 900.5} and missing == [str(sine / "ladder.log")]
+    (sine / "ladder.log").unlink()
+    assert cpu_times.main(["cpu_times.py", str(tmp_path)]) == 1
+
+
 def track(case):
     return measure.sampler_track(measure.read_table(CASES / case), 1.8, 1.2)
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Prints the ngspice analysis time of every bench run below a sign-off folder."""
+"""Prints the ngspice analysis time of every bench run below a sign-off folder, command benches included."""
 
 import re
 import sys
@@ -9,7 +9,10 @@ PATTERN = re.compile(r"(?m)^Total analysis time \(seconds\) = (\S+)")
 
 
 def times(folder):
-    """{(bench, point): seconds} of every run.log of a bench run; a log without the line is an error."""
+    """{(bench, point): seconds} of every bench run; a log without the line is an error.
+
+    A deck bench has its run.log. A command bench runs its own decks beside its command.log, each
+    with a log of the deck's name, and counts their sum; one that runs no deck is not listed."""
     found, missing = {}, []
     for log in sorted(Path(folder).glob("**/spec/*/*/run.log")):
         matches = PATTERN.findall(log.read_text(errors="replace"))
@@ -17,6 +20,17 @@ def times(folder):
             missing.append(str(log))
             continue
         found[(log.parent.parent.name, log.parent.name)] = sum(float(value) for value in matches)
+    for command in sorted(Path(folder).glob("**/spec/*/*/command.log")):
+        total = 0.0
+        for deck in sorted(command.parent.glob("*.sp")):
+            log = deck.with_suffix(".log")
+            matches = PATTERN.findall(log.read_text(errors="replace")) if log.is_file() else []
+            if not matches:
+                missing.append(str(log))
+                continue
+            total += sum(float(value) for value in matches)
+        if any(command.parent.glob("*.sp")):
+            found[(command.parent.parent.name, command.parent.name)] = total
     return found, missing
 
 
