@@ -1,0 +1,25 @@
+# Comparator decisions in the converter err by up to 0.74 mV at ff_hot
+
+The first clean-clone CI run with all four blocks extracted (commit 5dabb16) gave a transistor sine of 47.39 dB at ff_hot against 48.97 dB from the model on the same input, so model_sine_agreement read 1.58 dB against its 1.5 dB row. Before the comparator was re-centred and drawn, the same bench gave 48.95 dB at ff_hot.
+
+## Cause
+
+The codes of that run differ from the model's by one code at 17 of the 64 conversions, and never by more. Against the best straight line through the transistor codes, all nine misfits lie 0.07 to 0.4 LSB from a code edge. A run of the same deck with the summing nodes, clkc and cmp saved (commit 3edad80, ff_hot, 64 conversions) shows where that error arises. Of the 768 decisions, 53 go against the sign of the differential residue read 0.2 ns before the clock edge, for residues from -0.90 mV to +0.71 mV at the summing nodes, where one LSB is about 3.4 mV. The residue has settled by then, because it moves by 0.014 mV rms in the last 2 ns before the edge. The wrong decisions do not depend on the previous decision, and they occur for residues of both signs.
+
+At each firing the summing nodes fall by about 160 mV in common mode within 0.5 ns, and by about 300 mV in all, as the 16 µm tail pulls the source of the 48/1.33 input pair down. The bottom plates of the ladders take a kick of about 38 mV through the ladder. The reference switches that hold them are a 5 µm PMOS to vref and a 0.5 µm NMOS to ground, so the P and N ladders see different impedances, and which ladder has which depends on the code. The comparator's own offset also moves with the common mode. On the extracted block at ff_hot it reads -0.56 mV at 0.90 V, -0.24 mV at 0.94 V and 0.00 mV at 0.98 V, while the schematic stays at -0.14 mV. In the converter the common mode at a firing varies by 44 mV with the code. The model takes the comparator's offset from the comparator bench, whose inputs are plain capacitors at one common mode, so it sees none of this.
+
+Runs of the first 16 conversions at ff_hot, with 176 decisions each, separate the parts. Each is a copy of the sine bench's ff_hot run folder from the clean-clone CI run of commit 3edad80, with the transient cut to 16.26 µs and the named change made in the copy's netlist (the schematic rows put circuits/comparator.sp, changed as named, in place of the extracted comparator). The copies are not kept in the project.
+
+| Variant | Wrong decisions | Largest residue decided wrongly |
+|---|---|---|
+| as drawn | 13 | 0.74 mV |
+| bottom-plate wire loads of the N side set equal to the P side | 14 | 0.71 mV |
+| bottom-plate wire loads all 3 fF, as before the floorplan | 12 | 0.70 mV |
+| equal 24.3 fF on cmp and cmpb | 12 | 0.80 mV |
+| vcm wire 30 fF, as before the floorplan | 11 | 1.17 mV |
+| comparator as its schematic | 6 | 0.49 mV |
+| schematic, tail 4/0.5 | 6 | 0.39 mV |
+| schematic, clock buffer 1/2 | 7 | 0.26 mV |
+| schematic, input pair 32/1.25 as before the re-centring | 1 | 0.09 mV |
+
+The wire loads of the floorplan play no part. The first runs of this failure pointed at them, because the 64-conversion SNDR moves by more than a dB for a change of 0.2 % in the converter's gain (an ideal quantiser on the same 64 inputs gives 48.8 to 51.7 dB between gains of 0.990 and 1.010). The size and speed of the pair's kick and the extracted block's common-mode-dependent imbalance set the error.
