@@ -9,15 +9,15 @@ from primitives import box, hline, label, mos_fingers, place_row, rect, row_span
 
 # sizes as in circuits/comparator.sp: finger width and length, four fingers for each input
 # device and two for the tail; inverter nmos and pmos widths
-INPUT = (12.0, 1.33)
+INPUT = (10.0, 1.33)
 TAIL = (8.0, 0.5)
-RESET = (3.0, 2.0)
+RESET = (1.0, 0.5)
 LATCH_N = (8.0, 0.4)
-LATCH_P = (3.0, 0.3)
-NAND_N = (1.68, 0.15)
-NAND_P = (2.0, 0.2)
-CLOCK_INV = (1.5, 3.0)
-CLOCK_BUF = (4.0, 8.0)
+LATCH_P = (2.0, 0.3)
+NAND_N = (1.26, 0.15)
+NAND_P = (1.5, 0.2)
+CLOCK_INV = (0.42, 1.0)
+CLOCK_BUF = (1.5, 3.0)
 
 ISLAND_GAP = 0.6
 LEVEL = 0.6
