@@ -24,8 +24,9 @@ LEVEL = 0.6
 TRACK = 0.8
 ROW_GAP = 0.8
 
-# spines from the axis outwards on the left; the right side holds the partners
-SPINES = ["latch_p", "latch_n", "drain_p", "drain_n", "outp", "outn", "inp", "inn", "vdd", "vss"]
+# spines from the axis outwards on the left, no two partners side by side; the right side holds
+# the partners
+SPINES = ["latch_p", "drain_p", "latch_n", "drain_n", "outp", "inp", "outn", "inn", "vdd", "vss"]
 
 
 def partner(net):
@@ -224,11 +225,14 @@ class Comparator:
 
 def comparator(lib):
     block = Comparator(lib)
-    block.input_row(["drain_p", "drain_n", "vss", "inp", "inn", "vss", "tail", "clock", "vss",
-                     "join:drain_p", "join:drain_n", "vss", "join:inp", "join:inn", "vss"])
+
+    # a shield separates the partner buses of the drains and of the latch nodes, whose coupling
+    # slowed the latch at ss_cold.
+    block.input_row(["drain_p", "vss", "drain_n", "vss", "inp", "inn", "vss", "tail", "clock", "vss",
+                     "join:drain_p", "vss", "join:drain_n", "vss", "join:inp", "join:inn", "vss"])
     block.mirrored_row([("n", *LATCH_N, "drain_p", "latch_n", "latch_p"), ("p", *LATCH_P, "vdd", "latch_n", "latch_p")],
-                       ["drain_p", "latch_p", "latch_n", "vss", "vdd"])
-    block.reset_row(["drain_p", "latch_p", "vdd", "clock", "vdd", "join:latch_p", "join:latch_n", "vdd"])
+                       ["drain_p", "latch_p", "vss", "latch_n", "vdd"])
+    block.reset_row(["drain_p", "latch_p", "vdd", "clock", "vdd", "join:latch_p", "vdd", "join:latch_n", "vdd"])
     block.mirrored_row([("n", *NAND_N, "vss", "latch_p", "stack_p"), ("n", *NAND_N, "stack_p", "outn", "outp"),
                         ("p", *NAND_P, "vdd", "latch_p", "outp"), ("p", *NAND_P, "vdd", "outn", "outp")],
                        ["latch_p", "outp", "outn", "stack_p", "vss", "vdd", "join:outp", "join:outn", "vdd"])
