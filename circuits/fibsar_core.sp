@@ -23,7 +23,7 @@ xcm vdd vss pd pre doze vcm cm_gen
 
 * wiring between the blocks, from the floorplan (Floorplan, section Nets)
 cwire_topp topp vss 1.0f
-cwire_topn topn vss 1.0f
+cwire_topn topn vss 0.9f
 cwire_vcm vcm vss 0.9f
 cwire_bpp7 bpp7 vss 22.9f
 cwire_bpp6 bpp6 vss 21.0f
@@ -43,8 +43,8 @@ cwire_bpn1 bpn1 vss 10.6f
 cwire_bpn0 bpn0 vss 11.3f
 cwire_trk trk vss 31.6f
 cwire_rst rst vss 5.2f
-cwire_clkc clkc vss 24.3f
-cwire_cmp cmp vss 24.3f
+cwire_clkc clkc vss 23.6f
+cwire_cmp cmp vss 23.6f
 cwire_pd pd vss 40.2f
 cwire_pre pre vss 40.3f
 cwire_doze doze vss 40.3f

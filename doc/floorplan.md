@@ -7,7 +7,7 @@ fib_dac sits in the middle with its summing-node ports at the top edge, where th
 | Block | Lower left | Width | Height |
 |---|---|---|---|
 | fib_dac | (0.0, 0.0) | 316.2 | 215.2 |
-| comparator | (126.8, 220.2) | 30.7 | 69.2 |
+| comparator | (126.8, 220.2) | 30.7 | 61.5 |
 | cm_gen | (259.1, 220.2) | 107.1 | 161.4 |
 | sampler | (0.0, -48.1) | 114.1 | 43.1 |
 | logic | (119.1, -108.6) | 103.6 | 103.6 |
@@ -20,8 +20,8 @@ Each length is the Manhattan length of a chain through the net's ports, from the
 
 | Net | Blocks | Length | Load |
 |---|---|---|---|
-| topp | fib_dac, comparator | 13 um | 1.0 fF |
-| topn | fib_dac, comparator | 12 um | 1.0 fF |
+| topp | fib_dac, comparator | 12 um | 1.0 fF |
+| topn | fib_dac, comparator | 11 um | 0.9 fF |
 | vcm | fib_dac, cm_gen | 10 um | 0.9 fF |
 | bpp7 | fib_dac, sampler | 277 um | 22.9 fF |
 | bpp6 | fib_dac, sampler | 255 um | 21.0 fF |
@@ -41,8 +41,8 @@ Each length is the Manhattan length of a chain through the net's ports, from the
 | bpn0 | fib_dac, sampler | 137 um | 11.3 fF |
 | trk | logic, fib_dac, sampler | 382 um | 31.6 fF |
 | rst | logic, fib_dac | 62 um | 5.2 fF |
-| clkc | logic, comparator | 294 um | 24.3 fF |
-| cmp | comparator, logic | 294 um | 24.3 fF |
+| clkc | logic, comparator | 287 um | 23.6 fF |
+| cmp | comparator, logic | 287 um | 23.6 fF |
 | pd | logic, cm_gen | 487 um | 40.2 fF |
 | pre | logic, cm_gen | 488 um | 40.3 fF |
 | doze | logic, cm_gen | 489 um | 40.3 fF |

@@ -6,7 +6,7 @@ The first clean-clone CI run with all four blocks extracted (commit 5dabb16) gav
 
 The codes of that run differ from the model's by one code at 17 of the 64 conversions, and never by more. Against the best straight line through the transistor codes, all nine misfits lie 0.07 to 0.4 LSB from a code edge. A run of the same deck with the summing nodes, clkc and cmp saved (commit 3edad80, ff_hot, 64 conversions) shows where that error arises. Of the 768 decisions, 53 go against the sign of the differential residue read 0.2 ns before the clock edge, for residues from -0.90 mV to +0.71 mV at the summing nodes, where one LSB is about 3.4 mV. The residue has settled by then, because it moves by 0.014 mV rms in the last 2 ns before the edge. The wrong decisions do not depend on the previous decision, and they occur for residues of both signs.
 
-At each firing the summing nodes fall by about 160 mV in common mode within 0.5 ns, and by about 300 mV in all, as the 16 µm tail pulls the source of the 48/1.33 input pair down. The bottom plates of the ladders take a kick of about 38 mV through the ladder. The reference switches that hold them are a 5 µm PMOS to vref and a 0.5 µm NMOS to ground, so the P and N ladders see different impedances, and which ladder has which depends on the code. The comparator's own offset also moves with the common mode. On the extracted block at ff_hot it reads -0.56 mV at 0.90 V, -0.24 mV at 0.94 V and 0.00 mV at 0.98 V, while the schematic stays at -0.14 mV. In the converter the common mode at a firing varies by 44 mV with the code. The model takes the comparator's offset from the comparator bench, whose inputs are plain capacitors at one common mode, so it sees none of this.
+At each firing the summing nodes fall by about 160 mV in common mode within 0.5 ns, and by about 300 mV in all, as the 16 µm tail pulls the source of the 48/1.33 input pair down. The bottom plates of the ladders take a kick of about 38 mV through the ladder. The reference switches that hold them are a 5 µm PMOS to vref and a 0.5 µm NMOS to ground, so the P and N ladders see different impedances, and which ladder has which depends on the code. The offset bench at ff_hot first seemed to show the comparator's offset moving with the common mode on the extracted block (-0.56 mV at 0.90 V, -0.24 mV at 0.94 V and 0.00 mV at 0.98 V, against -0.14 mV on the schematic). That is a memory of the bench, which lets part of the kick leak through the 100 kOhm feed of its summing nodes between firings: a falling ramp reverses the sign of the figure, and with stiffly driven inputs both ramps read 0.03 mV (Wrong decisions from the input pair's kick). The model takes the comparator's offset from that bench, whose inputs are plain capacitors, so it sees none of the kick's conversion into a differential error.
 
 Runs of the first 16 conversions at ff_hot, with 176 decisions each, separate the parts. Each is a copy of the sine bench's ff_hot run folder from the clean-clone CI run of commit 3edad80, with the transient cut to 16.26 µs and the named change made in the copy's netlist (the schematic rows put circuits/comparator.sp, changed as named, in place of the extracted comparator). The copies are not kept in the project.
 
@@ -22,4 +22,8 @@ Runs of the first 16 conversions at ff_hot, with 176 decisions each, separate th
 | schematic, clock buffer 1/2 | 7 | 0.26 mV |
 | schematic, input pair 32/1.25 as before the re-centring | 1 | 0.09 mV |
 
-The wire loads of the floorplan play no part. The first runs of this failure pointed at them, because the 64-conversion SNDR moves by more than a dB for a change of 0.2 % in the converter's gain (an ideal quantiser on the same 64 inputs gives 48.8 to 51.7 dB between gains of 0.990 and 1.010). The size and speed of the pair's kick and the extracted block's common-mode-dependent imbalance set the error.
+The wire loads of the floorplan play no part. The first runs of this failure pointed at them, because the 64-conversion SNDR moves by more than a dB for a change of 0.2 % in the converter's gain (an ideal quantiser on the same 64 inputs gives 48.8 to 51.7 dB between gains of 0.990 and 1.010). The size and speed of the pair's kick set the error.
+
+## Fix
+
+The comparator was re-sized with a smaller pair (40/1.33, the least area that keeps the offset sigma in its budget), an 8/0.5 tail, a smaller clock buffer and 1/0.5 reset devices (Wrong decisions from the input pair's kick, and Comparator with a weak tail). In the same 16-conversion run at ff_hot the drawn block then makes 8 wrong decisions, none for a residue above 0.31 mV. `signoff sim signoff/fibsar.toml sine --corner ff_hot` on the re-sized block (commit 2a27ee5) gives 48.33 dB against 48.97 dB from the model, a difference of 0.63 dB.
