@@ -93,6 +93,8 @@ IDLE_RECORDS := build/idle_records
 idle-records: rtl layout
 	signoff sim signoff/fibsar.toml idle --corner tt,ss_cold,ff_hot -j 2 --out $(IDLE_RECORDS)/idle
 	signoff sim tools/idle_records.toml idle_leak --corner tt,ss_cold,ff_hot -j 2 --out $(IDLE_RECORDS)/leak
-	signoff sim signoff/fibsar.toml levels --corner $(IDLE_CORNERS) --samples 0 -j 2 --out $(IDLE_RECORDS)/levels
+	# a missed row of this run (the current goal) must not stop the records; idle_plot.py fails
+	# when a figure of it is missing
+	-signoff sim signoff/fibsar.toml levels --corner $(IDLE_CORNERS) --samples 0 -j 2 --out $(IDLE_RECORDS)/levels
 	signoff sim tools/idle_records.toml idle_100k idle_10k --corner $(IDLE_CORNERS) -j 2 --out $(IDLE_RECORDS)/rates
 	$(PYTHON) doc/idle_plot.py $(IDLE_RECORDS)

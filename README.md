@@ -73,7 +73,7 @@ The eight codes at every corner are 8, 42, 76, 110, 145, 179, 213 and 247, equal
 |---|---|---|
 | sampler | circuits/sampler.sp, drawn by layout/sampler.py | 16 transmission gates (nfet_01v8_lvt 8/0.15 and pfet_01v8_lvt 20/0.35) from vinp and vinn to the sampled half plates, with their trk drivers |
 | fib_dac | circuits/fib_dac.sp, drawn by layout/fib_dac.py | per side an odd ladder (89, 34, 13, 5, 2, 1) and an even ladder (144, 55, 21, 8, 3, 1) of 49 units, 24 half-unit reference switches, 13 reset switches to vcm, and in the layout met1 and met2 finger pieces that cancel the node parasitic |
-| comparator | circuits/comparator.sp, drawn by layout/comparator.py | StrongARM with a 48/1.33 input pair in common-centroid fingers and a NAND SR latch |
+| comparator | circuits/comparator.sp, drawn by layout/comparator.py | StrongARM with a 40/1.33 input pair in common-centroid fingers and a NAND SR latch |
 | cm_gen | circuits/cm_gen.sp, drawn by layout/cm_gen.py | gated res_high_po divider near vdd/2 of 16 equal segments (about 1 uA at tt), 40-unit MIM decoupler, switched precharge divider |
 | sar_ctrl | rtl/sar_ctrl.sv | sequencer, SAR register, Fibonacci correction adder, power-down and precharge control |
 
