@@ -8,8 +8,9 @@ fibsar idle: first conversion from the held state after the longest idle
 * held state
 * The divider settles between 0.492 and 0.495 vdd over the corners (cm_settle), so the held level
 * starts below the lowest. The leakage at ff_hot lowers vcm and the ladder nodes, which follow it
-* through the closed resets, by drift over the longest idle of 100 us (idle_leak).
-.param drift=0.002
+* through the closed resets, by drift over the longest idle of 100 us (idle_leak gives 11.2 mV with
+* the 1 uA divider of cm_gen).
+.param drift=0.0115
 .param held={0.490*vdd-drift}
 .ic v(xcore.vcm)={held} v(xcore.topp)={held} v(xcore.topn)={held}
 
