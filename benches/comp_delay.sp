@@ -39,7 +39,7 @@ cwire_rn outn_rise 0 5f
 cwire_fp outp_fall 0 5f
 cwire_fn outn_fall 0 5f
 
-.nodeset v(outp_rise)=0 v(outn_rise)={vdd} v(outp_fall)={vdd} v(outn_fall)=0
+.ic v(outp_rise)=0 v(outn_rise)={vdd} v(outp_fall)={vdd} v(outn_fall)=0
 
 .control
 set num_threads=1

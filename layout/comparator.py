@@ -10,7 +10,7 @@ from primitives import box, hline, label, mos_fingers, place_row, rect, row_span
 # sizes as in circuits/comparator.sp: finger width and length, four fingers for each input
 # device and two for the tail; inverter nmos and pmos widths
 INPUT = (10.0, 1.33)
-TAIL = (4.0, 0.5)
+TAIL = (8.0, 0.5)
 RESET = (1.0, 0.5)
 LATCH_N = (8.0, 0.4)
 LATCH_P = (2.0, 0.3)
