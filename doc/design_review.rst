@@ -151,7 +151,7 @@ The plan beyond the specification (its steps 1 and 2, the whole analog core draw
      - flow bench (rows logic_power, logic_sleep_power, logic_idle_power, logic_activity_annotated, flow_slack_slow, flow_slack_fast)
    * - B1. Idle sleep that powers down at cycle 14 holds vcm about 25 mV low, and the foot switch of the precharge leaks about 2 nA into vcm at ff_hot over a long idle
      - serious
-     - doze rises at cycle 16, once the resets have closed. cm_gen opens its header and a new foot switch, so vcm stays on its decoupler, and every wake fires one cycle of precharge before sampling. The leakage budget comes from idle_leak: vcm drifts by 2.0 mV over the longest idle of 100 us at ff_hot. The idle bench gives a code error of 0 LSB and a first code 877.9 ns after the start edge at every corner.
+     - doze rises at cycle 16, once the resets have closed. cm_gen opens its header and a new foot switch, so vcm stays on its decoupler, and every wake fires one cycle of precharge before sampling. The leakage budget comes from idle_leak. With the 1 uA divider of the cut cm_gen vcm drifts by 11.2 mV over the longest idle of 100 us at ff_hot (2.0 mV with the former 10 uA divider), and the idle bench starts from a held state 11.5 mV below 0.490 vdd, from which the cycle of precharge restores vcm. The idle bench gives a code error of 0 LSB and a first code 877.9 ns after the start edge at every corner.
      - idle at every corner (rows idle_code and idle_first_code), idle_leak and the 100 kS/s and 10 kS/s records of make idle-records (Idle sleep)
    * - B3. A gated clock can lose a start, and a synchroniser on pd's release moves the first code of the wake bench to 1201.4 ns
      - serious
@@ -163,12 +163,12 @@ The plan beyond the specification (its steps 1 and 2, the whole analog core draw
      - CPU time of every bench run, printed by .ci/run (CPU times); make idle-records (Idle sleep)
    * - B2. The current goal can't come from the divider alone, and a weaker divider breaks the precharge
      - serious
-     - The current was itemised by block with an ammeter on each block's supply, and cm_gen alone was cut. Its main divider is 16 equal res_high_po segments at about 1 uA, its decoupler 40 MIM units, and its precharge divider keeps its current with its own level match (within 0.2 mV on the extracted block). With the former comparator the levels bench gave 15.91 uA at tt. The re-centred comparator (B4) takes about 8 uA more, so the merged core draws 24.11 uA against the 16 uA goal, which stands in signoff/pending with the records of its attempts (Analog current).
+     - The current was itemised by block with an ammeter on each block's supply, and cm_gen was cut first. Its main divider is 16 equal res_high_po segments at about 1 uA, its decoupler 40 MIM units, and its precharge divider keeps its current with its own level match (within 0.2 mV on the extracted block). With the former comparator the levels bench gave 15.91 uA at tt. The re-centred comparator (B4) took 13.4 uA on the ammeter, and re-sized for current it takes CURRENT_COMP uA, so the merged core draws CURRENT_TOTAL uA against the 16 uA goal. The goal stands in signoff/pending with the records of eight attempts (Analog current). The input pair's channel charge, which the offset sigma sets, is 3 to 4 uA of the comparator's share, and the drivers of fib_dac and the sampler have not been cut.
      - levels (rows supply_current_goal and vcm_error_levels), wake (row vcm_error_wake), cm_settle, signoff/cm_gen.toml
    * - B4. Drawing the comparator consumes its offset and decision-time rows, which hold little margin
      - serious
-     - The input pair is 48/1.33 (64 um2 a device) in four fingers each, the tail 16 um, the latch 8 um (NMOS) and 3 um (PMOS), the reset PMOS 3 um by 2 um, and the clock buffer and NAND gates are twice their former size. On the extracted comparator comp_offset holds 1.06 mV (worst of 5 samples) and comp_decision 8.74 ns at ss_cold, and the offset sigma over 30 samples is 0.798 mV, with two of them beyond 1.56 mV (Mismatch record). The layout's own offset is at most 0.058 mV at every corner. The sigma stands in signoff/pending as comparator_offset_sigma. With the floorplan's wire loads in the core, the drawn comparator costs the transistor sine 1.6 dB at ff_hot that the model does not see, so model_sine_agreement is missed and stands in signoff/pending too (failure note on the sine and the wire loads).
-     - comp_offset and comp_decision on the extracted comparator, layout_offset and decision in signoff/comparator.toml, make mismatch (Mismatch record), sine (rows sine_sndr and model_sine_agreement)
+     - The comparator was re-centred with a 48/1.33 pair, then re-sized for current and for the kick of its pair on the summing nodes, which made the drawn block decide against the settled residue for residues up to 0.74 mV at ff_hot in the converter and cost the transistor sine 1.6 dB that the model does not see (failure note Comparator decisions in the converter err by up to 0.74 mV at ff_hot). The pair is now 40/1.33 (53 um2 a device) in four fingers each, the tail 16/0.5 (an 8 um tail missed 10 ns at the ss_cold crossing with low R and C), the clock buffer 0.42/1 then 1.5/3, the reset PMOS 1/0.5, the latch 8/0.4 (NMOS) and 2/0.3 (PMOS). On the extracted comparator comp_offset holds WORST5 mV (worst of 5 samples), comp_decision 8.11 ns at ss_cold and 9.79 ns at the slowest crossing, and the offset sigma over 30 samples is SIGMA30 mV with every sample within 1.56 mV (Mismatch record). The layout's own offset is at most 0.052 mV at every corner.
+     - comp_offset and comp_decision on the extracted comparator, layout_offset and decision in signoff/comparator.toml, make mismatch (Mismatch record), make crossings (Crossings), sine (rows sine_sndr and model_sine_agreement)
    * - A VCD of the RTL lacks the synthesised net names, so the timing tool falls back to default activity
      - minor
      - The activity comes from the routed netlist simulated in Icarus with the kit's cell models, and the flow prints the share of pins that it annotated (100 % in all three cases).
@@ -195,8 +195,8 @@ The plan beyond the specification (its steps 1 and 2, the whole analog core draw
      - sine (rows sine_sndr and model_sine_agreement)
    * - The comparator kicks the summing nodes by up to 0.2 V in common mode, and vcm dips by about 25 mV at each sampling instant
      - minor
-     - The comparator's N half is drawn as the mirror of its P half with P and N exchanged, wiring included, so the drain and input nets of the extracted comparator agree within 0.05 fF and its offset with no mismatch is at most 0.058 mV. The vcm dip was measured as charge. vcm gives 56.7 fC when the resets open and takes back 49.1 fC when they close, a net 3.5 fC a conversion, so the divider is sized by the vcm error at the next sampling instant and not by a load (Analog current, section Charge on vcm).
-     - layout_offset in signoff/comparator.toml at every corner; vcm_error_levels and vcm_error_wake at every corner
+     - The comparator's N half is drawn as the mirror of its P half with P and N exchanged, wiring included, so the drain and input nets of the extracted comparator agree within 0.05 fF and its offset with no mismatch is at most 0.052 mV. The common-mode kick itself is not harmless. The P and N ladders load the summing nodes differently at each code, so a few per mil of the kick became a differential error of up to 0.74 mV at ff_hot with the 48/1.33 pair, and the pair was made as small as its offset budget allows (B4). The vcm dip was measured as charge. vcm gives 56.7 fC when the resets open and takes back 49.1 fC when they close, a net 3.5 fC a conversion, so the divider is sized by the vcm error at the next sampling instant and not by a load (Analog current, section Charge on vcm).
+     - layout_offset in signoff/comparator.toml at every corner; sine at every corner (row model_sine_agreement) and the probed runs of the failure note; vcm_error_levels and vcm_error_wake at every corner
    * - Ten bits need 15 Fibonacci steps and a faster clock, and the 8-bit logic can't force a decision
      - minor
      - Not built yet: the ten-bit study (step 3).

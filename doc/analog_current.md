@@ -1,6 +1,6 @@
 # Analog current
 
-The analog blocks draw 19.17 µA at 1 MS/s and tt with all four blocks extracted, against the project's goal of 16 µA (row supply_current_goal) and the specification's 100 µA (section With the drawn comparator). They drew 25.80 µA before cm_gen was cut. The cut of cm_gen brought its main divider from about 10 µA to about 1 µA, with 40 MIM units of decoupler in place of 16 and a precharge divider that keeps its own level match, and the comparator was then re-sized from the 13.4 µA that its re-centred form drew to 8.4 µA. Every figure on this page comes from transistors, with the blocks named in each table extracted from their layouts.
+The analog blocks draw 19.84 µA at 1 MS/s (levels bench) and tt with all four blocks extracted, against the project's goal of 16 µA (row supply_current_goal) and the specification's 100 µA (section With the drawn comparator). They drew 25.80 µA before cm_gen was cut. The cut of cm_gen brought its main divider from about 10 µA to about 1 µA, with 40 MIM units of decoupler in place of 16 and a precharge divider that keeps its own level match, and the comparator was then re-sized from the 13.4 µA that its re-centred form drew to 9.1 µA. Every figure on this page comes from transistors, with the blocks named in each table extracted from their layouts.
 
 ## Where the current goes
 
@@ -19,18 +19,18 @@ The column before the cut was run at commit 3af6eba with cm_gen and the comparat
 
 ## With the drawn comparator
 
-The comparator was re-centred and drawn after this itemisation (design review, finding B4), and then re-sized for current and for its kick on the summing nodes. The same ammeter copy of the levels deck, now with all four blocks extracted and the core's wire loads taken from the Floorplan, was run at tt on the merged core before the re-sizing (the circuits of commit 2283dee) and after it (commit fc41eda), with `signoff sim build/probe/probe.toml levels_probe --corner tt`.
+The comparator was re-centred and drawn after this itemisation (design review, finding B4), and then re-sized for current and for its kick on the summing nodes. The same ammeter copy of the levels deck, now with all four blocks extracted and the core's wire loads taken from the Floorplan, was run at tt on the merged core before the re-sizing (the circuits of commit 2283dee) and after it (commit e8c6407), with `signoff sim build/probe/probe.toml levels_probe --corner tt`.
 
 | Block | Supply | Re-centred comparator | Re-sized comparator |
 |---|---|---|---|
 | cm_gen | vdd | 0.88 µA | 0.88 µA |
-| comparator | vdd | 13.36 µA | 8.42 µA |
-| fib_dac (reference-switch drivers and bit buffers) | vdd | 4.15 µA | 4.16 µA |
+| comparator | vdd | 13.36 µA | 9.10 µA |
+| fib_dac (reference-switch drivers and bit buffers) | vdd | 4.15 µA | 4.15 µA |
 | fib_dac (reference switches) | vref | 4.23 µA | 4.22 µA |
 | sampler (trk gate drivers) | vdd | 1.49 µA | 1.49 µA |
-| Total | | 24.11 µA | 19.17 µA |
+| Total | | 24.11 µA | 19.85 µA |
 
-The re-centred comparator switched a 16 µm tail and four reset PMOS of 3 µm by 2 µm from a 4/8 clock buffer at every firing, twelve times a conversion. The re-sized one drives an 8 µm tail and four 1/0.5 reset PMOS from a 1.5/3 buffer, and its input pair is 40/1.33 in place of 48/1.33. Most of what it still draws is the pair's channel charge, which forms when the tail turns on and returns to vdd through the drains at the reset, and the pair's area is set by the offset sigma (failure note Comparator current above its share of the goal). The goal of 16 µA is missed by 3.2 µA and stands in signoff/pending with its records in doc/supply_current_runs.
+The re-centred comparator switched a 16 µm tail and four reset PMOS of 3 µm by 2 µm from a 4/8 clock buffer at every firing, twelve times a conversion. The re-sized one drives the same tail and four 1/0.5 reset PMOS from a 1.5/3 buffer, and its input pair is 40/1.33 in place of 48/1.33. An 8 µm tail saved another 0.7 µA (19.17 µA in all, commit fc41eda) but missed comp_decision at a crossing (failure note Comparator with an 8 um tail misses its decision time at a crossing). Most of what it still draws is the pair's channel charge, which forms when the tail turns on and returns to vdd through the drains at the reset, and the pair's area is set by the offset sigma (failure note Comparator current above its share of the goal). The goal of 16 µA is missed by 3.8 µA and stands in signoff/pending with its records in doc/supply_current_runs.
 
 ## Charge on vcm
 

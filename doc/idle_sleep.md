@@ -45,13 +45,13 @@ The longest idle is 100 µs, one conversion period at 10 kS/s, the lowest rate s
 
 | Corner | vcm drift rate | vcm drift over 100 µs | P against N over 100 µs |
 |---|---|---|---|
-| tt | −0.0045 mV/µs | −0.45 mV | under 0.01 mV |
-| ss_cold | −0.0035 mV/µs | −0.35 mV | under 0.01 mV |
-| ff_hot | −0.0202 mV/µs | −2.0 mV | under 0.01 mV |
+| tt | −0.0040 mV/µs | −0.40 mV | under 0.01 mV |
+| ss_cold | −0.0025 mV/µs | −0.25 mV | under 0.01 mV |
+| ff_hot | −0.112 mV/µs | −11.2 mV | under 0.01 mV |
 
-With about 9.4 pF on vcm (decoupler, ladder and summing nodes, as in cm_settle) the ff_hot rate is a net leakage of about 0.19 nA out of vcm. Which device carries it was not measured. The summing nodes follow vcm through the closed resets, so no differential error builds up. A second, opposite term comes from the end of the conversion. The resets close at cycle 14.5 and return the charge that they took at the sampling instant, so vcm enters doze 1.4 mV above the divider level and creeps to 2.6 mV above it over the following 9 µs (100 kS/s record at tt).
+With the former 10 µA divider the ff_hot drift was −2.0 mV over 100 µs. With the cut cm_gen and its 40-unit decoupler it is about five times that, a net leakage of roughly 1 nA out of vcm at ff_hot. Which device carries it was not measured. The summing nodes follow vcm through the closed resets, so no differential error builds up. A second, opposite term comes from the end of the conversion. The resets close at cycle 14.5 and return the charge that they took at the sampling instant, so vcm enters doze slightly above the divider level and creeps up by about 1.3 mV over the following 9 µs (100 kS/s record at tt).
 
-The held state therefore lies between 2.0 mV below and 2.6 mV above the divider level after 100 µs. The idle bench starts from 0.490 vdd − 2 mV, which is at or below the lowest of these at every corner (2.2 mV below the level at ss_cold, 5.9 mV at tt and 7.7 mV at ff_hot). At the ff_hot rate the drift alone stays within 10 mV for about 500 µs, an extrapolation that no run covers.
+The held state therefore lies between 11.2 mV below and a few mV above the divider level after 100 µs. The idle bench starts from 0.490 vdd − 11.5 mV, which is below the lowest of these at every corner. The cycle of precharge restores vcm from there, and vcm at the sampling instant is the same within 0.3 mV as from the former start of 0.490 vdd − 2 mV (idle bench at ff_hot with `--at drift=0.002` and `--at drift=0.0115`).
 
 ## Current and energy
 

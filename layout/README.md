@@ -52,15 +52,15 @@ The comparator is five rows stacked from the input edge: the input pair and tail
 
 Each input device is four fingers of 10 um by 1.33 um. The fingers sit in pairs on shared diffusions, one finger of each device around a tail column, and run ABBA left of the tail and BAAB right of it, so the two devices share a centroid. A dummy finger tied to vss closes each end, and a substrate tap strip runs below the row. The cross-coupled pair, the reset PMOS and the NAND gates are drawn once for the P half, left of the axis, and mirrored for the N half.
 
-The right half is the mirror of the left with P and N exchanged, wiring included. A bus level of a P/N net holds that net left of the axis and its partner right of it, and each of these nets has a met3 spine on each side, placed as the mirror of its partner's. A joiner between two vss or vdd shields ties the two spines of a net. The P and N nets of the extracted block therefore carry the same capacitance within 0.05 fF (drains 15.6 fF, latch nodes 15.7 fF, inputs 15.9 fF of wiring). vss and vdd shields run between the partner buses of the drains and of the latch nodes, and no two partner spines lie side by side, which keeps the coupling between the latch nodes at 3.1 fF. The sizes are constants at the head of layout/comparator.py and must follow circuits/comparator.sp, which LVS checks.
+The right half is the mirror of the left with P and N exchanged, wiring included. A bus level of a P/N net holds that net left of the axis and its partner right of it, and each of these nets has a met3 spine on each side, placed as the mirror of its partner's. A joiner between two vss or vdd shields ties the two spines of a net. The P and N nets of the extracted block therefore carry the same capacitance within 0.05 fF (drains 15.5 fF, latch nodes 15.7 fF, inputs 15.8 fF of wiring). vss and vdd shields run between the partner buses of the drains and of the latch nodes, and no two partner spines lie side by side, which keeps the coupling between the latch nodes at 3.1 fF. The sizes are constants at the head of layout/comparator.py and must follow circuits/comparator.sp, which LVS checks.
 
 | Figure | Value | Command |
 |---|---|---|
 | Size | 30.6 um x 61.1 um (1891 um2) | `signoff run signoff/comparator.toml` |
 | DRC, KLayout and Magic full rules | no error | `signoff run signoff/comparator.toml` |
 | LVS | match | `signoff run signoff/comparator.toml` |
-| Offset with no mismatch, extracted | 0.024 mV at tt, 0.007 mV at ss_cold, 0.009 mV at ff_hot | `signoff run signoff/comparator.toml` |
-| Decision time, extracted | 3.84 ns at tt, 8.52 ns at ss_cold, 2.55 ns at ff_hot | `signoff run signoff/comparator.toml` |
+| Offset with no mismatch, extracted | 0.012 mV at tt, 0.052 mV at ss_cold, 0.022 mV at ff_hot | `signoff run signoff/comparator.toml` |
+| Decision time, extracted | 3.53 ns at tt, 8.11 ns at ss_cold, 2.29 ns at ff_hot | `signoff run signoff/comparator.toml` |
 
 The offset row reads the comp_offset ramp on the extracted block without mismatch, so it holds only the imbalance of the layout. Its step of 0.05 mV a clock sets the resolution.
 

@@ -26,4 +26,4 @@ The wire loads of the floorplan play no part. The first runs of this failure poi
 
 ## Fix
 
-The comparator was re-sized with a smaller pair (40/1.33, the least area that keeps the offset sigma in its budget), an 8/0.5 tail, a smaller clock buffer and 1/0.5 reset devices (Wrong decisions from the input pair's kick, and Comparator with a weak tail). In the same 16-conversion run at ff_hot the drawn block then makes 8 wrong decisions, none for a residue above 0.31 mV. `signoff sim signoff/fibsar.toml sine --corner ff_hot` on the re-sized block (commit 2a27ee5) gives 48.33 dB against 48.97 dB from the model, a difference of 0.63 dB.
+The comparator was re-sized with a smaller pair (40/1.33, the least area that keeps the offset sigma in its budget), a smaller clock buffer and 1/0.5 reset devices, with its 16/0.5 tail kept (Wrong decisions from the input pair's kick, Comparator with a weak tail and Comparator with an 8 um tail misses its decision time at a crossing). In the same 16-conversion run at ff_hot the drawn block then makes 3 wrong decisions, none for a residue above 0.44 mV. `signoff sim signoff/fibsar.toml sine --corner ff_hot` on that block (commit 56e3cb0, before the floorplan followed its new outline) gives 49.27 dB against 48.97 dB from the model, a difference of 0.30 dB. The clean-clone CI run named in the datasheet gives the figures of every corner.
