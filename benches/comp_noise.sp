@@ -36,15 +36,17 @@ cwire_n outn 0 5f
 * operating-point holds
 * Open (1 POhm) in the transient. For .noise the resistors drop to 1 mOhm, so the drains sit at
 * their mid-window level through 1 GH, which leaves them free above a few hertz, and the latch
-* nodes are held at theirs, which keeps the cross-coupled pair from regenerating.
+* nodes are held at theirs, which keeps the cross-coupled pair from regenerating. The inductors
+* are 1 nH in the transient and grow to 1 GH only for .noise, because 1 GH stopped the first time
+* step of the transient at some corners.
 vhold_dp hold_dp 0 dc 0
 vhold_dn hold_dn 0 dc 0
 vhold_lp hold_lp 0 dc 0
 vhold_ln hold_ln 0 dc 0
 rhold_dp hold_dp feed_dp 1e15 noisy=0
 rhold_dn hold_dn feed_dn 1e15 noisy=0
-lhold_dp feed_dp xdut.drain_p 1e9
-lhold_dn feed_dn xdut.drain_n 1e9
+lhold_dp feed_dp xdut.drain_p 1e-9
+lhold_dn feed_dn xdut.drain_n 1e-9
 rhold_lp hold_lp xdut.latch_p 1e15 noisy=0
 rhold_ln hold_ln xdut.latch_n 1e15 noisy=0
 
@@ -125,6 +127,8 @@ alter vhold_dp dc = drain_level
 alter vhold_dn dc = drain_level
 alter vhold_lp dc = latch_level
 alter vhold_ln dc = latch_level
+alter lhold_dp = 1e9
+alter lhold_dn = 1e9
 alter rhold_dp = 1m
 alter rhold_dn = 1m
 alter rhold_lp = 1m

@@ -8,105 +8,113 @@ The shortest bench of each block, the comparator noise bench, the sampler tracki
 
 | Item | Value |
 |---|---|
-| Commit | 7101554 |
-| Tree | not clean (3 paths differ from the commit) |
-| Sampler | circuits/sampler.sp with uncommitted changes, modified 2026-12-24 07:59 UTC, sha256 6d56be7952c7 |
+| Commit | e8c6407 |
+| Tree | clean |
+| Sampler | circuits/sampler.sp as committed, modified 2026-12-24 18:28 UTC, sha256 6d56be7952c7 |
 | Benches | comp_delay, comp_noise, cm_settle, dac_weights, sleep, sampler_track, wake |
 
 ## Corners
 
 | Corner | Conditions | Netlists | Command |
 |---|---|---|---|
-| ss_hot | ss, 1.62 V, 85 C, high R and C | Schematic of comparator, cm_gen | `signoff sim tools/crossings.toml comp_delay comp_noise cm_settle dac_weights sleep sampler_track wake --corner ss_hot -j 2 --out build/crossings/ss_hot` |
-| ff_hot_low_supply | ff, 1.62 V, 85 C, low R and C | Schematic of comparator, cm_gen | `signoff sim tools/crossings.toml comp_delay comp_noise cm_settle dac_weights sleep sampler_track wake --corner ff_hot_low_supply -j 2 --out build/crossings/ff_hot_low_supply` |
-| ff_cold | ff, 1.98 V, -40 C, low R and C | Schematic of comparator, cm_gen | `signoff sim tools/crossings.toml comp_delay comp_noise cm_settle dac_weights sleep sampler_track wake --corner ff_cold -j 2 --out build/crossings/ff_cold` |
-| sf_cold | sf, 1.62 V, -40 C, typical R and C | Schematic of comparator, cm_gen | `signoff sim tools/crossings.toml comp_delay comp_noise cm_settle dac_weights sleep sampler_track wake --corner sf_cold -j 2 --out build/crossings/sf_cold` |
-| fs_cold | fs, 1.62 V, -40 C, typical R and C | Schematic of comparator, cm_gen | `signoff sim tools/crossings.toml comp_delay comp_noise cm_settle dac_weights sleep sampler_track wake --corner fs_cold -j 2 --out build/crossings/fs_cold` |
-| ss_cold_low_rc | ss, 1.62 V, -40 C, low R and C | Schematic of comparator, cm_gen | `signoff sim tools/crossings.toml comp_delay comp_noise cm_settle dac_weights sleep sampler_track wake --corner ss_cold_low_rc -j 2 --out build/crossings/ss_cold_low_rc` |
-| ff_hot_high_rc | ff, 1.98 V, 85 C, high R and C | Schematic of comparator, cm_gen | `signoff sim tools/crossings.toml comp_delay comp_noise cm_settle dac_weights sleep sampler_track wake --corner ff_hot_high_rc -j 2 --out build/crossings/ff_hot_high_rc` |
+| ss_hot | ss, 1.62 V, 85 C, high R and C | Configured netlists | `signoff sim tools/crossings.toml comp_delay comp_noise cm_settle dac_weights sleep sampler_track wake --corner ss_hot -j 2 --out build/crossings/ss_hot` |
+| ff_hot_low_supply | ff, 1.62 V, 85 C, low R and C | Configured netlists | `signoff sim tools/crossings.toml comp_delay comp_noise cm_settle dac_weights sleep sampler_track wake --corner ff_hot_low_supply -j 2 --out build/crossings/ff_hot_low_supply` |
+| ff_cold | ff, 1.98 V, -40 C, low R and C | Configured netlists | `signoff sim tools/crossings.toml comp_delay comp_noise cm_settle dac_weights sleep sampler_track wake --corner ff_cold -j 2 --out build/crossings/ff_cold` |
+| sf_cold | sf, 1.62 V, -40 C, typical R and C | Configured netlists | `signoff sim tools/crossings.toml comp_delay comp_noise cm_settle dac_weights sleep sampler_track wake --corner sf_cold -j 2 --out build/crossings/sf_cold` |
+| fs_cold | fs, 1.62 V, -40 C, typical R and C | Configured netlists | `signoff sim tools/crossings.toml comp_delay comp_noise cm_settle dac_weights sleep sampler_track wake --corner fs_cold -j 2 --out build/crossings/fs_cold` |
+| ss_cold_low_rc | ss, 1.62 V, -40 C, low R and C | Configured netlists | `signoff sim tools/crossings.toml comp_delay comp_noise cm_settle dac_weights sleep sampler_track wake --corner ss_cold_low_rc -j 2 --out build/crossings/ss_cold_low_rc` |
+| ff_hot_high_rc | ff, 1.98 V, 85 C, high R and C | Configured netlists | `signoff sim tools/crossings.toml comp_delay comp_noise cm_settle dac_weights sleep sampler_track wake --corner ff_hot_high_rc -j 2 --out build/crossings/ff_hot_high_rc` |
 
 ## Figures
 
 | Corner | Row | Value | Limit | Status |
 |---|---|---|---|---|
-| ss_hot | wake_code | 0 LSB | at most 2 | met on the schematic |
-| ss_hot | wake_time | 1076.4 ns | at most 1200 | met on the schematic |
-| ss_hot | wake_time_stretch | 1076.4 ns | at most 1100 | met on the schematic |
-| ss_hot | sleep_current | 0.00827942 uA | at most 1 | met on the schematic |
-| ss_hot | comp_decision | 8.07374 ns | at most 10 | met on the schematic |
-| ss_hot | comp_noise | 0.183466 mV | at most 0.6 | met on the schematic |
-| ss_hot | comp_noise_ratio | 0.914606 | at least 0.5, at most 2 | met on the schematic |
+| ss_hot | wake_code | 0 LSB | at most 2 | met |
+| ss_hot | wake_time | 1076.4 ns | at most 1200 | met |
+| ss_hot | wake_time_stretch | 1076.4 ns | at most 1100 | met |
+| ss_hot | sleep_current | 0.00295916 uA | at most 1 | met |
+| ss_hot | vcm_error_wake | 2.18212 mV | at most 10 | met |
+| ss_hot | comp_decision | 5.90419 ns | at most 10 | met |
+| ss_hot | comp_noise |  |  | not measured |
+| ss_hot | comp_noise_ratio |  |  | not measured |
 | ss_hot | dac_weight_error | 0.0190782 LSB | at most 0.15 | met |
 | ss_hot | dac_weight_sum | 0.109034 LSB | at most 0.5 | met |
-| ss_hot | cm_settle | 69.174 ns | at most 293 | met on the schematic |
-| ss_hot | sampler_tracking | 0.0351766 LSB | at most 0.1 | met on the schematic |
-| ff_hot_low_supply | wake_code | 0 LSB | at most 2 | met on the schematic |
-| ff_hot_low_supply | wake_time | 1076.4 ns | at most 1200 | met on the schematic |
-| ff_hot_low_supply | wake_time_stretch | 1076.4 ns | at most 1100 | met on the schematic |
-| ff_hot_low_supply | sleep_current | 0.0112143 uA | at most 1 | met on the schematic |
-| ff_hot_low_supply | comp_decision | 6.24197 ns | at most 10 | met on the schematic |
-| ff_hot_low_supply | comp_noise | 0.188634 mV | at most 0.6 | met on the schematic |
-| ff_hot_low_supply | comp_noise_ratio | 0.881174 | at least 0.5, at most 2 | met on the schematic |
+| ss_hot | cm_settle | 100.683 ns | at most 293 | met |
+| ss_hot | sampler_tracking | 0.035037 LSB | at most 0.1 | met |
+| ff_hot_low_supply | wake_code | 0 LSB | at most 2 | met |
+| ff_hot_low_supply | wake_time | 1076.4 ns | at most 1200 | met |
+| ff_hot_low_supply | wake_time_stretch | 1076.4 ns | at most 1100 | met |
+| ff_hot_low_supply | sleep_current | 0.00768979 uA | at most 1 | met |
+| ff_hot_low_supply | vcm_error_wake | 3.58127 mV | at most 10 | met |
+| ff_hot_low_supply | comp_decision | 4.90179 ns | at most 10 | met |
+| ff_hot_low_supply | comp_noise | 0.172361 mV | at most 0.6 | met |
+| ff_hot_low_supply | comp_noise_ratio | 0.826621 | at least 0.5, at most 2 | met |
 | ff_hot_low_supply | dac_weight_error | 0.0330954 LSB | at most 0.15 | met |
 | ff_hot_low_supply | dac_weight_sum | 0.138741 LSB | at most 0.5 | met |
-| ff_hot_low_supply | cm_settle | 40.8859 ns | at most 293 | met on the schematic |
-| ff_hot_low_supply | sampler_tracking | 0.0163527 LSB | at most 0.1 | met on the schematic |
-| ff_cold | wake_code | 0 LSB | at most 2 | met on the schematic |
-| ff_cold | wake_time | 1076.4 ns | at most 1200 | met on the schematic |
-| ff_cold | wake_time_stretch | 1076.4 ns | at most 1100 | met on the schematic |
-| ff_cold | sleep_current | 0.00685243 uA | at most 1 | met on the schematic |
-| ff_cold | comp_decision | 2.84005 ns | at most 10 | met on the schematic |
-| ff_cold | comp_noise | 0.142913 mV | at most 0.6 | met on the schematic |
-| ff_cold | comp_noise_ratio | 0.8911 | at least 0.5, at most 2 | met on the schematic |
+| ff_hot_low_supply | cm_settle | 60.5719 ns | at most 293 | met |
+| ff_hot_low_supply | sampler_tracking | 0.016262 LSB | at most 0.1 | met |
+| ff_cold | wake_code | 1 LSB | at most 2 | met |
+| ff_cold | wake_time | 1076.4 ns | at most 1200 | met |
+| ff_cold | wake_time_stretch | 1076.4 ns | at most 1100 | met |
+| ff_cold | sleep_current | 0.00278957 uA | at most 1 | met |
+| ff_cold | vcm_error_wake | 3.43153 mV | at most 10 | met |
+| ff_cold | comp_decision | 2.18428 ns | at most 10 | met |
+| ff_cold | comp_noise | 0.137331 mV | at most 0.6 | met |
+| ff_cold | comp_noise_ratio | 0.856363 | at least 0.5, at most 2 | met |
 | ff_cold | dac_weight_error | 0.035762 LSB | at most 0.15 | met |
 | ff_cold | dac_weight_sum | 0.139242 LSB | at most 0.5 | met |
-| ff_cold | cm_settle | 41.7545 ns | at most 293 | met on the schematic |
-| ff_cold | sampler_tracking | 0.00611359 LSB | at most 0.1 | met on the schematic |
-| sf_cold | wake_code | 0 LSB | at most 2 | met on the schematic |
-| sf_cold | wake_time | 1076.4 ns | at most 1200 | met on the schematic |
-| sf_cold | wake_time_stretch | 1076.4 ns | at most 1100 | met on the schematic |
-| sf_cold | sleep_current | 0.00681166 uA | at most 1 | met on the schematic |
-| sf_cold | comp_decision | 5.92141 ns | at most 10 | met on the schematic |
-| sf_cold | comp_noise | 0.137281 mV | at most 0.6 | met on the schematic |
-| sf_cold | comp_noise_ratio | 0.886421 | at least 0.5, at most 2 | met on the schematic |
+| ff_cold | cm_settle | 58.0144 ns | at most 293 | met |
+| ff_cold | sampler_tracking | 0.00601755 LSB | at most 0.1 | met |
+| sf_cold | wake_code | 0 LSB | at most 2 | met |
+| sf_cold | wake_time | 1076.4 ns | at most 1200 | met |
+| sf_cold | wake_time_stretch | 1076.4 ns | at most 1100 | met |
+| sf_cold | sleep_current | 0.00252095 uA | at most 1 | met |
+| sf_cold | vcm_error_wake | 6.27711 mV | at most 10 | met |
+| sf_cold | comp_decision | 6.10735 ns | at most 10 | met |
+| sf_cold | comp_noise | 0.118504 mV | at most 0.6 | met |
+| sf_cold | comp_noise_ratio | 0.80919 | at least 0.5, at most 2 | met |
 | sf_cold | dac_weight_error | 0.0325207 LSB | at most 0.15 | met |
 | sf_cold | dac_weight_sum | 0.124557 LSB | at most 0.5 | met |
-| sf_cold | cm_settle | 51.8517 ns | at most 293 | met on the schematic |
-| sf_cold | sampler_tracking | 0.0355555 LSB | at most 0.1 | met on the schematic |
-| fs_cold | wake_code | 0 LSB | at most 2 | met on the schematic |
-| fs_cold | wake_time | 1076.4 ns | at most 1200 | met on the schematic |
-| fs_cold | wake_time_stretch | 1076.4 ns | at most 1100 | met on the schematic |
-| fs_cold | sleep_current | 0.00588081 uA | at most 1 | met on the schematic |
-| fs_cold | comp_decision | 8.54906 ns | at most 10 | met on the schematic |
-| fs_cold | comp_noise | 0.123615 mV | at most 0.6 | met on the schematic |
-| fs_cold | comp_noise_ratio | 0.899921 | at least 0.5, at most 2 | met on the schematic |
+| sf_cold | cm_settle | 74.4568 ns | at most 293 | met |
+| sf_cold | sampler_tracking | 0.0355113 LSB | at most 0.1 | met |
+| fs_cold | wake_code | 0 LSB | at most 2 | met |
+| fs_cold | wake_time | 1076.4 ns | at most 1200 | met |
+| fs_cold | wake_time_stretch | 1076.4 ns | at most 1100 | met |
+| fs_cold | sleep_current | 0.00236731 uA | at most 1 | met |
+| fs_cold | vcm_error_wake | 2.44938 mV | at most 10 | met |
+| fs_cold | comp_decision | 9.41565 ns | at most 10 | met |
+| fs_cold | comp_noise | 0.0977291 mV | at most 0.6 | met |
+| fs_cold | comp_noise_ratio | 0.783237 | at least 0.5, at most 2 | met |
 | fs_cold | dac_weight_error | 0.0215341 LSB | at most 0.15 | met |
 | fs_cold | dac_weight_sum | 0.125079 LSB | at most 0.5 | met |
-| fs_cold | cm_settle | 52.0437 ns | at most 293 | met on the schematic |
-| fs_cold | sampler_tracking | 0.0269327 LSB | at most 0.1 | met on the schematic |
-| ss_cold_low_rc | wake_code | 0 LSB | at most 2 | met on the schematic |
-| ss_cold_low_rc | wake_time | 1076.4 ns | at most 1200 | met on the schematic |
-| ss_cold_low_rc | wake_time_stretch | 1076.4 ns | at most 1100 | met on the schematic |
-| ss_cold_low_rc | sleep_current | 0.00476771 uA | at most 1 | met on the schematic |
-| ss_cold_low_rc | comp_decision | 8.88612 ns | at most 10 | met on the schematic |
-| ss_cold_low_rc | comp_noise | 0.122311 mV | at most 0.6 | met on the schematic |
-| ss_cold_low_rc | comp_noise_ratio | 0.882408 | at least 0.5, at most 2 | met on the schematic |
+| fs_cold | cm_settle | 75.1504 ns | at most 293 | met |
+| fs_cold | sampler_tracking | 0.0268248 LSB | at most 0.1 | met |
+| ss_cold_low_rc | wake_code | 0 LSB | at most 2 | met |
+| ss_cold_low_rc | wake_time | 1076.4 ns | at most 1200 | met |
+| ss_cold_low_rc | wake_time_stretch | 1076.4 ns | at most 1100 | met |
+| ss_cold_low_rc | sleep_current | 0.00265473 uA | at most 1 | met |
+| ss_cold_low_rc | vcm_error_wake | 4.28886 mV | at most 10 | met |
+| ss_cold_low_rc | comp_decision | 9.78839 ns | at most 10 | met |
+| ss_cold_low_rc | comp_noise | 0.100497 mV | at most 0.6 | met |
+| ss_cold_low_rc | comp_noise_ratio | 0.786225 | at least 0.5, at most 2 | met |
 | ss_cold_low_rc | dac_weight_error | 0.0254844 LSB | at most 0.15 | met |
 | ss_cold_low_rc | dac_weight_sum | 0.137761 LSB | at most 0.5 | met |
-| ss_cold_low_rc | cm_settle | 37.4934 ns | at most 293 | met on the schematic |
-| ss_cold_low_rc | sampler_tracking | 0.0506392 LSB | at most 0.1 | met on the schematic |
-| ff_hot_high_rc | wake_code | 0 LSB | at most 2 | met on the schematic |
-| ff_hot_high_rc | wake_time | 1076.4 ns | at most 1200 | met on the schematic |
-| ff_hot_high_rc | wake_time_stretch | 1076.4 ns | at most 1100 | met on the schematic |
-| ff_hot_high_rc | sleep_current | 0.0165146 uA | at most 1 | met on the schematic |
-| ff_hot_high_rc | comp_decision | 3.37615 ns | at most 10 | met on the schematic |
-| ff_hot_high_rc | comp_noise | 0.203058 mV | at most 0.6 | met on the schematic |
-| ff_hot_high_rc | comp_noise_ratio | 0.909887 | at least 0.5, at most 2 | met on the schematic |
+| ss_cold_low_rc | cm_settle | 55.924 ns | at most 293 | met |
+| ss_cold_low_rc | sampler_tracking | 0.0515335 LSB | at most 0.1 | met |
+| ff_hot_high_rc | wake_code | 0 LSB | at most 2 | met |
+| ff_hot_high_rc | wake_time | 1076.4 ns | at most 1200 | met |
+| ff_hot_high_rc | wake_time_stretch | 1076.4 ns | at most 1100 | met |
+| ff_hot_high_rc | sleep_current | 0.00890166 uA | at most 1 | met |
+| ff_hot_high_rc | vcm_error_wake | 2.18135 mV | at most 10 | met |
+| ff_hot_high_rc | comp_decision | 2.09238 ns | at most 10 | met |
+| ff_hot_high_rc | comp_noise | 0.197694 mV | at most 0.6 | met |
+| ff_hot_high_rc | comp_noise_ratio | 0.879187 | at least 0.5, at most 2 | met |
 | ff_hot_high_rc | dac_weight_error | 0.026406 LSB | at most 0.15 | met |
 | ff_hot_high_rc | dac_weight_sum | 0.111566 LSB | at most 0.5 | met |
-| ff_hot_high_rc | cm_settle | 76.186 ns | at most 293 | met on the schematic |
-| ff_hot_high_rc | sampler_tracking | 0.0106226 LSB | at most 0.1 | met on the schematic |
+| ff_hot_high_rc | cm_settle | 105.561 ns | at most 293 | met |
+| ff_hot_high_rc | sampler_tracking | 0.0107059 LSB | at most 0.1 | met |
 
 ## Failed cases
 
-Every row was met at every crossing.
+- ss_hot: row comp_noise not measured: 1 of 1 runs gave no value: at ss_hot, the command of bench comp_noise exited with 1: comp_noise: error: comp_noise: ngspice exited with 1, see /work/main/build/crossings/ss_hot/spec/comp_noise/ss_hot/comp_noise.log; see build/crossings/ss_hot/spec/comp_noise/ss_hot/command.log
+- ss_hot: row comp_noise_ratio not measured: 1 of 1 runs gave no value: at ss_hot, the command of bench comp_noise exited with 1: comp_noise: error: comp_noise: ngspice exited with 1, see /work/main/build/crossings/ss_hot/spec/comp_noise/ss_hot/comp_noise.log; see build/crossings/ss_hot/spec/comp_noise/ss_hot/command.log

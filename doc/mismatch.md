@@ -8,46 +8,46 @@ The levels deck and the comparator offset bench run over 30 fixed-seed mismatch 
 
 | Item | Value |
 |---|---|
-| Commit | 77d4098 |
+| Commit | e8c6407 |
 | Tree | clean |
-| Sampler | circuits/sampler.sp as committed, modified 2026-12-24 19:19 UTC, sha256 6d56be7952c7 |
-| Netlists | Schematic of cm_gen |
+| Sampler | circuits/sampler.sp as committed, modified 2026-12-24 18:28 UTC, sha256 6d56be7952c7 |
+| Netlists | Configured netlists |
 | Command | `signoff sim signoff/fibsar.toml levels comp_offset --corner tt --samples 30 -j 2 --out build/mismatch` |
 
 ## Samples
 
 | Sample | Codes | Code error (LSB) | Supply current (uA) | Offset (mV) | Flip (ns) | Failure |
 |---|---|---|---|---|---|---|
-| 1 | 8 42 76 110 145 179 213 247 | 0 | 33.73 | 1.060 | 6585 |  |
-| 2 | 8 42 76 110 145 179 213 247 | 0 | 33.66 | 0.062 | 5397 |  |
-| 3 | 8 42 76 110 145 179 213 247 | 0 | 33.74 | -0.330 | 4835 |  |
-| 4 | 8 42 76 110 145 179 213 247 | 0 | 33.80 | 0.616 | 6022 |  |
-| 5 | 8 42 76 110 145 179 213 247 | 0 | 33.66 | 0.681 | 6210 |  |
-| 6 | 8 42 76 110 145 179 213 247 | 0 | 33.81 | 0.386 | 5585 |  |
-| 7 | 8 42 76 110 145 179 213 247 | 0 | 33.71 | -0.944 | 4147 |  |
-| 8 | 8 42 76 110 145 179 213 247 | 0 | 33.62 | 1.804 | 7335 |  |
-| 9 | 8 42 76 110 145 179 213 247 | 0 | 33.75 | 0.409 | 5772 |  |
-| 10 | 8 42 76 110 145 179 213 247 | 0 | 33.72 | -0.876 | 4147 |  |
-| 11 | 8 42 76 110 145 179 213 247 | 0 | 33.75 | -1.290 | 3772 |  |
-| 12 | 8 42 76 110 145 179 213 247 | 0 | 33.74 | -0.251 | 5022 |  |
-| 13 | 8 42 76 110 145 179 214 248 | 1 | 33.62 | 0.235 | 5522 |  |
-| 14 | 8 42 76 110 145 179 213 247 | 0 | 33.73 | 1.066 | 6397 |  |
-| 15 | 8 42 76 110 145 179 213 247 | 0 | 33.58 | -0.355 | 4835 |  |
-| 16 | 8 42 76 110 145 179 213 247 | 0 | 33.65 | -1.004 | 4147 |  |
-| 17 | 8 42 76 110 145 179 213 247 | 0 | 33.71 | -0.501 | 4710 |  |
-| 18 | 8 42 76 110 145 179 213 247 | 0 | 33.73 | -0.232 | 5147 |  |
-| 19 | 8 42 76 110 145 179 213 247 | 0 | 33.73 | -1.143 | 3835 |  |
-| 20 | 8 42 76 110 145 179 213 247 | 0 | 33.71 | -1.715 | 3273 |  |
-| 21 | 8 42 76 110 145 179 213 247 | 0 | 33.74 | -0.251 | 5022 |  |
-| 22 | 8 42 76 110 145 179 213 247 | 0 | 33.76 | 1.465 | 7147 |  |
-| 23 | 8 42 76 110 145 179 213 247 | 0 | 33.69 | -0.244 | 5022 |  |
-| 24 | 8 42 76 110 145 179 213 247 | 0 | 33.71 | -0.100 | 5335 |  |
-| 25 | 8 42 76 110 145 179 213 247 | 0 | 33.65 | 0.286 | 5647 |  |
-| 26 | 8 42 76 110 145 179 213 247 | 0 | 33.76 | -0.213 | 4960 |  |
-| 27 | 8 42 76 110 145 179 213 247 | 0 | 33.81 | 0.392 | 5773 |  |
-| 28 | 8 42 76 110 145 179 213 247 | 0 | 33.71 | -0.233 | 5022 |  |
-| 29 | 8 42 76 110 145 179 213 247 | 0 | 33.76 | 0.010 | 5210 |  |
-| 30 | 8 42 76 110 145 179 213 247 | 0 | 33.73 | -0.092 | 5085 |  |
+| 1 | 8 42 76 110 145 179 213 247 | 0 | 19.89 | -1.478 | 3897 |  |
+| 2 | 8 42 76 110 145 179 213 247 | 0 | 19.83 | 0.567 | 6398 |  |
+| 3 | 8 42 76 110 145 179 213 247 | 0 | 19.81 | -0.622 | 4898 |  |
+| 4 | 8 42 76 110 145 179 213 247 | 0 | 19.86 | 0.261 | 5960 |  |
+| 5 | 8 42 76 110 145 179 213 247 | 0 | 19.78 | -0.587 | 4960 |  |
+| 6 | 8 42 76 110 145 179 213 247 | 0 | 19.84 | -1.058 | 4210 |  |
+| 7 | 8 42 76 110 145 179 213 247 | 0 | 19.85 | -0.643 | 4897 |  |
+| 8 | 8 42 76 110 145 179 213 247 | 0 | 19.86 | 0.509 | 6210 |  |
+| 9 | 8 42 76 110 145 179 213 247 | 0 | 19.85 | -1.272 | 4022 |  |
+| 10 | 8 42 76 110 145 180 213 248 | 1 | 19.88 | 0.892 | 6647 |  |
+| 11 | 8 42 76 110 145 179 213 247 | 0 | 19.86 | 0.301 | 6022 |  |
+| 12 | 8 42 76 110 145 179 213 247 | 0 | 19.86 | 0.420 | 6147 |  |
+| 13 | 8 42 76 110 145 179 213 247 | 0 | 19.84 | -0.851 | 4647 |  |
+| 14 | 8 42 76 110 145 179 213 247 | 0 | 19.82 | -0.703 | 4710 |  |
+| 15 | 8 42 76 110 145 179 213 247 | 0 | 19.86 | -0.925 | 4585 |  |
+| 16 | 8 42 76 110 145 179 213 247 | 0 | 19.86 | -0.604 | 4898 |  |
+| 17 | 8 42 76 110 145 179 213 247 | 0 | 19.85 | 0.394 | 6023 |  |
+| 18 | 8 42 76 110 145 179 213 247 | 0 | 19.86 | -0.135 | 5585 |  |
+| 19 | 8 42 76 110 145 179 213 247 | 0 | 19.85 | -0.140 | 5335 |  |
+| 20 | 8 42 76 110 145 179 213 247 | 0 | 19.83 | 0.294 | 6085 |  |
+| 21 | 8 42 76 110 145 179 213 247 | 0 | 19.86 | 0.179 | 5897 |  |
+| 22 | 8 42 76 110 145 179 213 247 | 0 | 19.80 | -0.276 | 5210 |  |
+| 23 | 8 42 76 110 145 179 213 247 | 0 | 19.87 | -0.289 | 5210 |  |
+| 24 | 8 42 76 110 145 179 213 247 | 0 | 19.87 | 0.545 | 6397 |  |
+| 25 | 8 42 76 110 145 179 213 248 | 1 | 19.88 | -0.237 | 5397 |  |
+| 26 | 8 42 76 110 145 179 213 247 | 0 | 19.85 | 0.710 | 6460 |  |
+| 27 | 8 42 76 110 145 179 213 247 | 0 | 19.84 | 0.302 | 6022 |  |
+| 28 | 8 42 76 110 145 179 213 247 | 0 | 19.80 | -0.026 | 5522 |  |
+| 29 | 8 42 76 110 145 179 213 247 | 0 | 19.87 | 0.388 | 6273 |  |
+| 30 | 8 42 76 110 145 179 213 247 | 0 | 19.87 | 0.597 | 6210 |  |
 
 The offset bench ramps its input from -5 mV at 100 ns and reads the offset where the output first rises. A flip within the first clock edges is therefore a start-up decision of the bench and not the offset, and it still counts in the statistics below.
 
@@ -56,10 +56,10 @@ The offset bench ramps its input from -5 mV at 100 ns and reads the offset where
 | Figure | Value |
 |---|---|
 | Samples measured | 30 of 30 |
-| Mean | -0.043 mV |
-| Sigma | 0.798 mV |
+| Mean | -0.116 mV |
+| Sigma | 0.636 mV |
 | Sigma budget | 0.8 mV |
-| Worst | 1.804 mV |
+| Worst | -1.478 mV |
 
 The sigma is within the budget of 0.8 mV in the Budgets section of the fibsar architecture. The mean is the part of the offset that the samples share.
 
@@ -67,12 +67,14 @@ The sigma is within the budget of 0.8 mV in the Budgets section of the fibsar ar
 
 | Row | Worst | Limit | Where | Status |
 |---|---|---|---|---|
-| function_typical | 0 LSB | at most 2 | tt | met on the schematic |
-| dc_levels | 0 LSB | at most 2 | tt | met on the schematic |
-| dc_levels_mismatch | 1 LSB | at most 2 | tt sample 13 | met on the schematic |
-| supply_current | 33.6996 uA | at most 100 | tt | met on the schematic |
-| comp_offset | 1.80353 mV | at most 1.56 | tt sample 8 | missed |
+| function_typical | 0 LSB | at most 2 | tt | met |
+| dc_levels | 0 LSB | at most 2 | tt | met |
+| dc_levels_mismatch | 1 LSB | at most 2 | tt sample 10 | met |
+| supply_current | 19.8424 uA | at most 100 | tt | met |
+| vcm_error_levels | 4.84891 mV | at most 10 | tt | met |
+| supply_current_goal | 19.8424 uA | at most 16 | tt | missed |
+| comp_offset | 1.47805 mV | at most 1.56 | tt sample 1 | met |
 
 ## Failed cases
 
-- row comp_offset missed: 1.803532 mV (at most 1.56) at tt sample 8; 30 values from 0.0099795 to 1.8035, 2 outside
+- row supply_current_goal missed: 19.8424 uA (at most 16) at tt

@@ -17,7 +17,7 @@ This file is written by `make records` (model/records.py) and is rewritten on ev
 
 | Item | Value |
 |---|---|
-| Commit | 5b7b8c9 (with uncommitted changes) |
+| Commit | e4f7ded (with uncommitted changes) |
 | Command | `signoff sim signoff/fibsar.toml model --corner tt --out build/records/model_tt -j 2` |
 | Command | `signoff sim signoff/fibsar.toml model --corner ss_cold --out build/records/model_ss_cold -j 2` |
 | Command | `signoff sim signoff/fibsar.toml model --corner ff_hot --out build/records/model_ff_hot -j 2` |
@@ -29,27 +29,27 @@ The comparator offset at a corner is the systematic one, because a corner run ha
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| weight_144 | 143.931 | 143.92 | 143.917 |
-| weight_89 | 88.9956 | 88.9708 | 88.9998 |
-| weight_55 | 54.9727 | 54.9664 | 54.982 |
-| weight_34 | 34.0476 | 34.0322 | 34.0641 |
-| weight_21 | 20.9831 | 20.9771 | 20.992 |
-| weight_13 | 13.032 | 13.0204 | 13.0441 |
-| weight_8 | 7.98849 | 7.98322 | 7.99357 |
-| weight_5 | 5.01991 | 5.01356 | 5.02713 |
-| weight_3 | 2.99497 | 2.99256 | 2.99751 |
-| weight_2 | 2.01434 | 2.01059 | 2.01881 |
-| weight_1 | 0.998127 | 0.997252 | 0.999351 |
-| gain | 0.451522 | 0.467298 | 0.430431 |
-| offset_mv | 0.0922239 | -0.0732279 | 0.0413861 |
-| noise_mv | 0.161523 | 0.128929 | 0.192328 |
-| ktc_noise_mv | 0.314181 | 0.255023 | 0.376239 |
-| settling_fraction | -1.31241e-06 | -4.43893e-06 | -3.30416e-05 |
-| tracking_t0_ps | 28.7933 | 75.6385 | 22.7589 |
-| tracking_t2_ps | 54.0436 | 309.308 | 2.54323 |
-| tracking_t4_ps | -30.4258 | -424.318 | 5.8806 |
-| sndr_db | 49.4649 | 49.5123 | 49.3794 |
-| cpu_seconds | 110.316 | 114.397 | 116.059 |
+| weight_144 | 143.922 | 143.902 | 143.913 |
+| weight_89 | 88.9858 | 88.9524 | 88.9956 |
+| weight_55 | 54.973 | 54.9653 | 54.9818 |
+| weight_34 | 34.0463 | 34.0292 | 34.0635 |
+| weight_21 | 20.9832 | 20.9766 | 20.992 |
+| weight_13 | 13.0307 | 13.018 | 13.0438 |
+| weight_8 | 7.98755 | 7.9815 | 7.99314 |
+| weight_5 | 5.01942 | 5.01262 | 5.02712 |
+| weight_3 | 2.99463 | 2.99192 | 2.99729 |
+| weight_2 | 2.01416 | 2.01025 | 2.01892 |
+| weight_1 | 0.998034 | 0.997035 | 0.999449 |
+| gain | 0.408503 | 0.425645 | 0.385519 |
+| offset_mv | 0.0124494 | 0.0515002 | -0.0218046 |
+| noise_mv | 0.150051 | 0.105786 | 0.187715 |
+| ktc_noise_mv | 0.331659 | 0.268093 | 0.399605 |
+| settling_fraction | -6.16551e-06 | -1.11404e-05 | -6.3792e-05 |
+| tracking_t0_ps | 28.827 | 75.3646 | 22.6992 |
+| tracking_t2_ps | 54.0145 | 310.703 | 3.64666 |
+| tracking_t4_ps | -30.4105 | -425.784 | 4.59581 |
+| sndr_db | 49.452 | 49.5035 | 49.3517 |
+| cpu_seconds | 134.527 | 149.994 | 134.54 |
 
 ## Linearity
 
@@ -57,9 +57,9 @@ Code histogram of a uniform ramp of 1048576 conversions from -130 to +130 LSB, w
 
 | Corner | DNL (LSB) | INL (LSB) | Missing codes |
 |---|---|---|---|
-| tt | 0.056 | 0.125 | 0 |
-| ss_cold | 0.049 | 0.105 | 0 |
-| ff_hot | 0.087 | 0.140 | 0 |
+| tt | 0.066 | 0.122 | 0 |
+| ss_cold | 0.061 | 0.093 | 0 |
+| ff_hot | 0.087 | 0.137 | 0 |
 
 ## SNDR against input frequency
 
@@ -67,12 +67,12 @@ Code histogram of a uniform ramp of 1048576 conversions from -130 to +130 LSB, w
 
 | Input (kHz) | tt (dB) | ss_cold (dB) | ff_hot (dB) |
 |---|---|---|---|
-| 7.6 | 49.45 | 49.52 | 49.39 |
-| 61.3 | 49.44 | 49.50 | 49.34 |
-| 122.8 | 49.46 | 49.52 | 49.37 |
-| 245.8 | 49.44 | 49.51 | 49.36 |
-| 368.9 | 49.44 | 49.49 | 49.36 |
-| 484.1 | 49.47 | 49.51 | 49.38 |
+| 7.6 | 49.45 | 49.49 | 49.34 |
+| 61.3 | 49.41 | 49.50 | 49.32 |
+| 122.8 | 49.46 | 49.50 | 49.34 |
+| 245.8 | 49.44 | 49.50 | 49.34 |
+| 368.9 | 49.44 | 49.51 | 49.35 |
+| 484.1 | 49.45 | 49.50 | 49.35 |
 
 ## SNDR against amplitude
 
@@ -80,13 +80,13 @@ Code histogram of a uniform ramp of 1048576 conversions from -130 to +130 LSB, w
 
 | Amplitude (dBFS) | tt (dB) | ss_cold (dB) | ff_hot (dB) |
 |---|---|---|---|
-| -0.4 | 49.47 | 49.51 | 49.38 |
-| -1 | 48.88 | 48.93 | 48.81 |
-| -3 | 46.57 | 46.67 | 46.49 |
-| -6 | 43.93 | 43.99 | 43.86 |
-| -10 | 39.49 | 39.54 | 39.43 |
-| -20 | 29.60 | 29.67 | 29.55 |
-| -40 | 10.65 | 10.70 | 10.57 |
+| -0.4 | 49.45 | 49.50 | 49.35 |
+| -1 | 48.88 | 48.96 | 48.80 |
+| -3 | 46.56 | 46.68 | 46.50 |
+| -6 | 43.93 | 44.00 | 43.83 |
+| -10 | 39.47 | 39.55 | 39.36 |
+| -20 | 29.60 | 29.66 | 29.51 |
+| -40 | 10.65 | 10.70 | 10.56 |
 
 ## Mismatch yield
 
@@ -96,9 +96,9 @@ The comparator offset of each of the 300 fixed-seed mismatch samples of comp_off
 |---|---|
 | Samples with an offset | 300 |
 | Passing | 300 (100.0 %) |
-| Offset sigma (mV) | 1.021 |
-| Worst offset (mV) | -4.093 |
-| Lowest SNDR (dB) | 49.21 |
+| Offset sigma (mV) | 0.718 |
+| Worst offset (mV) | 2.487 |
+| Lowest SNDR (dB) | 49.23 |
 | Worst level error (LSB) | 1 |
 
 Failing samples:
