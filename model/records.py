@@ -156,8 +156,8 @@ def main():
     lines = ["# Model records", "", *DESCRIPTION, "", "## Run", "",
              "This file is written by `make records` (model/records.py) and is rewritten on every run. Every figure "
              "below comes from the behavioural model, with parameters from the block runs of the model bench at "
-             "each corner, on the extracted ladder and sampler and the schematic comparator. The offset statistics "
-             "of the yield come from the comp_offset runs of the schematic comparator.", ""]
+             "each corner, with all four analog blocks extracted. The offset statistics of the yield come from "
+             "the comp_offset runs of the extracted comparator.", ""]
     lines += table(["Item", "Value"], [("Commit", commit())] + [("Command", f"`{command}`") for command in commands])
 
     lines += ["", "## Parameters", "",

@@ -13,7 +13,7 @@ The model (model/fibsar_model.py) converts each input as the converter does, wit
 
 ## Run
 
-This file is written by `make records` (model/records.py) and is rewritten on every run. Every figure below comes from the behavioural model, with parameters from the block runs of the model bench at each corner, on the extracted ladder and sampler and the schematic comparator. The offset statistics of the yield come from the comp_offset runs of the schematic comparator.
+This file is written by `make records` (model/records.py) and is rewritten on every run. Every figure below comes from the behavioural model, with parameters from the block runs of the model bench at each corner, with all four analog blocks extracted. The offset statistics of the yield come from the comp_offset runs of the extracted comparator.
 
 | Item | Value |
 |---|---|
