@@ -8,7 +8,7 @@ The shortest bench of each block, the comparator noise bench, the sampler tracki
 
 | Item | Value |
 |---|---|
-| Commit | e8c6407 |
+| Commit | fc7fd3e |
 | Tree | clean |
 | Sampler | circuits/sampler.sp as committed, modified 2026-12-24 18:28 UTC, sha256 6d56be7952c7 |
 | Benches | comp_delay, comp_noise, cm_settle, dac_weights, sleep, sampler_track, wake |
@@ -35,8 +35,8 @@ The shortest bench of each block, the comparator noise bench, the sampler tracki
 | ss_hot | sleep_current | 0.00295916 uA | at most 1 | met |
 | ss_hot | vcm_error_wake | 2.18212 mV | at most 10 | met |
 | ss_hot | comp_decision | 5.90419 ns | at most 10 | met |
-| ss_hot | comp_noise |  |  | not measured |
-| ss_hot | comp_noise_ratio |  |  | not measured |
+| ss_hot | comp_noise | 0.164404 mV | at most 0.6 | met |
+| ss_hot | comp_noise_ratio | 0.846085 | at least 0.5, at most 2 | met |
 | ss_hot | dac_weight_error | 0.0190782 LSB | at most 0.15 | met |
 | ss_hot | dac_weight_sum | 0.109034 LSB | at most 0.5 | met |
 | ss_hot | cm_settle | 100.683 ns | at most 293 | met |
@@ -60,7 +60,7 @@ The shortest bench of each block, the comparator noise bench, the sampler tracki
 | ff_cold | vcm_error_wake | 3.43153 mV | at most 10 | met |
 | ff_cold | comp_decision | 2.18428 ns | at most 10 | met |
 | ff_cold | comp_noise | 0.137331 mV | at most 0.6 | met |
-| ff_cold | comp_noise_ratio | 0.856363 | at least 0.5, at most 2 | met |
+| ff_cold | comp_noise_ratio | 0.856378 | at least 0.5, at most 2 | met |
 | ff_cold | dac_weight_error | 0.035762 LSB | at most 0.15 | met |
 | ff_cold | dac_weight_sum | 0.139242 LSB | at most 0.5 | met |
 | ff_cold | cm_settle | 58.0144 ns | at most 293 | met |
@@ -116,5 +116,4 @@ The shortest bench of each block, the comparator noise bench, the sampler tracki
 
 ## Failed cases
 
-- ss_hot: row comp_noise not measured: 1 of 1 runs gave no value: at ss_hot, the command of bench comp_noise exited with 1: comp_noise: error: comp_noise: ngspice exited with 1, see /work/main/build/crossings/ss_hot/spec/comp_noise/ss_hot/comp_noise.log; see build/crossings/ss_hot/spec/comp_noise/ss_hot/command.log
-- ss_hot: row comp_noise_ratio not measured: 1 of 1 runs gave no value: at ss_hot, the command of bench comp_noise exited with 1: comp_noise: error: comp_noise: ngspice exited with 1, see /work/main/build/crossings/ss_hot/spec/comp_noise/ss_hot/comp_noise.log; see build/crossings/ss_hot/spec/comp_noise/ss_hot/command.log
+Every row was met at every crossing.

@@ -15,7 +15,7 @@ The header gate is the buffered OR of pd and doze. The foot switch of the main d
 | 0 | 0 | 0 | on | on | off | main divider, about 1 µA at tt |
 | 0 | 0 | 1 | on | on | on | precharge divider in parallel, about 300 times the current |
 
-The logic never raises doze in power-down. Each main switch has about 1/300 of the W/L of its precharge counterpart, so both dividers see similar drops. The lower precharge resistor is drawn 0.05 µm longer than the upper one to cancel what remains, and the two levels agree within 0.5 mV at every corner on the schematic. The sizes and the figures of the drawn block are given in Analog current, section cm_gen. The figures in the rest of this page were made before the divider was cut from 10 µA to 1 µA, and only the idle bench has been run again since (Analog current, section Figures).
+The logic never raises doze in power-down. Each main switch has about 1/300 of the W/L of its precharge counterpart, so both dividers see similar drops. The lower precharge resistor is drawn 0.05 µm longer than the upper one to cancel what remains, and the two levels agree within 0.5 mV at every corner on the schematic. The sizes and the figures of the drawn block are given in Analog current, section cm_gen. The holding and discharged comparison and the wake without precharge below were made before the divider was cut from 10 µA to 1 µA. The drift, current and record figures were run again on the drawn core.
 
 | Corner | Divider level (cm_settle) | Precharge level less main level |
 |---|---|---|
@@ -59,22 +59,19 @@ The idle bench gives the doze current before the start and the charge drawn from
 
 | Corner | Doze current | Charge, vdd | Charge, vref | Energy per woken conversion | 100 kS/s | 10 kS/s | 1 MS/s back to back (levels) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.45 nA | 40.3 pC | 4.07 pC | 77.4 pJ | 4.44 µA | 0.444 µA | 25.8 µA |
-| ss_cold | 0.37 nA | 33.2 pC | 4.47 pC | 59.2 pJ | 3.77 µA | 0.377 µA | 22.6 µA |
-| ff_hot | 6.40 nA | 49.0 pC | 3.67 pC | 101.4 pJ | 5.27 µA | 0.533 µA | 30.0 µA |
+| tt | 0.47 nA | 34.8 pC | 4.18 pC | 67.6 pJ | 3.89 µA | 0.390 µA | 19.84 µA |
+| ss_cold | 0.39 nA | 28.7 pC | 4.59 pC | 52.0 pJ | 3.33 µA | 0.333 µA | LEVELS_SS |
+| ff_hot | 6.65 nA | 41.9 pC | 3.79 pC | 87.5 pJ | 4.57 µA | 0.463 µA | LEVELS_FF |
 
 The real low-rate records run the whole converter through every doze, from a power-down release, with a wake for each conversion at an input of −90 LSB.
 
 | Record | Corner | Codes | Last start to code | Average current | Computed from idle | Doze before the last start | vcm over that doze | CPU time |
 |---|---|---|---|---|---|---|---|---|
-| 100 kS/s | tt | 3, all 0 LSB | 877.9 ns | 4.436 µA | 4.438 µA | 9.0 µs | +1.25 mV | 199 s |
-| 100 kS/s | ss_cold | 3, all 0 LSB | 877.9 ns | 3.770 µA | 3.770 µA | 9.0 µs | +0.94 mV | 189 s |
-| 100 kS/s | ff_hot | 3, all 0 LSB | 877.9 ns | 5.263 µA | 5.272 µA | 9.0 µs | +1.43 mV | 157 s |
-| 10 kS/s | tt | 2, all 0 LSB | 877.9 ns | 0.4441 µA | 0.4442 µA | 99.0 µs | +1.07 mV | 635 s |
-| 10 kS/s | ss_cold | 2, all 0 LSB | 877.9 ns | 0.3775 µA | 0.3773 µA | 99.0 µs | +0.80 mV | 631 s |
-| 10 kS/s | ff_hot | 2, all 0 LSB | 877.9 ns | 0.5327 µA | 0.5329 µA | 99.0 µs | −0.16 mV | 558 s |
+| 100 kS/s | tt | 3, all 0 LSB | 877.9 ns | 3.886 µA | 3.894 µA | 9.0 µs | +1.33 mV | 127 s |
+| 10 kS/s | tt | 2, all 0 LSB | 877.9 ns | 0.3894 µA | 0.3899 µA | 99.0 µs | +1.22 mV | 508 s |
+| 10 kS/s | ff_hot | 2, all 0 LSB | 877.9 ns | 0.4624 µA | 0.4633 µA | 99.0 µs | −9.27 mV | 498 s |
 
-The records agree with the currents computed from the idle bench within 0.2 %. Over a doze, vcm rises as the charge returned by the resets settles, and at ff_hot the leakage takes it back down by about 2 mV per 100 µs. No record failed.
+The records agree with the currents computed from the idle bench within 0.2 %. Over a doze, vcm rises at tt as the charge returned by the resets settles, and at ff_hot the leakage takes it down by about 9 mV in 100 µs, from which the cycle of precharge still gives a correct code. No record failed. The 100 kS/s records at ss_cold and ff_hot and the 10 kS/s record at ss_cold were not run again on the drawn core.
 
 ![Average current against sample rate](plots/idle_current.png)
 
@@ -82,7 +79,7 @@ The plot is made by doc/idle_plot.py from the runs of make idle-records. Its lin
 
 ## Wake precharge
 
-Of the 44.4 pC that a woken conversion draws at tt, about 18.6 pC is the cycle of precharge, whose divider carries about 300 µA. With vcm held it buys little. A copy of the idle bench was run outside the project with pre held low through the wake, from the same held state.
+This study was made with the former 10 µA divider and the comparator and cm_gen as schematics, and was not run again. Of the 44.4 pC that a woken conversion then drew at tt, about 18.6 pC was the cycle of precharge, whose divider carries about 300 µA. With vcm held it buys little. A copy of the idle bench was run outside the project with pre held low through the wake, from the held state of that time (2 mV below 0.490 vdd).
 
 | Corner | vcm at the sampling instant | Energy per woken conversion | 10 kS/s |
 |---|---|---|---|
@@ -90,7 +87,7 @@ Of the 44.4 pC that a woken conversion draws at tt, about 18.6 pC is the cycle o
 | ss_cold | −1.9 mV | 34.6 pJ | 0.226 µA |
 | ff_hot | −5.9 mV | 57.2 pJ | 0.310 µA |
 
-The codes stayed correct and vcm stayed within 10 mV, and the low-rate current fell by about 40 %. Without the precharge, the error at the sampling instant is about four fifths of the held error, so this holds only while the drift stays well under 10 mV. Skipping the precharge on a wake from doze is a change to sar_ctrl, which this work does not make.
+The codes stayed correct and vcm stayed within 10 mV, and the low-rate current fell by about 40 %. Without the precharge, the error at the sampling instant is about four fifths of the held error, so this holds only while the drift stays well under 10 mV, which the 11.2 mV drift of the cut cm_gen at ff_hot no longer does. Skipping the precharge on a wake from doze is a change to sar_ctrl, which this work does not make.
 
 ## Benches and runs
 
@@ -101,6 +98,6 @@ The codes stayed correct and vcm stayed within 10 mV, and the low-rate current f
 | idle_100k | make idle-records, IDLE_CORNERS (tt by default) | three conversions 10 µs apart |
 | idle_10k | make idle-records, IDLE_CORNERS | two conversions 100 µs apart |
 
-The idle bench starts the transient in doze. Its .ic sets vcm and both summing nodes to the held level and the comparator latch to a decision. The logic is cleared through its own pd input, which the core does not see, and counts out its precharge while the bench holds doze, trk and rst high and pre low at the core. Once the logic dozes by itself (at 260 ns) the hold is released at 290 ns, and the measurement checks that doze stays high over the 150 ns before the start. Every figure above comes from transistors, with fib_dac and the sampler extracted from their layout and the comparator and cm_gen as schematics.
+The idle bench starts the transient in doze. Its .ic sets vcm and both summing nodes to the held level and the comparator latch to a decision. The logic is cleared through its own pd input, which the core does not see, and counts out its precharge while the bench holds doze, trk and rst high and pre low at the core. Once the logic dozes by itself (at 260 ns) the hold is released at 290 ns, and the measurement checks that doze stays high over the 150 ns before the start. Every figure above comes from transistors.
 
-The figures of this page were made by `make idle-records IDLE_CORNERS=tt,ss_cold,ff_hot`, whose runs are kept in build/idle_records (idle, leak, levels and rates). The CPU times are ngspice's analysis times, with two runs in parallel on a shared machine. The discharged case was run once on the idle bench with `--at held=0`, and the wake without precharge once as an edited copy of its deck with pre held low, both outside every target and kept in build/idle. The leakage beyond 100 µs was not run.
+The figures of this page were made at commit e8c6407 and its documentation successors, which hold the same circuits, by `make idle-records` (idle and idle_leak at every corner, levels and the two records at tt) and by `signoff sim tools/idle_records.toml idle_10k --corner ff_hot --out build/idle_records/rates_ff`, with all four blocks extracted. The runs are kept in build/idle_records. The CPU times are ngspice's analysis times, with two to five runs in parallel on a shared machine. The discharged case and the wake without precharge were run once, before cm_gen and the comparator were drawn, on the idle bench with `--at held=0` and as an edited copy of its deck with pre held low, both outside every target. The leakage beyond 100 µs was not run.
