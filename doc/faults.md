@@ -11,6 +11,6 @@ Each planted fault is a patch in tests/faults/ that signoff applies to a copy of
 
 ## Comparator fault in the model
 
-Before the comparator was re-centred and drawn, `signoff sim signoff/fibsar.toml model --corner tt` on a copy with comparator_pair_tenth.patch applied gave a model SNDR of 49.06 dB, against 49.46 dB without it. On the drawn and re-sized comparator (40/1.33 pair) the same run, on a clone of commit fc41eda with the patch applied and the GDS rebuilt, gives 49.13 dB, against 49.44 dB from `make records` on that commit, so the fault moves model.sndr_db by 0.31 dB. The narrow pair raises the noise from 0.15 mV to 0.37 mV and the systematic offset from -0.02 mV to -0.86 mV (0.18 LSB), and it loads the summing nodes less, so the summing-node gain rises from 0.41 to 0.51. A corner run carries no mismatch, so the model sees only the systematic part of the offset, and the fault stays far above the 44 dB row. The fault is caught by comp_offset, whose 5 mismatch samples see the offset that the narrow pair draws.
+Before the comparator was re-centred and drawn, `signoff sim signoff/fibsar.toml model --corner tt` on a copy with comparator_pair_tenth.patch applied gave a model SNDR of 49.06 dB, against 49.46 dB without it. On the drawn and re-sized comparator (40/1.33 pair, 16/0.5 tail) the same run, on a clone of commit e8c6407 with the patch applied and the GDS rebuilt, gives 49.28 dB, against 49.45 dB from `make records` on the same circuits, so the fault moves model.sndr_db by 0.17 dB. The narrow pair raises the noise from 0.15 mV to 0.36 mV and moves the systematic offset from 0.01 mV to -0.09 mV, and it loads the summing nodes less, so the summing-node gain rises from 0.41 to 0.51. A corner run carries no mismatch, so the model sees only the systematic part of the offset, and the fault stays far above the 44 dB row. The fault is caught by comp_offset, whose 5 mismatch samples see the offset that the narrow pair draws.
 
 The first attempt at this record, on the 48/1.33 pair, gave no SNDR. The comp_noise deck then carried the input device's size in its gamma device and its replicas, and with the narrow comparator its transient stopped at its first step (timestep too small). It ran once the gamma device had the pair's own size, and the cause was later found in the 1 GH drain holds (failure note Noise bench stops at its first time step). The deck now holds the size in one .param line, which `python3 model/parameters.py comp_noise` and the model's block run fill from the schematic's input devices, so the bench follows any change of the pair.
