@@ -167,7 +167,7 @@ The plan beyond the specification (its steps 1 and 2, the whole analog core draw
      - levels (rows supply_current_goal and vcm_error_levels), wake (row vcm_error_wake), cm_settle, signoff/cm_gen.toml
    * - B4. Drawing the comparator consumes its offset and decision-time rows, which hold little margin
      - serious
-     - The comparator was re-centred with a 48/1.33 pair, then re-sized for current and for the kick of its pair on the summing nodes, which made the drawn block decide against the settled residue for residues up to 0.74 mV at ff_hot in the converter and cost the transistor sine 1.6 dB that the model does not see (failure note Comparator decisions in the converter err by up to 0.74 mV at ff_hot). The pair is now 40/1.33 (53 um2 a device) in four fingers each, the tail 16/0.5 (an 8 um tail missed 10 ns at the ss_cold crossing with low R and C), the clock buffer 0.42/1 then 1.5/3, the reset PMOS 1/0.5, the latch 8/0.4 (NMOS) and 2/0.3 (PMOS). On the extracted comparator comp_offset holds WORST5 mV (worst of 5 samples), comp_decision 8.11 ns at ss_cold and 9.79 ns at the slowest crossing, and the offset sigma over 30 samples is 0.636 mV with every sample within 1.56 mV (Mismatch record). The layout's own offset is at most 0.052 mV at every corner.
+     - The comparator was re-centred with a 48/1.33 pair, then re-sized for current and for the kick of its pair on the summing nodes, which made the drawn block decide against the settled residue for residues up to 0.74 mV at ff_hot in the converter and cost the transistor sine 1.6 dB that the model does not see (failure note Comparator decisions in the converter err by up to 0.74 mV at ff_hot). The pair is now 40/1.33 (53 um2 a device) in four fingers each, the tail 16/0.5 (an 8 um tail missed 10 ns at the ss_cold crossing with low R and C), the clock buffer 0.42/1 then 1.5/3, the reset PMOS 1/0.5, the latch 8/0.4 (NMOS) and 2/0.3 (PMOS). On the extracted comparator comp_offset holds 1.478 mV (worst of 5 samples), comp_decision 8.11 ns at ss_cold and 9.79 ns at the slowest crossing, and the offset sigma over 30 samples is 0.636 mV with every sample within 1.56 mV (Mismatch record). The layout's own offset is at most 0.052 mV at every corner.
      - comp_offset and comp_decision on the extracted comparator, layout_offset and decision in signoff/comparator.toml, make mismatch (Mismatch record), make crossings (Crossings), sine (rows sine_sndr and model_sine_agreement)
    * - A VCD of the RTL lacks the synthesised net names, so the timing tool falls back to default activity
      - minor

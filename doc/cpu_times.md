@@ -1,30 +1,25 @@
 # CPU time of the benches
 
-The table gives the ngspice analysis time of every deck run in one run of `bash .ci/run` on a clean clone of commit 3edad80, with all four analog blocks extracted, on a machine with 8 cores. signoff ran up to 8 runs at once, and one more sine run of a design experiment shared the machine for most of the run. The figures come from the line that `rusage time` prints at the end of each deck, and .ci/run prints them again on every run. The whole CI run took 34.6 minutes of wall time, over the 25 minutes aimed at with the whole core drawn, and the spec check of signoff/fibsar.toml took 1871 s. The aim stands in signoff/pending.
+The table gives the ngspice analysis time of every bench run in one run of `bash .ci/run` on a clean clone of commit 88edcf9, with all four analog blocks extracted, on a machine with 8 cores. signoff ran up to 8 runs at once, and for the first 13 minutes two runs of `make crossings` and up to three runs of `make idle-records` shared the machine. The figures come from the line that `rusage time` prints at the end of each deck. A command bench counts the decks that it runs in its own folder, and .ci/run prints both kinds on every run. The whole CI run took 22.3 minutes of wall time (from 02:40:06 to 03:02:26 UTC by the stage times that .ci/run prints), within the 25 minutes aimed at with the whole core drawn, and the spec check of signoff/fibsar.toml took 1169 s.
 
 | Bench | Runs | Longest run |
 |---|---|---|
-| common_mode | ff_hot, ss_cold, tt | 250.3 s (tt) |
-| levels | ff_hot, ss_cold, tt and 5 mismatch samples at tt | 161.3 s (tt sample 3) |
-| reference | ff_hot, ss_cold, tt | 133.1 s (ff_hot) |
-| sampler_track | ff_hot, ss_cold, tt | 70.4 s (ff_hot) |
-| ladder_extracted | ff_hot, ss_cold, tt | 52.9 s (ss_cold) |
-| dac_weights | ff_hot, ss_cold, tt | 52.0 s (ff_hot) |
-| wake | ff_hot, ss_cold, tt | 49.7 s (ff_hot) |
-| idle | ff_hot, ss_cold, tt | 26.3 s (tt) |
-| cm_settle | ff_hot, ss_cold, tt | 26.1 s (ss_cold) |
-| dac_droop | ff_hot | 22.8 s (ff_hot) |
-| sleep | ff_hot | 18.2 s (ff_hot) |
-| comp_offset | ff_hot, ss_cold, tt and 5 mismatch samples at tt | 6.4 s (ff_hot) |
-| comp_noise | ff_hot, ss_cold, tt | 3.6 s (ss_cold) |
-| comp_delay | ff_hot, ss_cold, tt | 2.6 s (ss_cold) |
+| sine | ff_hot, ss_cold, tt | 1017.5 s (tt) |
+| agreement | ff_hot, ss_cold, tt | 361.1 s (tt) |
+| model | ff_hot, ss_cold, tt | 239.6 s (tt) |
+| common_mode | ff_hot, ss_cold, tt | 153.8 s (tt) |
+| levels | ff_hot, ss_cold, tt and 5 mismatch samples at tt | 124.0 s (tt sample 1) |
+| reference | ff_hot, ss_cold, tt | 83.5 s (ff_hot) |
+| sampler_track | ff_hot, ss_cold, tt | 53.7 s (tt) |
+| dac_weights | ff_hot, ss_cold, tt | 43.4 s (ss_cold) |
+| ladder_extracted | ff_hot, ss_cold, tt | 41.4 s (ff_hot) |
+| wake | ff_hot, ss_cold, tt | 38.1 s (tt) |
+| cm_settle | ff_hot, ss_cold, tt | 27.8 s (ss_cold) |
+| idle | ff_hot, ss_cold, tt | 23.3 s (tt) |
+| dac_droop | ff_hot | 18.5 s (ff_hot) |
+| sleep | ff_hot | 14.0 s (ff_hot) |
+| comp_offset | ff_hot, ss_cold, tt and 5 mismatch samples at tt | 8.6 s (tt sample 3) |
+| comp_noise | ff_hot, ss_cold, tt | 3.5 s (tt) |
+| comp_delay | ff_hot, ss_cold, tt | 2.4 s (ff_hot) |
 
-The command benches write no run.log of their own, so .ci/run does not print them. The analysis times in the logs of their block runs in the same run folders add up as follows.
-
-| Command bench | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| sine (its transistor sine alone) | 1214 s (1025 s) | 1177 s (934 s) | 1261 s (979 s) |
-| model | 242 s | 240 s | 247 s |
-| agreement | 430 s | 404 s | 425 s |
-
-The transistor sine runs once a corner, in the sine bench, which gives both sine_sndr and model_sine_agreement. It is the longest single run of CI, about 17 CPU-minutes a corner with all four blocks extracted against 12 before the comparator and cm_gen were drawn. The levels deck stays within the 3-minute limit of the CPU budget at 161 s at most, over its 2-minute target under this load.
+The transistor sine runs once a corner, in the sine bench, which gives both sine_sndr and model_sine_agreement. Its deck alone took 806 s at tt, 724 s at ss_cold and 784 s at ff_hot, and the rest of each sine run is the block runs of the model's parameters, which run beside it. The sine runs started 3 to 6.5 minutes into the spec check and ended with it, so they set its length. Each sine bench starts its transistor sine ahead of its block runs, which shortens that chain by the 3 to 4 minutes of the block runs. In the run of commit 3edad80 the sine runs started eight minutes in, each ran its block runs first, and CI took 34.6 minutes.

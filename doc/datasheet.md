@@ -8,7 +8,7 @@ fibsar is an 8-bit, 1 MS/s differential successive-approximation ADC in SKY130 f
 | Sample rate | 1 MS/s with a 16 MHz clock, 16 cycles a conversion |
 | Full scale | ±1.2 V differential (vref = 1.2 V), one LSB is 9.375 mV |
 | Input common mode | 0.5 V to 0.7 V, nominal 0.6 V (vref/2) |
-| Reference | 1.2 V, 3.85 pC to 4.57 pC per conversion, source up to 1 kΩ |
+| Reference | 1.2 V, 3.86 pC to 4.56 pC per conversion, source up to 1 kΩ |
 | Supply | 1.62 V to 1.98 V |
 | Temperature | -40 C to 85 C |
 | Trim | none |
@@ -126,14 +126,14 @@ Bench figures in this section and the next two that name no other run come from 
 | Start edge to a correct first code | 877.9 ns, against the project's 1200 ns row | every corner | idle bench, extracted layout |
 | Code error of the first conversion after the longest idle | 0 LSB | every corner | idle bench, extracted layout |
 | Longest idle | 100 µs, one period at 10 kS/s | | Idle sleep, section Held state after the longest idle |
-| vcm drift over the longest idle | −2.0 mV at ff_hot, −0.45 mV at tt, with the 10 µA divider | | idle_leak, make idle-records, mixed |
-| Doze current of the analog blocks | 0.47 nA at tt, 6.7 nA at ff_hot | | idle bench, extracted layout |
-| Energy per woken conversion | 75.1 pJ at tt (57.3 pJ ss_cold, 97.2 pJ ff_hot) | | idle bench, extracted layout |
-| Analog current at 100 kS/s | 4.31 µA at tt | | idle bench, extracted layout |
-| Analog current at 10 kS/s | 0.432 µA at tt | | idle bench, extracted layout |
+| vcm drift over the longest idle | −11.2 mV at ff_hot, −0.40 mV at tt | | idle_leak, make idle-records, extracted layout |
+| Doze current of the analog blocks | 0.47 nA at tt, 6.6 nA at ff_hot | | idle bench, extracted layout |
+| Energy per woken conversion | 67.6 pJ at tt (52.0 pJ ss_cold, 87.5 pJ ff_hot) | | idle bench, extracted layout |
+| Analog current at 100 kS/s | 3.89 µA at tt | | idle bench, extracted layout |
+| Analog current at 10 kS/s | 0.390 µA at tt | | idle bench, extracted layout |
 | Logic power in idle sleep | 6.95 µW (3.9 µA at 1.8 V) | tt Liberty | flow bench, routed netlist |
 
-The idle bench starts in doze from the held state that the leakage leaves after the longest idle (vcm and the summing nodes set by .ic), so CI can run it at every corner; its currents at low rates are the doze current plus the rate times the charge of a woken conversion. The real 100 kS/s and 10 kS/s records of `make idle-records` run the whole converter through every doze, and agreed with those currents within 0.2 % when they were last run, with the former 10 µA divider and comparator as schematics. They have not been run on the drawn core. The plot, from those runs, shows the analog current against sample rate at the three corners (lines from the idle bench, points from the records and the levels bench), made by doc/idle_plot.py from the runs of `make idle-records IDLE_CORNERS=tt,ss_cold,ff_hot`. At low rates the logic's 3.9 µA in idle sleep is larger than the analog current: at 10 kS/s and tt the whole converter draws about 4.3 µA, 90 % of it in the logic. The Idle sleep page gives the states of cm_gen, the choice to hold vcm and the held-state budget.
+The idle bench starts in doze from the held state that the leakage leaves after the longest idle (vcm and the summing nodes set by .ic), so CI can run it at every corner; its currents at low rates are the doze current plus the rate times the charge of a woken conversion. The real 100 kS/s and 10 kS/s records of `make idle-records` run the whole converter through every doze on the drawn core, and agree with those currents within 0.2 % at tt, as the 10 kS/s record does at ff_hot, where the leakage lowers vcm by 9.3 mV over the doze and the code is still correct (Idle sleep, section Current and energy). The plot shows the analog current against sample rate at the three corners (lines from the idle bench, points from the records and the levels bench at tt), made by doc/idle_plot.py from the runs of `make idle-records`. At low rates the logic's 3.9 µA in idle sleep is larger than the analog current: at 10 kS/s and tt the whole converter draws about 4.3 µA, 91 % of it in the logic. The Idle sleep page gives the states of cm_gen, the choice to hold vcm and the held-state budget.
 
 ![Analog current against sample rate in idle sleep](plots/idle_current.png)
 
@@ -145,27 +145,27 @@ vref draws no static current, only the charge that the 48 reference switches mov
 
 ## Power
 
-All figures at 1 MS/s, back to back, at tt. The analog current is the levels bench's (vdd at 1.8 V, vref at 1.2 V), which gives 16.55 µA and 4.56 µA (32.28 µW) at ss_cold and 23.88 µA and 3.92 µA (51.98 µW) at ff_hot; the logic power is the flow bench's, from the gate-level switching record of the routed netlist at the typical Liberty, with every pin of the netlist annotated.
+All figures at 1 MS/s, back to back, at tt. The analog current is the levels bench's (vdd at 1.8 V, vref at 1.2 V), which gives 13.19 µA and 4.55 µA (26.83 µW) at ss_cold and 18.09 µA and 3.96 µA (40.57 µW) at ff_hot; the logic power is the flow bench's, from the gate-level switching record of the routed netlist at the typical Liberty, with every pin of the netlist annotated.
 
 | Part | Current | Power | Run and source |
 |---|---|---|---|
-| Analog blocks, from vdd | 19.88 µA | 35.79 µW | levels bench, extracted layout |
-| Analog blocks, from vref | 4.23 µA | 5.07 µW | levels bench, extracted layout |
+| Analog blocks, from vdd | 15.62 µA | 28.12 µW | levels bench, extracted layout |
+| Analog blocks, from vref | 4.22 µA | 5.06 µW | levels bench, extracted layout |
 | Logic, from vdd | 25.76 µA | 46.36 µW | flow bench, routed netlist, tt Liberty |
-| Whole IP | 49.87 µA | 87.22 µW | sum of the above |
+| Whole IP | 45.60 µA | 79.54 µW | sum of the above |
 
-The Walden figure of merit, P / (2^ENOB · fs), is 456 fJ per conversion step, with the whole IP's 87.22 µW at tt and the ENOB of the transistor sine at its worst corner, 7.58 bits from 47.39 dB at ff_hot (ENOB = (SNDR − 1.76 dB) / 6.02 dB, sine bench, extracted layout).
+The Walden figure of merit, P / (2^ENOB · fs), is 349 fJ per conversion step, with the whole IP's 79.54 µW at tt and the ENOB of the transistor sine at its worst corner, 7.83 bits from 48.92 dB at ss_cold (ENOB = (SNDR − 1.76 dB) / 6.02 dB, sine bench, extracted layout).
 
 | Mode | Analog blocks | Logic | Run and source |
 |---|---|---|---|
 | Power-down | 0.0097 µA at ff_hot (row sleep_current) | 0.416 µW, 0.23 µA at tt (row logic_sleep_power) | sleep bench, extracted layout; flow bench, routed netlist |
-| Idle sleep | 0.47 nA at tt, 6.7 nA at ff_hot | 6.95 µW, 3.9 µA at tt (row logic_idle_power) | idle bench, extracted layout; flow bench, routed netlist |
+| Idle sleep | 0.47 nA at tt, 6.6 nA at ff_hot | 6.95 µW, 3.9 µA at tt (row logic_idle_power) | idle bench, extracted layout; flow bench, routed netlist |
 
 The logic power at 1 MS/s misses the project's 30 µW row: 46.36 µW is the best figure kept after the attempts recorded in Logic power (section Attempts on logic_power), and the row stands in signoff/pending. In power-down only the clock pin of the power gate and the clk net switch. The logic leakage is 2.41 µA from the fast hot Liberty of the cell library (row logic_leakage), and the typical Liberty's leakage is included in the figures above.
 
 ## Electrical characteristics
 
-Every row of the specification and of the project is listed, from signoff/fibsar.toml with its locked limits and from the configurations of the four drawn blocks (signoff/fib_dac.toml, signoff/sampler.toml, signoff/comparator.toml and signoff/cm_gen.toml). The From column says where each figure comes from: the behavioural model, a schematic, an extracted layout or the logic flow. A converter bench marked extracted layout runs all four analog blocks as their extracted netlists, with the logic as its RTL in Icarus. Worst is the value with the least margin over every corner and sample that ran. The table is printed by `python3 doc/plots.py table` from the run folders of `bash .ci/run` on a clean clone of commit 3edad80, which ran `signoff run` on every configuration. The four block configurations ended SIGNOFF PASS. signoff/fibsar.toml ended SIGNOFF OPEN, because the rows that it misses stand in signoff/pending (logic_power and supply_current_goal, both the project's own).
+Every row of the specification and of the project is listed, from signoff/fibsar.toml with its locked limits and from the configurations of the four drawn blocks (signoff/fib_dac.toml, signoff/sampler.toml, signoff/comparator.toml and signoff/cm_gen.toml). The From column says where each figure comes from: the behavioural model, a schematic, an extracted layout or the logic flow. A converter bench marked extracted layout runs all four analog blocks as their extracted netlists, with the logic as its RTL in Icarus. Worst is the value with the least margin over every corner and sample that ran. The table is printed by `python3 doc/plots.py table` from the run folders of `bash .ci/run` on a clean clone of commit 88edcf9, which ran `signoff run` on every configuration. The four block configurations ended SIGNOFF PASS. signoff/fibsar.toml ended SIGNOFF OPEN, because the rows that it misses stand in signoff/pending (logic_power and supply_current_goal, both the project's own).
 
 | Row | What | Limit | Worst | Corner | From | Run |
 |---|---|---|---|---|---|---|
@@ -175,32 +175,32 @@ Every row of the specification and of the project is listed, from signoff/fibsar
 | fibsar:wake_code | code error of the conversion started 200 ns after power-down release | at most 2 LSB | 0 LSB | tt | extracted layout | build/signoff/fibsar |
 | fibsar:wake_time | power-down release to the first code within 2 LSB, conversion started at 200 ns | at most 1200 ns | 1076 ns | tt | extracted layout | build/signoff/fibsar |
 | fibsar:wake_time_stretch | power-down release to the first code within 2 LSB, stretch | at most 1100 ns, stretch | 1076 ns | tt | extracted layout | build/signoff/fibsar |
-| fibsar:ladder_weights | worst weight error against its Fibonacci value | at most 0.4 LSB | 0.04923 LSB | ss_cold | extracted layout | build/signoff/fibsar |
-| fibsar:sndr | SNDR near Nyquist with extracted weights | at least 44 dB | 49.37 dB | ff_hot | model | build/signoff/fibsar |
-| fibsar:sndr_stretch | SNDR near Nyquist with extracted weights, stretch | at least 47 dB, stretch | 49.37 dB | ff_hot | model | build/signoff/fibsar |
+| fibsar:ladder_weights | worst weight error against its Fibonacci value | at most 0.4 LSB | 0.04919 LSB | ss_cold | extracted layout | build/signoff/fibsar |
+| fibsar:sndr | SNDR near Nyquist with extracted weights | at least 44 dB | 49.35 dB | ff_hot | model | build/signoff/fibsar |
+| fibsar:sndr_stretch | SNDR near Nyquist with extracted weights, stretch | at least 47 dB, stretch | 49.35 dB | ff_hot | model | build/signoff/fibsar |
 | fibsar:model_agreement | rms code difference on the 8 DC levels | at most 0.5 LSB | 0 LSB | tt | model | build/signoff/fibsar |
-| fibsar:supply_current | average current from supply and reference at 1 MS/s | at most 100 uA | 24.11 uA | tt | extracted layout | build/signoff/fibsar |
-| fibsar:sleep_current | power-down current of the analog blocks and switches | at most 1 uA | 0.009709 uA | ff_hot | extracted layout | build/signoff/fibsar |
+| fibsar:supply_current | average current from supply and reference at 1 MS/s | at most 100 uA | 19.84 uA | tt | extracted layout | build/signoff/fibsar |
+| fibsar:sleep_current | power-down current of the analog blocks and switches | at most 1 uA | 0.009658 uA | ff_hot | extracted layout | build/signoff/fibsar |
 | fibsar:logic_bench | self-checking bench failures against the model | at most 0 | 0 | tt | logic | build/signoff/fibsar |
 | fibsar:logic_reset | outputs unknown after reset in Icarus | at most 0 | 0 | tt | logic | build/signoff/fibsar |
 | fibsar:flow_violations | routing violations after the stock OpenROAD flow | at most 0 | 0 | tt | logic | build/signoff/fibsar |
 | fibsar:flow_slack_slow | worst setup or hold slack at the slow corner, 5% derate | at least 0 ns | 0.1672 ns | tt | logic | build/signoff/fibsar |
 | fibsar:flow_slack_fast | worst setup or hold slack at the fast corner, 5% derate | at least 0 ns | 0.1107 ns | tt | logic | build/signoff/fibsar |
 | fibsar:logic_leakage | leakage from the cell library, reported | reported, stretch | 2.412 uA | tt | logic | build/signoff/fibsar |
-| fibsar:vcm_error_levels | worst distance of vcm from the divider's midpoint at the sampling instants of 8 back-to-back conversions | at most 10 mV | 7.917 mV | ff_hot | extracted layout | build/signoff/fibsar |
-| fibsar:vcm_error_wake | worst distance of vcm from the divider's midpoint at the sampling instants after power-down release | at most 10 mV | 7.601 mV | ff_hot | extracted layout | build/signoff/fibsar |
-| fibsar:supply_current_goal | average current from supply and reference at 1 MS/s, the analog current goal (records in doc/supply_current_runs) | at most 16 uA | 24.11 uA, missed | tt | extracted layout | build/signoff/fibsar |
-| fibsar:comp_decision | comparator decision time for a 0.1 LSB input | at most 10 ns | 8.738 ns | ss_cold | extracted layout | build/signoff/fibsar |
-| fibsar:comp_offset | comparator offset magnitude, worst of 5 fixed-seed mismatch samples (0.4 LSB at the summing node) | at most 1.56 mV | 1.06 mV | tt sample 1 | extracted layout | build/signoff/fibsar |
-| fibsar:comp_noise | comparator input-referred noise, estimated from .noise | at most 0.6 mV | 0.1649 mV | ff_hot | extracted layout | build/signoff/fibsar |
-| fibsar:comp_noise_ratio | .noise estimate over the integration-window estimate | 0.5 to 2 | 0.8216 | ss_cold | extracted layout | build/signoff/fibsar |
+| fibsar:sine_sndr | SNDR of a full-scale sine near Nyquist, whole converter | at least 44 dB | 48.92 dB | ss_cold | extracted layout | build/signoff/fibsar |
+| fibsar:model_sine_agreement | SNDR difference on the transistor sine's own input, 64 conversions near Nyquist | at most 1.5 dB | 0.2558 dB | ss_cold | model | build/signoff/fibsar |
+| fibsar:vcm_error_levels | worst distance of vcm from the divider's midpoint at the sampling instants of 8 back-to-back conversions | at most 10 mV | 7.974 mV | ff_hot | extracted layout | build/signoff/fibsar |
+| fibsar:vcm_error_wake | worst distance of vcm from the divider's midpoint at the sampling instants after power-down release | at most 10 mV | 7.595 mV | ff_hot | extracted layout | build/signoff/fibsar |
+| fibsar:supply_current_goal | average current from supply and reference at 1 MS/s, the analog current goal (records in doc/supply_current_runs) | at most 16 uA | 19.84 uA, missed | tt | extracted layout | build/signoff/fibsar |
+| fibsar:comp_decision | comparator decision time for a 0.1 LSB input | at most 10 ns | 8.106 ns | ss_cold | extracted layout | build/signoff/fibsar |
+| fibsar:comp_offset | comparator offset magnitude, worst of 5 fixed-seed mismatch samples (0.4 LSB at the summing node) | at most 1.56 mV | 1.478 mV | tt sample 1 | extracted layout | build/signoff/fibsar |
+| fibsar:comp_noise | comparator input-referred noise, estimated from .noise | at most 0.6 mV | 0.1877 mV | ff_hot | extracted layout | build/signoff/fibsar |
+| fibsar:comp_noise_ratio | .noise estimate over the integration-window estimate | 0.5 to 2 | 0.8173 | ss_cold | extracted layout | build/signoff/fibsar |
 | fibsar:dac_weight_error | worst weight error against the input gain | at most 0.15 LSB | 0.03331 LSB | ff_hot | extracted layout | build/signoff/fibsar |
 | fibsar:dac_weight_sum | worst signed sum of weight errors over all codes | at most 0.5 LSB | 0.1402 LSB | ff_hot | extracted layout | build/signoff/fibsar |
 | fibsar:dac_droop | summing-node hold droop over 750 ns, P against N | at most 0.2 LSB | 0.0002594 LSB | ff_hot | extracted layout | build/signoff/fibsar |
 | fibsar:cm_settle | vcm within 20 mV of its final level after power-down release | at most 293 ns | 94.95 ns | ss_cold | extracted layout | build/signoff/fibsar |
-| fibsar:sampler_tracking | tracking error at the sampling instant, full-scale input near Nyquist | at most 0.1 LSB | 0.06095 LSB | ss_cold | extracted layout | build/signoff/fibsar |
-| fibsar:sine_sndr | SNDR of a full-scale sine near Nyquist, whole converter | at least 44 dB | 47.39 dB | ff_hot | extracted layout | build/signoff/fibsar |
-| fibsar:model_sine_agreement | SNDR difference on the transistor sine's own input, 64 conversions near Nyquist | at most 1.5 dB | 1.579 dB, missed | ff_hot | model | build/signoff/fibsar |
+| fibsar:sampler_tracking | tracking error at the sampling instant, full-scale input near Nyquist | at most 0.1 LSB | 0.0609 LSB | ss_cold | extracted layout | build/signoff/fibsar |
 | fibsar:logic_power | power of the routed netlist at 1 MS/s back to back, from its gate-level switching record | at most 30 uW | 46.36 uW, missed | tt | logic | build/signoff/fibsar |
 | fibsar:logic_sleep_power | power of the routed netlist in power-down with the clock running, from its gate-level switching record | at most 1 uW | 0.4158 uW | tt | logic | build/signoff/fibsar |
 | fibsar:logic_idle_power | power of the routed netlist in idle sleep with the clock running, reported | reported, stretch | 6.951 uW | tt | logic | build/signoff/fibsar |
@@ -208,13 +208,13 @@ Every row of the specification and of the project is listed, from signoff/fibsar
 | fibsar:common_mode_code | worst code error over 6 DC levels at input common modes of 0.5 V and 0.7 V | at most 2 LSB | 1 LSB | tt | extracted layout | build/signoff/fibsar |
 | fibsar:reference_code | worst code error over 6 DC levels with vref fed through 1 kohm and no decoupling | at most 2 LSB | 1 LSB | tt | extracted layout | build/signoff/fibsar |
 | fibsar:reference_source | source resistance of vref, read back from the drop across it | at least 990 ohm | 1000 ohm | tt | extracted layout | build/signoff/fibsar |
-| fibsar:reference_charge | charge that vref delivers per conversion through 1 kohm, reported | reported, stretch | 4.566 pC | ss_cold | extracted layout | build/signoff/fibsar |
+| fibsar:reference_charge | charge that vref delivers per conversion through 1 kohm, reported | reported, stretch | 4.56 pC | ss_cold | extracted layout | build/signoff/fibsar |
 | fibsar:idle_code | code error of the first conversion after the longest idle, from the held state | at most 2 LSB | 0 LSB | tt | extracted layout | build/signoff/fibsar |
-| fibsar:idle_first_code | start edge to the first code within 2 LSB after the longest idle, from the held state | at most 1200 ns | 877.9 ns | tt | extracted layout | build/signoff/fibsar |
+| fibsar:idle_first_code | start edge to the first code within 2 LSB after the longest idle, from the held state | at most 1200 ns | 878.2 ns | ss_cold | extracted layout | build/signoff/fibsar |
 | fib_dac:ladder_weights | worst weight error against the input gain | at most 0.4 LSB | 0.036 LSB | ff_hot | extracted layout | build/signoff/fib_dac |
-| sampler:tracking_error | worst tracking error at the sampling instant, full-scale input near Nyquist | at most 0.1 LSB | 0.05473 LSB | ss_cold | extracted layout | build/signoff/sampler |
-| comparator:layout_offset | offset magnitude from the imbalance of its own layout | at most 0.2 mV | 0.0584 mV | ff_hot | extracted layout | build/signoff/comparator |
-| comparator:decision | decision time for a 0.1 LSB input, with 1 ns of margin under the 10 ns of comp_decision | at most 9 ns | 8.738 ns | ss_cold | extracted layout | build/signoff/comparator |
+| sampler:tracking_error | worst tracking error at the sampling instant, full-scale input near Nyquist | at most 0.1 LSB | 0.05429 LSB | ss_cold | extracted layout | build/signoff/sampler |
+| comparator:layout_offset | offset magnitude from the imbalance of its own layout | at most 0.2 mV | 0.0515 mV | ss_cold | extracted layout | build/signoff/comparator |
+| comparator:decision | decision time for a 0.1 LSB input, with 1 ns of margin under the 10 ns of comp_decision | at most 9 ns | 8.106 ns | ss_cold | extracted layout | build/signoff/comparator |
 | cm_gen:cm_settle | vcm within 20 mV of its settled level after power-down release | at most 293 ns | 94.95 ns | ss_cold | extracted layout | build/signoff/cm_gen |
 
 The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C). A row with one corner in the Corner column and no mismatch samples ran at that corner alone in its run folder.

@@ -60,8 +60,8 @@ The idle bench gives the doze current before the start and the charge drawn from
 | Corner | Doze current | Charge, vdd | Charge, vref | Energy per woken conversion | 100 kS/s | 10 kS/s | 1 MS/s back to back (levels) |
 |---|---|---|---|---|---|---|---|
 | tt | 0.47 nA | 34.8 pC | 4.18 pC | 67.6 pJ | 3.89 µA | 0.390 µA | 19.84 µA |
-| ss_cold | 0.39 nA | 28.7 pC | 4.59 pC | 52.0 pJ | 3.33 µA | 0.333 µA | LEVELS_SS |
-| ff_hot | 6.65 nA | 41.9 pC | 3.79 pC | 87.5 pJ | 4.57 µA | 0.463 µA | LEVELS_FF |
+| ss_cold | 0.39 nA | 28.7 pC | 4.59 pC | 52.0 pJ | 3.33 µA | 0.333 µA | 17.74 µA |
+| ff_hot | 6.65 nA | 41.9 pC | 3.79 pC | 87.5 pJ | 4.57 µA | 0.463 µA | 22.05 µA |
 
 The real low-rate records run the whole converter through every doze, from a power-down release, with a wake for each conversion at an input of −90 LSB.
 
@@ -100,4 +100,4 @@ The codes stayed correct and vcm stayed within 10 mV, and the low-rate current f
 
 The idle bench starts the transient in doze. Its .ic sets vcm and both summing nodes to the held level and the comparator latch to a decision. The logic is cleared through its own pd input, which the core does not see, and counts out its precharge while the bench holds doze, trk and rst high and pre low at the core. Once the logic dozes by itself (at 260 ns) the hold is released at 290 ns, and the measurement checks that doze stays high over the 150 ns before the start. Every figure above comes from transistors.
 
-The figures of this page were made at commit e8c6407 and its documentation successors, which hold the same circuits, by `make idle-records` (idle and idle_leak at every corner, levels and the two records at tt) and by `signoff sim tools/idle_records.toml idle_10k --corner ff_hot --out build/idle_records/rates_ff`, with all four blocks extracted. The runs are kept in build/idle_records. The CPU times are ngspice's analysis times, with two to five runs in parallel on a shared machine. The discharged case and the wake without precharge were run once, before cm_gen and the comparator were drawn, on the idle bench with `--at held=0` and as an edited copy of its deck with pre held low, both outside every target. The leakage beyond 100 µs was not run.
+The figures of this page were made at commit e8c6407 and its documentation successors, which hold the same circuits, by `make idle-records` (idle and idle_leak at every corner, levels and the two records at tt) and by `signoff sim tools/idle_records.toml idle_10k --corner ff_hot --out build/idle_records/rates_ff`, with all four blocks extracted. The runs are kept in build/idle_records. The 1 MS/s currents at ss_cold and ff_hot come from the levels runs of the clean-clone CI run of commit 88edcf9. The CPU times are ngspice's analysis times, with two to five runs in parallel on a shared machine. The discharged case and the wake without precharge were run once, before cm_gen and the comparator were drawn, on the idle bench with `--at held=0` and as an edited copy of its deck with pre held low, both outside every target. The leakage beyond 100 µs was not run.
