@@ -343,14 +343,20 @@ def wake_plot(run, path):
     save(figure, path, relative(run))
 
 
+PARTS = ("table", "transfer", "sndr", "wake")
+
+
 def main(argv=None):
     arguments = argparse.ArgumentParser(description=__doc__)
-    arguments.add_argument("what", nargs="*", default=["table", "transfer", "sndr", "wake"],
-                           choices=["table", "transfer", "sndr", "wake"])
+    # argparse checks a list default against the choices as one value, so they are checked here
+    arguments.add_argument("what", nargs="*", help="table, transfer, sndr and wake (all when none is given)")
     arguments.add_argument("--runs", type=Path, default=RUNS, help="folder of signoff run folders")
     arguments.add_argument("--wake", type=Path, default=WAKE_RUN, help="run folder of the wake deck")
     arguments.add_argument("--out", type=Path, default=PLOTS)
     options = arguments.parse_args(argv)
+    options.what = options.what or list(PARTS)
+    if unknown := [part for part in options.what if part not in PARTS]:
+        arguments.error(f"unknown part {', '.join(unknown)}; choose from {', '.join(PARTS)}")
     try:
         if "table" in options.what:
             print("\n".join(electrical_table(runs=options.runs)))

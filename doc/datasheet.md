@@ -227,14 +227,14 @@ No block contains a feedback amplifier or a self-biased start-up circuit, so no 
 
 ## Linearity and SNDR
 
-The plots below come from the behavioural model (model/fibsar_model.py) with the parameters that its model bench takes from the block runs at each corner: the extracted ladder weights and gain, the comparator offset and .noise estimate, kT/C, the settling of the largest move and the extracted sampler's tracking lag. The parameters come from `signoff sim signoff/fibsar.toml model --corner tt,ss_cold,ff_hot -j 1 --out build/datasheet/model` at commit 835c244, with the model files as they stood uncommitted in the tree (about 2 CPU-minutes a corner). The transfer curve is a ramp of 256 inputs per LSB from -130 to +130 LSB at tt. DNL comes from the code histogram, and INL is the mean input of each code against the ideal transfer, so it includes offset and gain. The SNDR plot uses coherent sines of 4096 conversions at -0.4 dBFS, from 7.6 kHz to 498 kHz.
+The plots below come from the behavioural model (model/fibsar_model.py) with the parameters that its model bench takes from the block runs at each corner: the extracted ladder weights and gain, the comparator offset and .noise estimate, kT/C, the settling of the largest move and the extracted sampler's tracking lag. The parameters come from `signoff sim signoff/fibsar.toml model --corner tt,ss_cold,ff_hot -j 2 --out build/datasheet/model` (`make plots`) on the circuits of commit 88edcf9, with all four blocks extracted (about 4 CPU-minutes a corner). The transfer curve is a ramp of 256 inputs per LSB from -130 to +130 LSB at tt. DNL comes from the code histogram, and INL is the mean input of each code against the ideal transfer, so it includes offset and gain. The SNDR plot uses coherent sines of 4096 conversions at -0.4 dBFS, from 7.6 kHz to 498 kHz.
 
 | Figure | Value | Corner | Source |
 |---|---|---|---|
 | DNL, worst of codes 1 to 254 | 0.0625 LSB | tt | model |
-| INL, worst of codes 1 to 254 | 0.129 LSB | tt | model |
-| SNDR, worst over the eight input frequencies | 49.34 dB | ff_hot | model |
-| SNDR near Nyquist (484 kHz), model bench | 49.38 dB | ff_hot | model |
+| INL, worst of codes 1 to 254 | 0.112 LSB | tt | model |
+| SNDR, worst over the eight input frequencies | 49.3 dB | ff_hot | model |
+| SNDR near Nyquist (484 kHz), model bench | 49.35 dB | ff_hot | model |
 
 ![transfer curve, DNL and INL](plots/transfer.png)
 
