@@ -6,7 +6,7 @@
 * input device size
 * model/parameters.py comp_noise writes the schematic's own size here, so the gamma device and the
 * replicas follow any change of the pair. These values serve a run of the deck by hand.
-.param pair_w=48 pair_l=1.33
+.param pair_w=40 pair_l=1.33
 
 * supply
 vsupply supply 0 {vdd}

@@ -23,7 +23,7 @@ xclock_inv vdd vss clkc clock_b comparator_inv wn=0.42 wp=1
 xclock_buf vdd vss clock_b clock comparator_inv wn=1.5 wp=3
 
 * tail
-* an 8/0.5 tail saved 0.5 uA but took 10.2 ns at the ss_cold crossing with low R and C, against
+* an 8/0.5 tail saved 0.7 uA but took 10.2 ns at the ss_cold crossing with low R and C, against
 * 9.8 ns at 16/0.5. a 4/0.5 tail stretched the decision at ff_hot, and the converter then made
 * five times as many decisions against the residue.
 xtail tail clock vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
