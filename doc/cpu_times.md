@@ -1,6 +1,6 @@
 # CPU time of the benches
 
-The table gives the ngspice analysis time of every bench run in one run of `bash .ci/run` on a clean clone of commit 88edcf9, with all four analog blocks extracted, on a machine with 8 cores. signoff ran up to 8 runs at once, and for the first 13 minutes two runs of `make crossings` and up to three runs of `make idle-records` shared the machine. The figures come from the line that `rusage time` prints at the end of each deck. A command bench counts the decks that it runs in its own folder, and .ci/run prints both kinds on every run. The whole CI run took 22.3 minutes of wall time (from 02:40:06 to 03:02:26 UTC by the stage times that .ci/run prints), within the 25 minutes aimed at with the whole core drawn, and the spec check of signoff/fibsar.toml took 1169 s.
+The table gives the ngspice analysis time of every bench run in one run of `bash .ci/run` on a clean clone of commit 88edcf9, with all four analog blocks extracted, on a machine with 8 cores. signoff ran up to 8 runs at once, and for the first 13 minutes two runs of `make crossings` and up to three runs of `make idle-records` shared the machine. The figures come from the line that `rusage time` prints at the end of each deck. A command bench counts the decks that it runs in its own folder, and .ci/run prints both kinds on every run. The whole CI run took 22.3 minutes of wall time (from 02:40:06 to 03:02:26 UTC by the stage times that .ci/run prints), within the 25 minutes aimed at with the whole core drawn, and the spec check of signoff/fibsar.toml took 1169 s. A second clean-clone run, of commit 774440f, which changes only documents and doc/plots.py, had the machine to itself. It took 18.3 minutes to the CPU-time stage (from 03:18:29 to 03:36:48 UTC), its spec check took 942 s, and it gave the same figures, exit code and verdicts.
 
 | Bench | Runs | Longest run |
 |---|---|---|
