@@ -148,8 +148,9 @@ def test_missing_or_garbled_figure_fails(text, message):
 
 
 def test_input_pair_is_read_from_the_schematic(tmp_path):
+    by_hand = (ROOT / "benches" / "comp_noise.sp").read_text()
     width, length = parameters.input_pair()
-    assert width > 0 and length > 0
+    assert f".param pair_w={width:g} pair_l={length:g}" in by_hand.splitlines()
     schematic = tmp_path / "comparator.sp"
     schematic.write_text("xinput_p dp inp tail vss nfet w=4.8 l=2 ad=1\nxinput_n dn inn tail vss nfet w=4.8 l=2 ad=1\n")
     assert parameters.input_pair(schematic) == (4.8, 2.0)

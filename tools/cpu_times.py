@@ -14,23 +14,22 @@ def times(folder):
     A deck bench has its run.log. A command bench runs its own decks beside its command.log, each
     with a log of the deck's name, and counts their sum; one that runs no deck is not listed."""
     found, missing = {}, []
-    for log in sorted(Path(folder).glob("**/spec/*/*/run.log")):
-        matches = PATTERN.findall(log.read_text(errors="replace"))
+
+    def seconds(log):
+        matches = PATTERN.findall(log.read_text(errors="replace")) if log.is_file() else []
         if not matches:
             missing.append(str(log))
-            continue
-        found[(log.parent.parent.name, log.parent.name)] = sum(float(value) for value in matches)
+        return sum(float(value) for value in matches)
+
+    for log in sorted(Path(folder).glob("**/spec/*/*/run.log")):
+        unread = len(missing)
+        value = seconds(log)
+        if len(missing) == unread:
+            found[(log.parent.parent.name, log.parent.name)] = value
     for command in sorted(Path(folder).glob("**/spec/*/*/command.log")):
-        total = 0.0
-        for deck in sorted(command.parent.glob("*.sp")):
-            log = deck.with_suffix(".log")
-            matches = PATTERN.findall(log.read_text(errors="replace")) if log.is_file() else []
-            if not matches:
-                missing.append(str(log))
-                continue
-            total += sum(float(value) for value in matches)
-        if any(command.parent.glob("*.sp")):
-            found[(command.parent.parent.name, command.parent.name)] = total
+        decks = sorted(command.parent.glob("*.sp"))
+        if decks:
+            found[(command.parent.parent.name, command.parent.name)] = sum(seconds(deck.with_suffix(".log")) for deck in decks)
     return found, missing
 
 
