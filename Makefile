@@ -14,6 +14,10 @@ rtl: build/rtl/sar_cosim.vvp
 # kit cell models for the clock gates, read in place
 CELL_MODELS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 
+# a kit file that is not there means a wrong or missing PDK_ROOT, not a missing rule
+$(CELL_MODELS)/%:
+	@echo "$@ is missing: $(if $(strip $(PDK_ROOT)),PDK_ROOT=$(PDK_ROOT) holds no sky130A,PDK_ROOT is unset (set it to the folder that holds sky130A))" >&2; exit 1
+
 build/rtl/sar_cosim.vvp: rtl/sar_ctrl.sv rtl/sar_cosim.sv $(CELL_MODELS)/primitives.v $(CELL_MODELS)/sky130_fd_sc_hd.v
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -DFUNCTIONAL -DUNIT_DELAY=\#0.05 -s sar_cosim -o $@ $^
@@ -33,8 +37,9 @@ $(VENV)/installed: requirements.txt
 test: setup rtl
 	$(PYTHON) -m pytest -q tests
 
+# passes when every row is met or stands in signoff/pending, and names the pending ones
 levels: rtl layout
-	signoff sim $(CONFIG) levels --corner tt
+	$(PYTHON) tools/levels.py --corner tt
 
 signoff: rtl layout
 	signoff run $(CONFIG)

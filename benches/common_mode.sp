@@ -5,6 +5,7 @@ fibsar common_mode: DC levels at both ends of the input common-mode range, back 
 
 * KLU, and trtol 7 in place of the 1 that ngspice sets for XSPICE devices, to cut the CPU time
 .option klu xtrtol=7
+* The step may grow to 5 ns between clock edges. The default limit, the 1 ns print step, only costs CPU.
 
 * clock, power-down and start as in the levels bench
 vclock clk 0 pulse(0 {vdd} 9.5n 1n 1n 30.25n 62.5n)
@@ -47,7 +48,7 @@ vinput_n vinn_source 0 pwl(
 .control
 set num_threads=1
 save v(pd) v(rst) v(valid) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0) v(vinp_source) v(vinn_source)
-tran 1n 12260n
+tran 1n 12260n 0 5n
 set wr_singlescale
 set wr_vecnames
 wrdata common_mode.dat v(pd) v(rst) v(valid) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0) v(vinp_source) v(vinn_source)

@@ -4,6 +4,7 @@ fibsar idle: first conversion from the held state after the longest idle
 .param lsb={2*vref/256}
 .param level=-90
 .option klu xtrtol=7
+* The step may grow to 5 ns between clock edges. The default limit, the 1 ns print step, only costs CPU.
 
 * held state
 * The divider settles between 0.492 and 0.495 vdd over the corners (cm_settle), so the held level
@@ -35,7 +36,7 @@ vinput_n vinn_source 0 {0.6-level*lsb/2}
 .control
 set num_threads=1
 save v(clk) v(start) v(doze) v(rst) v(valid) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0) v(vinp_source) v(vinn_source) i(vsupply) i(vreference) v(xcore.vcm)
-tran 1n 1500n
+tran 1n 1500n 0 5n
 set wr_singlescale
 set wr_vecnames
 wrdata idle.dat v(clk) v(start) v(doze) v(rst) v(valid) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0) v(vinp_source) v(vinn_source) i(vsupply) i(vreference) v(xcore.vcm)

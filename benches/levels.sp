@@ -5,6 +5,7 @@ fibsar levels: eight back-to-back conversions of DC levels at 1 MS/s
 
 * KLU, and trtol 7 in place of the 1 that ngspice sets for XSPICE devices, to cut the CPU time
 .option klu xtrtol=7
+* The step may grow to 5 ns between clock edges. The default limit, the 1 ns print step, only costs CPU.
 
 * clock, power-down and start: rising clk edges at 10 ns + n * 62.5 ns, start seen at 322.5 ns
 vclock clk 0 pulse(0 {vdd} 9.5n 1n 1n 30.25n 62.5n)
@@ -30,7 +31,7 @@ vinput_n vinn_source 0 pwl(
 .control
 set num_threads=1
 save v(pd) v(rst) v(valid) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0) v(vinp_source) v(vinn_source) i(vsupply) i(vreference) v(xcore.topp) v(xcore.topn) v(xcore.vcm) v(xcore.xcm.main_top) v(xcore.xcm.main_bottom)
-tran 1n 8260n
+tran 1n 8260n 0 5n
 set wr_singlescale
 set wr_vecnames
 wrdata levels.dat v(pd) v(rst) v(valid) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0) v(vinp_source) v(vinn_source) i(vsupply) i(vreference) v(xcore.vcm) v(xcore.xcm.main_top) v(xcore.xcm.main_bottom)

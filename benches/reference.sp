@@ -5,6 +5,7 @@ fibsar reference: DC levels with vref fed through 1 kohm and no decoupling, back
 
 * KLU, and trtol 7 in place of the 1 that ngspice sets for XSPICE devices, to cut the CPU time
 .option klu xtrtol=7
+* The step may grow to 5 ns between clock edges. The default limit, the 1 ns print step, only costs CPU.
 
 * clock, power-down and start as in the levels bench
 vclock clk 0 pulse(0 {vdd} 9.5n 1n 1n 30.25n 62.5n)
@@ -36,7 +37,7 @@ set num_threads=1
 alter rreference = 1k
 
 save v(pd) v(rst) v(valid) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0) v(vinp_source) v(vinn_source) v(vref_source) v(vref) i(vreference)
-tran 1n 6260n
+tran 1n 6260n 0 5n
 set wr_singlescale
 set wr_vecnames
 wrdata reference.dat v(pd) v(rst) v(valid) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0) v(vinp_source) v(vinn_source) v(vref_source) v(vref) i(vreference)

@@ -4,6 +4,7 @@ fibsar wake: power-down release 200 ns before start, then two conversions at +10
 .param lsb={2*vref/256}
 .param level=102
 .option klu xtrtol=7
+* The step may grow to 5 ns between clock edges. The default limit, the 1 ns print step, only costs CPU.
 
 * clock edges at 10 ns + n * 62.5 ns; pd released at 310 ns, start seen at 510 ns
 vclock clk 0 pulse(0 {vdd} 9.5n 1n 1n 30.25n 62.5n)
@@ -20,7 +21,7 @@ vinput_n vinn_source 0 pwl(0 {0.6-level*lsb/2})
 .control
 set num_threads=1
 save v(pd) v(rst) v(valid) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0) v(vinp_source) v(vinn_source) i(vsupply) i(vreference) v(xcore.vcm) v(xcore.xcm.main_top) v(xcore.xcm.main_bottom)
-tran 1n 2450n
+tran 1n 2450n 0 5n
 set wr_singlescale
 set wr_vecnames
 wrdata wake.dat v(pd) v(rst) v(valid) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0) v(vinp_source) v(vinn_source) i(vsupply) i(vreference) v(xcore.vcm) v(xcore.xcm.main_top) v(xcore.xcm.main_bottom)

@@ -201,3 +201,42 @@ The plan beyond the specification (its steps 1 and 2, the whole analog core draw
      - minor
      - Not built yet: the ten-bit study (step 3).
      - Not built yet (pending)
+
+The landed converter with idle sleep, the clock-gated logic and all four blocks drawn was reviewed again as netlists, layout, logic and benches, with its CI run on a clean clone with an empty HOME. Finding E1 is repaired. The others are not repaired yet and stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - E1. CI on a clean clone of this machine failed after 49 minutes, because the transistor sine at tt hit its 30-minute time-out and sampler_track its 5-minute one, with bench CPU times 1.7 to 5.8 times those recorded on an idle machine. A green run on two cores took 95 minutes, with the sine at ff_hot one second inside its time-out
+     - serious
+     - Every bench's time-out is at least four times its longest run in CI on a loaded 8-core machine. The model bench runs the block runs once a corner and gives the model's SNDR, the transistor sine and the model on the sine's input, so the sine bench is gone. The sine runs as four segments of 16 conversions side by side, each from its own release, and its SNDR comes from the whole 64-point record. The agreement bench leaves out the sampler run, whose lag terms are zero on held levels. The converter decks let the time step grow to 5 ns between clock edges. The moves of every figure are in CPU times.
+     - .ci/run on a clean clone on 8 cores and on 2 cores, with both wall times, the total bench CPU and every bench's longest run (CPU times)
+   * - E2. In idle sleep the logic's live clock keeps running, and at 10 kS/s it draws 3.9 uA against the analog blocks' 0.39 uA
+     - serious
+     - Not repaired yet. The power gate is to close in idle sleep too and open on start or the fall of idle through its own latch.
+     - Not built yet (pending)
+   * - The floorplan's wire loads are to ground only, and clkc and cmp cross fib_dac
+     - minor
+     - Not repaired yet. The drawn top level of the core replaces the estimate.
+     - Not built yet (pending)
+   * - pd is released asynchronously, so a release inside the flops' recovery window can shift the precharge by one cycle
+     - minor
+     - Not repaired yet. The datasheet is to state pd's release timing against clk.
+     - Not built yet (pending)
+   * - Neither the comparator nor the sampler has a guard ring, and the logic will be placed beside them
+     - minor
+     - Not repaired yet. Each gets a vss-tied substrate ring where the logic or its routes come near.
+     - Not built yet (pending)
+   * - cm_gen's box is about 60 % empty, and fib_dac's switch rows are half empty
+     - minor
+     - Not repaired yet. The macro's outline row covers it.
+     - Not built yet (pending)
+   * - comp_offset holds 1.478 mV against its 1.56 mV row, and a new draw of its five samples misses the row with a chance of about 8 %
+     - minor
+     - None. The row is met, and the 30-sample record (sigma 0.636 mV, every sample within 1.56 mV) shows that a miss after a change of the comparator's netlist can be a draw and not a broken comparator.
+     - comp_offset (5 samples), make mismatch (Mismatch record)

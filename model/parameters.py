@@ -8,6 +8,9 @@ import re
 import resource
 import subprocess
 import sys
+import threading
+import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -39,6 +42,7 @@ SUPPLY_PARAMETERS = re.compile(r"^\s*\.param\s+vdd\s*=", re.IGNORECASE)
 ERROR = re.compile(r"^\s*(error|fatal)\b", re.IGNORECASE)
 INPUT_DEVICE = re.compile(r"^xinput_([pn])\s.*\bw\s*=\s*(\S+)\s+l\s*=\s*(\S+)", re.IGNORECASE)
 PAIR_PARAMETERS = re.compile(r"^\s*\.param\s+pair_w\s*=", re.IGNORECASE)
+SEGMENT_PARAMETERS = re.compile(r"^\s*\.param\s+segment=(\S+)\s+conversions=(\S+)\s*$", re.IGNORECASE)
 
 
 class BenchError(Exception):
@@ -236,13 +240,17 @@ def sampler_tracking(settings, folder):
             "tracking_fit_lsb": left / lsb}
 
 
-def block_parameters(settings, folder):
-    """The model's parameters from this corner's block runs, and the figures that they came from."""
+def block_parameters(settings, folder, tracking=True):
+    """The model's parameters from this corner's block runs, and the figures that they came from.
+
+    With tracking False the sampler is not run and its lag coefficients are zero. That model gives
+    the same codes for inputs that are held through their sampling instants, because the lag
+    terms scale with the input slope."""
     weights = ladder(settings, folder)
     offset = comparator_offset(settings, folder)
     noise = comparator_noise(settings, folder)
     settling = step_settling(settings, folder)
-    tracking = sampler_tracking(settings, folder)
+    lag = sampler_tracking(settings, folder) if tracking else {"tracking": (0.0, 0.0, 0.0)}
 
     capacitance = 1e-15 * settling["top_capacitance_ff"]
     if capacitance <= 0:
@@ -251,7 +259,7 @@ def block_parameters(settings, folder):
     parameters = fibsar_model.Parameters(
         vref=settings["SIGNOFF_VREF"], weights=tuple(weights[name] for name in WEIGHT_NAMES), gain=weights["gain"],
         offset_mv=offset["offset_signed_mv"], noise_mv=noise["noise_mv"], ktc_noise_mv=ktc,
-        tracking=tracking["tracking"], settling=settling["settling_fraction"])
+        tracking=lag["tracking"], settling=settling["settling_fraction"])
 
     lsb_mv = 1e3 * 2 * parameters.vref / fibsar_model.CODES
     shown = dict(weights)
@@ -259,9 +267,10 @@ def block_parameters(settings, folder):
               "noise_mv": noise["noise_mv"], "noise_lsb": noise["noise_mv"] / weights["gain"] / lsb_mv,
               "window_noise_mv": noise["window_noise_mv"], "top_capacitance_ff": settling["top_capacitance_ff"],
               "ktc_noise_mv": ktc, "ktc_noise_lsb": ktc / lsb_mv, "settling_fraction": settling["settling_fraction"],
-              "settling_lsb": settling["settling_fraction"] * fibsar_model.FIBONACCI[0] / 2,
-              "tracking_error_lsb": tracking["tracking_error_lsb"], "tracking_fit_lsb": tracking["tracking_fit_lsb"]}
-    shown |= {f"tracking_t{power}_ps": 1e12 * value for power, value in zip((0, 2, 4), parameters.tracking)}
+              "settling_lsb": settling["settling_fraction"] * fibsar_model.FIBONACCI[0] / 2}
+    if tracking:
+        shown |= {"tracking_error_lsb": lag["tracking_error_lsb"], "tracking_fit_lsb": lag["tracking_fit_lsb"]}
+        shown |= {f"tracking_t{power}_ps": 1e12 * value for power, value in zip((0, 2, 4), parameters.tracking)}
     return parameters, shown
 
 
@@ -289,18 +298,21 @@ def level_inputs(path=BENCHES / "levels.sp"):
     raise BenchError(f"{path} sets no level c0")
 
 
-def model_bench(settings, folder):
-    parameters, shown = block_parameters(settings, folder)
-    return fibsar_model.sndr(parameters) | shown
-
-
 def agreement_bench(settings, folder):
-    parameters, shown = block_parameters(settings, folder)
+    """The model against the transistors on the levels deck.
+
+    The levels are held while they are sampled, so the sampler's lag is left out of the block runs."""
     levels = level_inputs()
+    running = start("levels", deck(BENCHES / "levels.sp", settings), folder)
+    try:
+        parameters, shown = block_parameters(settings, folder, tracking=False)
+    except BaseException:
+        stop([running])
+        raise
+    finish("levels", running, folder)
+
     lsb = 2 * parameters.vref / fibsar_model.CODES
     model_codes = fibsar_model.convert(parameters, np.array(levels) * lsb)
-
-    simulate("levels", deck(BENCHES / "levels.sp", settings), folder)
     try:
         columns = measure.read_table(Path(folder) / "levels.dat")
         transistors = measure.levels(columns, settings["SIGNOFF_VDD"], parameters.vref, expected=len(levels))
@@ -331,51 +343,117 @@ def sampled_inputs(columns, vdd, vref):
     return np.array(inputs), np.array(slopes), codes
 
 
-def with_sampling_vectors(text):
-    """The sine deck with rst and the source inputs saved and written beside its codes."""
+def sine_segments(path=BENCHES / "sine.sp", record=measure.SINE_CONVERSIONS):
+    """Conversions in each segment of the sine deck, and the number of segments that make up the record."""
+    found = [match for line in path.read_text().splitlines() if (match := SEGMENT_PARAMETERS.match(line))]
+    if len(found) != 1:
+        raise BenchError(f"{path} has {len(found)} .param segment lines, not 1")
+    if found[0][1] != "0":
+        raise BenchError(f"{path} starts at segment {found[0][1]}, not 0")
+    try:
+        conversions = int(found[0][2])
+    except ValueError:
+        raise BenchError(f"{path}: {found[0][2]} conversions a segment is not a count") from None
+    if conversions <= 0 or record % conversions:
+        raise BenchError(f"{conversions} conversions a segment do not divide the {record} of the record")
+    return conversions, record // conversions
+
+
+def sine_decks(settings):
+    """One deck for each segment of the sine record, with rst and the source inputs saved beside the codes."""
+    conversions, count = sine_segments()
     extra = " v(rst) v(vinp_source) v(vinn_source)"
-    lines, changed = [], 0
-    for line in text.splitlines():
-        if line.startswith(("save v(valid)", "wrdata sine.dat")):
-            line += extra
-            changed += 1
-        lines.append(line)
-    if changed != 2:
-        raise BenchError("the sine deck no longer has the save and wrdata lines that this bench extends")
-    return "\n".join(lines) + "\n"
+    decks = []
+    for segment in range(count):
+        lines = deck(BENCHES / "sine.sp", settings).splitlines()
+        changed = 0
+        for index, text in enumerate(lines):
+            if SEGMENT_PARAMETERS.match(text):
+                lines[index] = f".param segment={segment} conversions={conversions}"
+            elif text.startswith(("save v(valid)", "wrdata sine.dat")):
+                lines[index] = text.replace("sine.dat", f"sine{segment}.dat") + extra
+                changed += 1
+        if changed != 2:
+            raise BenchError("the sine deck no longer has the save and wrdata lines that this bench extends")
+        decks.append("\n".join(lines) + "\n")
+    return conversions, decks
 
 
-def sine_bench(settings, folder):
-    """The transistor sine, and the model on its own input.
+def sine_record(folder, count, conversions, vdd, vref):
+    """Inputs, slopes and codes of the whole record, segment after segment."""
+    inputs, slopes, codes = [], [], []
+    for segment in range(count):
+        columns = measure.read_table(Path(folder) / f"sine{segment}.dat")
+        found = sampled_inputs(columns, vdd, vref)
+        if len(found[2]) != conversions:
+            raise BenchError(f"sine segment {segment}: {len(found[2])} conversions, not {conversions}")
+        inputs += list(found[0])
+        slopes += list(found[1])
+        codes += found[2]
+    return np.array(inputs), np.array(slopes), codes
 
-    The sine deck runs once a corner here, so the transistor SNDR and the model's agreement with it
-    come from the same run."""
-    # the sine deck is the longest run of the whole sign-off, so it starts ahead of the block runs
-    running = start("sine", with_sampling_vectors(deck(BENCHES / "sine.sp", settings)), folder)
+
+def stop(running):
+    for process in running:
+        process.kill()
+        process.wait()
+
+
+def side_by_side(decks, folder, width, stopping):
+    """Runs (name, text) decks in folder, at most width at once, until all have ended or stopping is set."""
+    waiting, running = list(decks), {}
     try:
-        parameters, shown = block_parameters(settings, folder)
-    except BaseException:
-        running.kill()
-        running.wait()
-        raise
-    finish("sine", running, folder)
+        while waiting or running:
+            while waiting and len(running) < width and not stopping.is_set():
+                name, text = waiting.pop(0)
+                running[name] = start(name, text, folder)
+            if stopping.is_set():
+                raise BenchError("stopped, because another run of this bench failed")
+            for name in [name for name, process in running.items() if process.poll() is not None]:
+                finish(name, running.pop(name), folder)
+            time.sleep(0.2)
+    finally:
+        stop(running.values())
+
+
+def free_cores():
+    """Cores that this process may run on, less the one that the block runs take."""
+    return max(1, len(os.sched_getaffinity(0)) - 1)
+
+
+def model_bench(settings, folder):
+    """The model's SNDR, the transistor sine and the model on the transistor sine's own input.
+
+    The segments of the transistor sine are the longest runs of the sign-off, so they run side by
+    side, as far as the cores allow, while the block runs go on."""
+    conversions, decks = sine_decks(settings)
+    stopping = threading.Event()
+    with ThreadPoolExecutor(1) as pool:
+        sine = pool.submit(side_by_side, [(f"sine{segment}", text) for segment, text in enumerate(decks)],
+                           folder, free_cores(), stopping)
+        try:
+            parameters, shown = block_parameters(settings, folder)
+            result = fibsar_model.sndr(parameters)
+        except BaseException:
+            stopping.set()
+            raise
+        sine.result()
     try:
-        columns = measure.read_table(Path(folder) / "sine.dat")
-        inputs, slopes, codes = sampled_inputs(columns, settings["SIGNOFF_VDD"], parameters.vref)
+        inputs, slopes, codes = sine_record(folder, len(decks), conversions, settings["SIGNOFF_VDD"], parameters.vref)
         transistors = measure.sine(codes)
         model = measure.sine([int(code) for code in fibsar_model.convert(parameters, inputs, slopes)])
     except measure.MeasureError as error:
         raise BenchError(f"sine: {error}") from None
 
-    result = {"sndr_db": transistors["sndr_db"], "sfdr_db": transistors["sfdr_db"],
-              "model_sndr_db": model["sndr_db"], "model_sfdr_db": model["sfdr_db"],
-              "sndr_difference_db": abs(model["sndr_db"] - transistors["sndr_db"])}
+    result |= {"sine_sndr_db": transistors["sndr_db"], "sine_sfdr_db": transistors["sfdr_db"],
+               "sine_model_sndr_db": model["sndr_db"], "sine_model_sfdr_db": model["sfdr_db"],
+               "sine_difference_db": abs(model["sndr_db"] - transistors["sndr_db"])}
     return result | shown
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["parameters", "model", "agreement", "sine", "comp_noise"])
+    parser.add_argument("bench", choices=["parameters", "model", "agreement", "comp_noise"])
     args = parser.parse_args(argv)
     try:
         settings = corner()
@@ -384,7 +462,7 @@ def main(argv=None):
             result = block_parameters(settings, folder)[1]
         else:
             result = {"model": model_bench, "agreement": agreement_bench,
-                      "sine": sine_bench, "comp_noise": noise_bench}[args.bench](settings, folder)
+                      "comp_noise": noise_bench}[args.bench](settings, folder)
     except (BenchError, fibsar_model.ParameterError, measure.MeasureError) as error:
         print(f"{args.bench}: error: {error}", file=sys.stderr)
         return 1

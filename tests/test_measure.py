@@ -150,35 +150,59 @@ def test_cpu_times(tmp_path):
     for bench, point, text in [("levels", "tt", "x\nTotal analysis time (seconds) = 91.5\n"),
                                ("levels", "ss_cold", "Total analysis time (seconds) = 120\n"),
                                ("wake", "tt", "Total analysis time (seconds) = 20.25\n")]:
-        folder = tmp_path / "spec" / bench / point
+        folder = tmp_path / "fibsar" / "spec" / bench / point
         folder.mkdir(parents=True)
         (folder / "run.log").write_text(text)
     found, missing = cpu_times.times(tmp_path)
-    assert found == {("levels", "tt"): 91.5, ("levels", "ss_cold"): 120.0, ("wake", "tt"): 20.25}
+    assert found == {("fibsar", "levels", "tt"): 91.5, ("fibsar", "levels", "ss_cold"): 120.0,
+                     ("fibsar", "wake", "tt"): 20.25}
     assert missing == []
-    (tmp_path / "spec" / "wake" / "ff_hot").mkdir()
-    (tmp_path / "spec" / "wake" / "ff_hot" / "run.log").write_text("the run stopped\n")
+    assert cpu_times.times(tmp_path / "fibsar") == (found, [])
+    fault = tmp_path / "fibsar" / "faults" / "cm_gen_header_polarity" / "run" / "spec" / "sleep" / "ff_hot"
+    fault.mkdir(parents=True)
+    (fault / "run.log").write_text("Total analysis time (seconds) = 4.5\n")
+    assert cpu_times.times(tmp_path)[0][("fibsar/faults/cm_gen_header_polarity/run", "sleep", "ff_hot")] == 4.5
+    (tmp_path / "fibsar" / "spec" / "wake" / "ff_hot").mkdir()
+    (tmp_path / "fibsar" / "spec" / "wake" / "ff_hot" / "run.log").write_text("the run stopped\n")
     assert cpu_times.main(["cpu_times.py", str(tmp_path)]) == 1
+
+
+def test_cpu_times_keep_each_configuration(tmp_path, capsys):
+    import cpu_times
+
+    # the same bench name in two configurations, the larger one listed first and then last
+    for first, second in [(("fib_dac", "43"), ("fibsar", "41")), (("fib_dac", "12"), ("fibsar", "40"))]:
+        for configuration, seconds in (first, second):
+            folder = tmp_path / configuration / "spec" / "dac_weights" / "tt"
+            folder.mkdir(parents=True, exist_ok=True)
+            (folder / "run.log").write_text(f"Total analysis time (seconds) = {seconds}\n")
+        found, missing = cpu_times.times(tmp_path)
+        assert found == {("fib_dac", "dac_weights", "tt"): float(first[1]),
+                         ("fibsar", "dac_weights", "tt"): float(second[1])} and missing == []
+    assert cpu_times.main(["cpu_times.py", str(tmp_path)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[-1].split() == ["all", "all", "benches", "0.9", "min"]
+    assert [line.split()[-2] for line in lines if "all benches" in line] == ["0.2", "0.7", "0.9"]
 
 
 def test_cpu_times_of_command_benches(tmp_path):
     import cpu_times
 
-    sine = tmp_path / "spec" / "sine" / "tt"
-    sine.mkdir(parents=True)
-    (sine / "command.log").write_text("sndr_db = 48\n")
-    for name, seconds in [("ladder", "40"), ("sine", "900.5")]:
-        (sine / f"{name}.sp").write_text("deck\n")
-        (sine / f"{name}.log").write_text(f"Total analysis time (seconds) = {seconds}\n")
-    logic = tmp_path / "spec" / "logic" / "tt"
+    model = tmp_path / "fibsar" / "spec" / "model" / "tt"
+    model.mkdir(parents=True)
+    (model / "command.log").write_text("sndr_db = 48\n")
+    for name, seconds in [("ladder", "40"), ("sine0", "200.5"), ("sine1", "210")]:
+        (model / f"{name}.sp").write_text("deck\n")
+        (model / f"{name}.log").write_text(f"Total analysis time (seconds) = {seconds}\n")
+    logic = tmp_path / "fibsar" / "spec" / "logic" / "tt"
     logic.mkdir(parents=True)
     (logic / "command.log").write_text("errors = 0\n")
     found, missing = cpu_times.times(tmp_path)
-    assert found == {("sine", "tt"): 940.5} and missing == []
-    (sine / "ladder.log").write_text("doAnalyses: TRAN: Timestep too small\n")
+    assert found == {("fibsar", "model", "tt"): 450.5} and missing == []
+    (model / "ladder.log").write_text("doAnalyses: TRAN: Timestep too small\n")
     found, missing = cpu_times.times(tmp_path)
-    assert found == {("sine", "tt"): 900.5} and missing == [str(sine / "ladder.log")]
-    (sine / "ladder.log").unlink()
+    assert found == {("fibsar", "model", "tt"): 410.5} and missing == [str(model / "ladder.log")]
+    (model / "ladder.log").unlink()
     assert cpu_times.main(["cpu_times.py", str(tmp_path)]) == 1
 
 

@@ -270,3 +270,96 @@ def test_sine_inputs_need_the_source_vectors():
     del columns["v(vinn_source)"]
     with pytest.raises(parameters.measure.MeasureError, match="vinn_source"):
         parameters.sampled_inputs(columns, 1.8, 1.2)
+
+
+def test_sine_deck_is_cut_into_segments():
+    assert parameters.sine_segments() == (16, 4)
+    settings = {"SIGNOFF_HEADER": "/run/header.spice", "SIGNOFF_NETLIST": "/run/cells.spice"}
+    conversions, decks = parameters.sine_decks(settings)
+    assert conversions == 16 and len(decks) == 4
+    for segment, text in enumerate(decks):
+        lines = text.splitlines()
+        assert [line for line in lines if line.startswith(".param segment")] == [f".param segment={segment} conversions=16"]
+        written = [line for line in lines if line.startswith("wrdata")]
+        assert len(written) == 1 and written[0].startswith(f"wrdata sine{segment}.dat ")
+        assert written[0].endswith(" v(rst) v(vinp_source) v(vinn_source)")
+
+
+@pytest.mark.parametrize("line, message", [("", "0 .param segment lines"),
+                                           (".param segment=1 conversions=16", "starts at segment 1"),
+                                           (".param segment=0 conversions=sixteen", "not a count"),
+                                           (".param segment=0 conversions=24", "do not divide")])
+def test_garbled_segment_line_fails(tmp_path, line, message):
+    path = tmp_path / "sine.sp"
+    path.write_text(f"fibsar sine\n{line}\n.end\n")
+    with pytest.raises(parameters.BenchError, match=message):
+        parameters.sine_segments(path)
+
+
+def write_segment(path, code, slope, conversions=3):
+    columns = converter_run(code, slope)
+    if conversions < 3:
+        cut = int(conversions * 1000 + 450)
+        columns = {name: values[:cut] for name, values in columns.items()}
+    names = list(columns)
+    rows = [" ".join(names)] + [" ".join(f"{columns[name][index]:.12g}" for name in names)
+                                for index in range(len(columns["time"]))]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_sine_record_joins_the_segments_in_order(tmp_path):
+    write_segment(tmp_path / "sine0.dat", 20, 2e5)
+    write_segment(tmp_path / "sine1.dat", 230, -1e5)
+    inputs, slopes, codes = parameters.sine_record(tmp_path, 2, 3, 1.8, 1.2)
+    assert codes == [20] * 3 + [230] * 3
+    assert slopes == pytest.approx([2e5] * 3 + [-1e5] * 3, rel=1e-6)
+    assert inputs[3:] == pytest.approx([-1e5 * instant for instant in (0.4e-6, 1.4e-6, 2.4e-6)], abs=2e5 * 1e-9)
+
+
+def test_short_or_missing_segment_fails(tmp_path):
+    write_segment(tmp_path / "sine0.dat", 20, 2e5)
+    write_segment(tmp_path / "sine1.dat", 230, -1e5, conversions=2)
+    with pytest.raises(parameters.BenchError, match="segment 1: 2 conversions, not 3"):
+        parameters.sine_record(tmp_path, 2, 3, 1.8, 1.2)
+    (tmp_path / "sine1.dat").unlink()
+    with pytest.raises(parameters.measure.MeasureError, match="sine1.dat is missing"):
+        parameters.sine_record(tmp_path, 2, 3, 1.8, 1.2)
+
+
+def fake_decks(monkeypatch, tmp_path, failing=()):
+    """start() replaced by a shell that writes the deck's log, with the most runs seen at once."""
+    import subprocess
+    seen = {"running": [], "most": 0}
+
+    def start(name, text, folder):
+        seen["running"] = [process for process in seen["running"] if process.poll() is None]
+        code = 3 if name in failing else 0
+        process = subprocess.Popen(["sh", "-c", f"sleep 0.3; echo {text} > {name}.log; exit {code}"], cwd=folder)
+        seen["running"].append(process)
+        seen["most"] = max(seen["most"], len(seen["running"]))
+        return process
+
+    monkeypatch.setattr(parameters, "start", start)
+    return seen
+
+
+def test_decks_run_side_by_side_within_the_width(monkeypatch, tmp_path):
+    import threading
+    seen = fake_decks(monkeypatch, tmp_path)
+    decks = [(f"sine{index}", f"segment{index}") for index in range(5)]
+    parameters.side_by_side(decks, tmp_path, 2, threading.Event())
+    assert [(tmp_path / f"sine{index}.log").read_text().strip() for index in range(5)] == [f"segment{index}" for index in range(5)]
+    assert seen["most"] == 2
+
+
+def test_failed_or_stopped_deck_stops_the_rest(monkeypatch, tmp_path):
+    import threading
+    fake_decks(monkeypatch, tmp_path, failing=("sine1",))
+    decks = [(f"sine{index}", "x") for index in range(4)]
+    with pytest.raises(parameters.BenchError, match="sine1: ngspice exited with 3"):
+        parameters.side_by_side(decks, tmp_path, 2, threading.Event())
+    assert not (tmp_path / "sine3.log").exists()
+    stopping = threading.Event()
+    stopping.set()
+    with pytest.raises(parameters.BenchError, match="stopped"):
+        parameters.side_by_side(decks, tmp_path, 2, stopping)

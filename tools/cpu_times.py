@@ -9,10 +9,14 @@ PATTERN = re.compile(r"(?m)^Total analysis time \(seconds\) = (\S+)")
 
 
 def times(folder):
-    """{(bench, point): seconds} of every bench run; a log without the line is an error.
+    """{(configuration, bench, point): seconds} of every bench run; a log without the line is an error.
 
-    A deck bench has its run.log. A command bench runs its own decks beside its command.log, each
-    with a log of the deck's name, and counts their sum; one that runs no deck is not listed."""
+    Runs lie in CONFIGURATION/spec/BENCH/POINT below folder, and a fault's in
+    CONFIGURATION/faults/FAULT/run/spec/BENCH/POINT, which is named by that path. When folder is one
+    configuration's own, its runs are named by its name. A deck bench has its run.log. A command bench runs its own decks beside its
+    command.log, each with a log of the deck's name, and counts their sum; one that runs no deck is
+    not listed."""
+    folder = Path(folder)
     found, missing = {}, []
 
     def seconds(log):
@@ -21,15 +25,19 @@ def times(folder):
             missing.append(str(log))
         return sum(float(value) for value in matches)
 
-    for log in sorted(Path(folder).glob("**/spec/*/*/run.log")):
+    def key(run):
+        configuration = run.parent.parent.parent.relative_to(folder).as_posix()
+        return (folder.resolve().name if configuration == "." else configuration, run.parent.name, run.name)
+
+    for log in sorted(folder.glob("**/spec/*/*/run.log")):
         unread = len(missing)
         value = seconds(log)
         if len(missing) == unread:
-            found[(log.parent.parent.name, log.parent.name)] = value
-    for command in sorted(Path(folder).glob("**/spec/*/*/command.log")):
+            found[key(log.parent)] = value
+    for command in sorted(folder.glob("**/spec/*/*/command.log")):
         decks = sorted(command.parent.glob("*.sp"))
         if decks:
-            found[(command.parent.parent.name, command.parent.name)] = sum(seconds(deck.with_suffix(".log")) for deck in decks)
+            found[key(command.parent)] = sum(seconds(deck.with_suffix(".log")) for deck in decks)
     return found, missing
 
 
@@ -41,10 +49,17 @@ def main(argv):
     if not found:
         print(f"no bench run with an analysis time below {argv[1]}", file=sys.stderr)
         return 1
-    for (bench, point), seconds in sorted(found.items()):
-        print(f"{bench:14s} {point:24s} {seconds:8.1f} s")
-    for bench in sorted({bench for bench, _ in found}):
-        print(f"{bench:14s} {'longest':24s} {max(value for (name, _), value in found.items() if name == bench):8.1f} s")
+    for (configuration, bench, point), seconds in sorted(found.items()):
+        print(f"{configuration:12s} {bench:16s} {point:24s} {seconds:8.1f} s")
+    for configuration, bench in sorted({(configuration, bench) for configuration, bench, _ in found}):
+        longest = max(value for (owner, name, _), value in found.items() if (owner, name) == (configuration, bench))
+        total = sum(value for (owner, name, _), value in found.items() if (owner, name) == (configuration, bench))
+        print(f"{configuration:12s} {bench:16s} {'longest':24s} {longest:8.1f} s")
+        print(f"{configuration:12s} {bench:16s} {'all runs':24s} {total:8.1f} s")
+    for configuration in sorted({configuration for configuration, _, _ in found}):
+        total = sum(value for (owner, _, _), value in found.items() if owner == configuration)
+        print(f"{configuration:12s} {'all benches':41s} {total / 60:8.1f} min")
+    print(f"{'all':12s} {'all benches':41s} {sum(found.values()) / 60:8.1f} min")
     for log in missing:
         print(f"no analysis time in {log}", file=sys.stderr)
     return 1 if missing else 0
