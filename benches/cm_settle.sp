@@ -75,10 +75,14 @@ xreset53 vcm 0 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xinput0 vcm 0 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xinput1 vcm 0 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
+* The default reltol put vcm at the first sample up to 1.1 mV off runs at 1e-5, and 1e-4 comes
+* within 0.1 mV at every corner, which lets the 40 us tail run at 5 ns steps.
+.option reltol=1e-4
+
 .control
 set num_threads=1
 save v(vcm) v(pd) v(supply)
-tran 0.5n 40000n
+tran 0.5n 40000n 0 5n
 
 let pd_level = v(pd)/v(supply)
 meas tran release when pd_level=0.5 fall=1

@@ -44,7 +44,7 @@ cwire_fn outn_fall 0 5f
 .control
 set num_threads=1
 save supply clkc_rise clkc_fall outp_rise outp_fall
-tran 10p 45n
+tran 10p 45n 0 20p
 let half = v(supply)[0]/2
 meas tran rise_time trig v(clkc_rise) val=$&half rise=1 targ v(outp_rise) val=$&half rise=1
 meas tran fall_time trig v(clkc_fall) val=$&half rise=1 targ v(outp_fall) val=$&half fall=1

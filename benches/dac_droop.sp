@@ -66,10 +66,14 @@ xsampler vdd vss vinp vinn trk bpp7 bpp6 bpp5 bpp4 bpp3 bpp2 bpp1 bpp0
 xloadp topp vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xloadn topn vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
+* At the default reltol the droop read up to 0.006 LSB with longer steps, against about 2e-4 LSB
+* at 1e-5, so reltol is tightened and the hold runs at 5 ns steps.
+.option reltol=1e-4
+
 .control
 set num_threads=1
 save topp topn inputp inputn reference
-tran 0.5n 910n
+tran 0.5n 910n 0 5n
 linearize topp topn inputp inputn reference
 let residue = v(topp) - v(topn)
 let input = v(inputp) - v(inputn)

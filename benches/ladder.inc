@@ -78,10 +78,15 @@ xdac vdd vss vref vcm trk rst up10 up9 up8 up7 up6 up5 up4 up3 up2 up1 up0
 xsampler vdd vss vinp vinn trk bpp7 bpp6 bpp5 bpp4 bpp3 bpp2 bpp1 bpp0
 + bpn7 bpn6 bpn5 bpn4 bpn3 bpn2 bpn1 bpn0 sampler
 
+* The 1 weight is a residue step of about 2 mV, so reltol is tightened, and the steps may then
+* grow to 5 ns. Runs at 1e-5 with 0.5 ns steps gave the same weights within 0.001 at every corner,
+* where the default reltol was up to 0.01 off.
+.option reltol=1e-4
+
 .control
 set num_threads=1
 save topp topn inputp inputn reference
-tran 0.5n 1850n
+tran 0.5n 1850n 0 5n
 linearize topp topn inputp inputn reference
 let residue = v(topp) - v(topn)
 let input = v(inputp) - v(inputn)

@@ -105,7 +105,7 @@ cwire_vcm vcm vss 30f
 set num_threads=1
 save v(rst) v(vinp) v(vinn) v(bpp7) v(bpp6) v(bpp5) v(bpp4) v(bpp3) v(bpp2) v(bpp1) v(bpp0)
 + v(bpn7) v(bpn6) v(bpn5) v(bpn4) v(bpn3) v(bpn2) v(bpn1) v(bpn0)
-tran 5n 31.3u
+tran 5n 31.3u 0 10n
 set wr_singlescale
 set wr_vecnames
 wrdata sampler_track.dat v(rst) v(vinp) v(vinn) v(bpp7) v(bpp6) v(bpp5) v(bpp4) v(bpp3) v(bpp2)

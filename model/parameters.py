@@ -8,8 +8,6 @@ import re
 import resource
 import subprocess
 import sys
-import threading
-import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -303,13 +301,8 @@ def agreement_bench(settings, folder):
 
     The levels are held while they are sampled, so the sampler's lag is left out of the block runs."""
     levels = level_inputs()
-    running = start("levels", deck(BENCHES / "levels.sp", settings), folder)
-    try:
-        parameters, shown = block_parameters(settings, folder, tracking=False)
-    except BaseException:
-        stop([running])
-        raise
-    finish("levels", running, folder)
+    parameters, shown = block_parameters(settings, folder, tracking=False)
+    simulate("levels", deck(BENCHES / "levels.sp", settings), folder)
 
     lsb = 2 * parameters.vref / fibsar_model.CODES
     model_codes = fibsar_model.convert(parameters, np.array(levels) * lsb)
@@ -393,51 +386,38 @@ def sine_record(folder, count, conversions, vdd, vref):
     return np.array(inputs), np.array(slopes), codes
 
 
-def stop(running):
-    for process in running:
-        process.kill()
-        process.wait()
+def side_by_side(jobs, width):
+    """Calls jobs, at most width at once and in the order given, and returns their results in order.
+
+    The first failure cancels the jobs not yet begun, and is raised once the running ones have ended."""
+    with ThreadPoolExecutor(width) as pool:
+        futures = [pool.submit(job) for job in jobs]
+        try:
+            return [future.result() for future in futures]
+        except BaseException:
+            for future in futures:
+                future.cancel()
+            raise
 
 
-def side_by_side(decks, folder, width, stopping):
-    """Runs (name, text) decks in folder, at most width at once, until all have ended or stopping is set."""
-    waiting, running = list(decks), {}
-    try:
-        while waiting or running:
-            while waiting and len(running) < width and not stopping.is_set():
-                name, text = waiting.pop(0)
-                running[name] = start(name, text, folder)
-            if stopping.is_set():
-                raise BenchError("stopped, because another run of this bench failed")
-            for name in [name for name, process in running.items() if process.poll() is not None]:
-                finish(name, running.pop(name), folder)
-            time.sleep(0.2)
-    finally:
-        stop(running.values())
+def width():
+    """Runs that a command bench keeps going at once: a quarter of its cores.
 
-
-def free_cores():
-    """Cores that this process may run on, less the one that the block runs take."""
-    return max(1, len(os.sched_getaffinity(0)) - 1)
+    signoff gives a command bench one core and runs other benches on the rest. More runs than
+    cores slow every run by far more than they gain, because the runs share the caches."""
+    return max(1, len(os.sched_getaffinity(0)) // 4)
 
 
 def model_bench(settings, folder):
     """The model's SNDR, the transistor sine and the model on the transistor sine's own input.
 
-    The segments of the transistor sine are the longest runs of the sign-off, so they run side by
-    side, as far as the cores allow, while the block runs go on."""
+    The block runs go first, and the segments of the transistor sine run beside them as far as the
+    width allows."""
     conversions, decks = sine_decks(settings)
-    stopping = threading.Event()
-    with ThreadPoolExecutor(1) as pool:
-        sine = pool.submit(side_by_side, [(f"sine{segment}", text) for segment, text in enumerate(decks)],
-                           folder, free_cores(), stopping)
-        try:
-            parameters, shown = block_parameters(settings, folder)
-            result = fibsar_model.sndr(parameters)
-        except BaseException:
-            stopping.set()
-            raise
-        sine.result()
+    segments = [lambda name=f"sine{segment}", text=text: simulate(name, text, folder)
+                for segment, text in enumerate(decks)]
+    (parameters, shown), *_ = side_by_side([lambda: block_parameters(settings, folder), *segments], width())
+    result = fibsar_model.sndr(parameters)
     try:
         inputs, slopes, codes = sine_record(folder, len(decks), conversions, settings["SIGNOFF_VDD"], parameters.vref)
         transistors = measure.sine(codes)

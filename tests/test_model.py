@@ -326,40 +326,44 @@ def test_short_or_missing_segment_fails(tmp_path):
         parameters.sine_record(tmp_path, 2, 3, 1.8, 1.2)
 
 
-def fake_decks(monkeypatch, tmp_path, failing=()):
-    """start() replaced by a shell that writes the deck's log, with the most runs seen at once."""
-    import subprocess
-    seen = {"running": [], "most": 0}
-
-    def start(name, text, folder):
-        seen["running"] = [process for process in seen["running"] if process.poll() is None]
-        code = 3 if name in failing else 0
-        process = subprocess.Popen(["sh", "-c", f"sleep 0.3; echo {text} > {name}.log; exit {code}"], cwd=folder)
-        seen["running"].append(process)
-        seen["most"] = max(seen["most"], len(seen["running"]))
-        return process
-
-    monkeypatch.setattr(parameters, "start", start)
-    return seen
-
-
-def test_decks_run_side_by_side_within_the_width(monkeypatch, tmp_path):
+def counted_jobs(count, failing=None):
+    """Jobs that sleep a little and return their index, with the most running at once and the ones called."""
     import threading
-    seen = fake_decks(monkeypatch, tmp_path)
-    decks = [(f"sine{index}", f"segment{index}") for index in range(5)]
-    parameters.side_by_side(decks, tmp_path, 2, threading.Event())
-    assert [(tmp_path / f"sine{index}.log").read_text().strip() for index in range(5)] == [f"segment{index}" for index in range(5)]
+    import time
+    lock, seen = threading.Lock(), {"running": 0, "most": 0, "called": []}
+
+    def job(index):
+        with lock:
+            seen["running"] += 1
+            seen["most"] = max(seen["most"], seen["running"])
+            seen["called"].append(index)
+        time.sleep(0.2)
+        with lock:
+            seen["running"] -= 1
+        if index == failing:
+            raise parameters.BenchError(f"run {index} failed")
+        return index
+
+    return [lambda index=index: job(index) for index in range(count)], seen
+
+
+def test_jobs_run_side_by_side_within_the_width():
+    jobs, seen = counted_jobs(5)
+    assert parameters.side_by_side(jobs, 2) == [0, 1, 2, 3, 4]
     assert seen["most"] == 2
+    jobs, seen = counted_jobs(3)
+    assert parameters.side_by_side(jobs, 1) == [0, 1, 2] and seen["most"] == 1
 
 
-def test_failed_or_stopped_deck_stops_the_rest(monkeypatch, tmp_path):
-    import threading
-    fake_decks(monkeypatch, tmp_path, failing=("sine1",))
-    decks = [(f"sine{index}", "x") for index in range(4)]
-    with pytest.raises(parameters.BenchError, match="sine1: ngspice exited with 3"):
-        parameters.side_by_side(decks, tmp_path, 2, threading.Event())
-    assert not (tmp_path / "sine3.log").exists()
-    stopping = threading.Event()
-    stopping.set()
-    with pytest.raises(parameters.BenchError, match="stopped"):
-        parameters.side_by_side(decks, tmp_path, 2, stopping)
+def test_failed_job_cancels_the_rest():
+    jobs, seen = counted_jobs(6, failing=0)
+    with pytest.raises(parameters.BenchError, match="run 0 failed"):
+        parameters.side_by_side(jobs, 2)
+    # the first two run together, and the last can't start before the failure is seen
+    assert seen["called"][:2] == [0, 1] and 5 not in seen["called"]
+
+
+def test_width_is_a_quarter_of_the_cores(monkeypatch):
+    for cores, expected in [(2, 1), (4, 1), (8, 2), (16, 4)]:
+        monkeypatch.setattr(parameters.os, "sched_getaffinity", lambda pid, cores=cores: set(range(cores)))
+        assert parameters.width() == expected

@@ -81,7 +81,7 @@ cout_n outn vss 5f
 .control
 set num_threads=1
 save topp topn
-tran 0.5n 660n
+tran 0.5n 660n 0 5n
 let residue = v(topp) - v(topn)
 let period = 62.5n
 let move_time = 3*period
