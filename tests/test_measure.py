@@ -570,3 +570,25 @@ def test_idle_command_prints_figures():
     done = subprocess.run([sys.executable, str(ROOT / "tools" / "measure.py"), "idle", "--file", str(CASES / "idle_exact.dat"),
                            "--vdd", "1.8", "--vref", "1.2"], capture_output=True, text=True)
     assert done.returncode == 0 and "first_code_ns = 876.5" in done.stdout.splitlines()
+
+
+def test_cpu_times_wall_time_from_the_command_file(tmp_path, capsys):
+    import os
+    import cpu_times
+
+    # a deck run of 120 s and a command that runs no deck for 300 s, started at 1000 s
+    level = tmp_path / "fibsar" / "spec" / "levels" / "tt"
+    flow = tmp_path / "fibsar" / "spec" / "flow" / "tt"
+    for folder, log, seconds in [(level, "run.log", 120), (flow, "command.log", 300)]:
+        folder.mkdir(parents=True)
+        (folder / log).write_text("Total analysis time (seconds) = 100\n" if log == "run.log" else "violations = 0\n")
+        (folder / f"{log}.cmd").write_text("cd . && tool\n")
+        os.utime(folder / f"{log}.cmd", (1000, 1000))
+        os.utime(folder / log, (1000 + seconds, 1000 + seconds))
+    assert cpu_times.walls(tmp_path) == {("fibsar", "levels", "tt"): 120.0, ("fibsar", "flow", "tt"): 300.0}
+    assert cpu_times.main(["cpu_times.py", str(tmp_path)]) == 0
+    lines = [line.split() for line in capsys.readouterr().out.splitlines()]
+    assert ["fibsar", "levels", "longest", "100.0", "s,", "longest", "wall", "time", "120.0", "s"] in lines
+    assert ["fibsar", "flow", "longest", "no", "deck,", "longest", "wall", "time", "300.0", "s"] in lines
+    (level / "run.log.cmd").unlink()
+    assert cpu_times.walls(tmp_path) == {("fibsar", "flow", "tt"): 300.0}

@@ -41,6 +41,24 @@ def times(folder):
     return found, missing
 
 
+def walls(folder):
+    """{(configuration, bench, point): seconds} from the start of each run's tool to the end of its log.
+
+    signoff writes LOG.cmd as it starts a deck's ngspice (run.log) or a command (command.log), so the
+    wall time of a run is the age of its log at its last write, counted from its .cmd file."""
+    folder = Path(folder)
+    found = {}
+    for name in ("run.log", "command.log"):
+        for log in sorted(folder.glob(f"**/spec/*/*/{name}")):
+            started = log.with_name(name + ".cmd")
+            if started.is_file():
+                configuration = log.parent.parent.parent.parent.relative_to(folder).as_posix()
+                key = (folder.resolve().name if configuration == "." else configuration, log.parent.parent.name,
+                       log.parent.name)
+                found[key] = log.stat().st_mtime - started.stat().st_mtime
+    return found
+
+
 def main(argv):
     if len(argv) != 2:
         print("usage: cpu_times.py FOLDER", file=sys.stderr)
@@ -51,11 +69,15 @@ def main(argv):
         return 1
     for (configuration, bench, point), seconds in sorted(found.items()):
         print(f"{configuration:12s} {bench:16s} {point:24s} {seconds:8.1f} s")
-    for configuration, bench in sorted({(configuration, bench) for configuration, bench, _ in found}):
-        longest = max(value for (owner, name, _), value in found.items() if (owner, name) == (configuration, bench))
-        total = sum(value for (owner, name, _), value in found.items() if (owner, name) == (configuration, bench))
-        print(f"{configuration:12s} {bench:16s} {'longest':24s} {longest:8.1f} s")
-        print(f"{configuration:12s} {bench:16s} {'all runs':24s} {total:8.1f} s")
+    elapsed = walls(argv[1])
+    for configuration, bench in sorted({(configuration, bench) for configuration, bench, _ in [*found, *elapsed]}):
+        analysis = [value for (owner, name, _), value in found.items() if (owner, name) == (configuration, bench)]
+        wall = [value for (owner, name, _), value in elapsed.items() if (owner, name) == (configuration, bench)]
+        longest = f"{max(analysis):8.1f} s" if analysis else " no deck"
+        print(f"{configuration:12s} {bench:16s} {'longest':24s} {longest}"
+              + (f", longest wall time {max(wall):.1f} s" if wall else ", no wall time"))
+        if analysis:
+            print(f"{configuration:12s} {bench:16s} {'all runs':24s} {sum(analysis):8.1f} s")
     for configuration in sorted({configuration for configuration, _, _ in found}):
         total = sum(value for (owner, _, _), value in found.items() if owner == configuration)
         print(f"{configuration:12s} {'all benches':41s} {total / 60:8.1f} min")
