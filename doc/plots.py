@@ -135,10 +135,11 @@ def source(row, netlist):
     signoff marks a run configured when every analog block that it lists has a layout, so a
     converter or block bench marked so runs every block extracted. A converter bench marked
     schematic ran before the comparator and cm_gen were drawn, with those two as schematics, which
-    the table calls mixed."""
+    the table calls mixed. A transistor figure that a model bench prints (the transistor sine) is
+    judged by its netlists like any other."""
     kind = row.get("about", "").split(":")[0].split()
     bench = row["figure"].split(".")[0]
-    if bench in MODEL_BENCHES or kind[:1] == ["model"]:
+    if kind[:1] == ["model"] or bench in MODEL_BENCHES and kind[:1] != ["transistors"]:
         return "model"
     if bench in LOGIC_BENCHES or kind[:1] == ["logic"]:
         return "logic"

@@ -105,6 +105,8 @@ def test_table_known_answer():
     ({"figure": "logic.failures", "about": "self-checking bench failures"}, "configured", "logic"),
     ({"figure": "flow.slack_slow_ns", "about": "worst slack"}, "configured", "logic"),
     ({"figure": "model.sndr_db", "about": "SNDR"}, "configured", "model"),
+    ({"figure": "model.sine_sndr_db", "about": "transistors: SNDR of a sine"}, "configured", "extracted layout"),
+    ({"figure": "model.sine_difference_db", "about": "model against transistors: SNDR"}, "configured", "model"),
 ])
 def test_source_of_a_figure(row, netlist, expected):
     assert plots.source(row, netlist) == expected

@@ -20,7 +20,7 @@ fibsar is an 8-bit, 1 MS/s differential SAR ADC in SKY130 for the baseband of a 
 
 ## Results
 
-Figures from `bash .ci/run` on a clean clone of commit 88edcf9, which ran `signoff run` on every configuration in signoff/ in 22.3 minutes of wall time on 8 cores. fib_dac, the sampler, the comparator and cm_gen ended SIGNOFF PASS, with no DRC error in KLayout or Magic and an LVS match in netgen. signoff/fibsar.toml ended SIGNOFF OPEN, because the rows that it misses (the project's logic_power and supply_current_goal) stand in signoff/pending, while every row of the specification is met. Extracted layout in the From column means a converter bench with all four analog blocks as their extracted netlists, the logic running as its RTL in Icarus. Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C).
+Figures from `bash .ci/run` on a clean clone of commit 97da867 with an empty HOME, which ran `signoff run` on every configuration in signoff/ in 14.4 minutes of wall time on 8 cores, and with the same figures in 42.8 minutes on two cores (CPU times, doc/cpu_times.md). fib_dac, the sampler, the comparator and cm_gen ended SIGNOFF PASS, with no DRC error in KLayout or Magic and an LVS match in netgen. signoff/fibsar.toml ended SIGNOFF OPEN, because the rows that it misses (the project's logic_power and supply_current_goal) stand in signoff/pending, while every row of the specification is met. Extracted layout in the From column means a converter bench with all four analog blocks as their extracted netlists, the logic running as its RTL in Icarus. Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C).
 
 | Row | Limit | Worst | Where | From |
 |---|---|---|---|---|
@@ -29,10 +29,10 @@ Figures from `bash .ci/run` on a clean clone of commit 88edcf9, which ran `signo
 | Code error over 8 DC levels, 5 mismatch samples (dc_levels_mismatch) | 2 LSB | 0 LSB | tt | extracted layout |
 | Code error of the first conversion after release (wake_code) | 2 LSB | 0 LSB | every corner | extracted layout |
 | Release to first correct code (wake_time, stretch 1100 ns) | 1200 ns | 1076.4 ns | every corner | extracted layout |
-| Extracted ladder weight error, comparator load (ladder_weights) | 0.4 LSB | 0.04919 LSB | ss_cold | extracted layout |
-| Model SNDR near Nyquist (sndr, stretch 47 dB) | 44 dB | 49.37 dB | ff_hot | model |
+| Extracted ladder weight error, comparator load (ladder_weights) | 0.4 LSB | 0.0495 LSB | ss_cold | extracted layout |
+| Model SNDR near Nyquist (sndr, stretch 47 dB) | 44 dB | 49.35 dB | ff_hot | model |
 | Model against transistors on the 8 levels (model_agreement) | 0.5 LSB | 0 LSB | every corner | model and mixed |
-| Supply plus reference current at 1 MS/s (supply_current) | 100 uA | 19.84 uA | tt | extracted layout |
+| Supply plus reference current at 1 MS/s (supply_current) | 100 uA | 19.85 uA | tt | extracted layout |
 | Power-down current of the analog blocks (sleep_current) | 1 uA | 0.009658 uA | ff_hot | extracted layout |
 | Logic bench failures (logic_bench) | 0 | 0 |  | RTL in Icarus |
 | Unknown outputs after reset (logic_reset) | 0 | 0 |  | RTL in Icarus |
@@ -43,18 +43,18 @@ Figures from `bash .ci/run` on a clean clone of commit 88edcf9, which ran `signo
 | Comparator offset, worst of 5 mismatch samples (comp_offset) | 1.56 mV | 1.478 mV | tt | extracted layout |
 | Comparator input noise, estimated from .noise (comp_noise) | 0.6 mV | 0.1877 mV | ff_hot | extracted layout |
 | .noise over integration-window noise estimate (comp_noise_ratio) | 0.5 to 2 | 0.817 to 0.842 | every corner | extracted layout |
-| Weight error, one-unit load (dac_weight_error) | 0.15 LSB | 0.03331 LSB | ff_hot | extracted layout |
-| Worst signed sum of weight errors (dac_weight_sum) | 0.5 LSB | 0.1402 LSB | ff_hot | extracted layout |
-| Summing-node hold droop over 750 ns (dac_droop) | 0.2 LSB | 0.0002594 LSB | ff_hot | extracted layout |
-| vcm within 20 mV after release (cm_settle) | 293 ns | 94.95 ns | ss_cold | extracted layout |
-| Sampler tracking error near Nyquist (sampler_tracking) | 0.1 LSB | 0.0609 LSB | ss_cold | extracted layout |
-| SNDR of a full-scale sine near Nyquist, transistors (sine_sndr) | 44 dB | 48.92 dB | ss_cold | extracted layout |
-| Model against transistor sine SNDR (model_sine_agreement) | 1.5 dB | 0.2558 dB | ss_cold | model and extracted layout |
-| Current goal, analog blocks at 1 MS/s, project row (supply_current_goal) | 16 uA | 19.84 uA, missed and pending | tt | extracted layout |
-| vcm at the sampling instants, back to back, project row (vcm_error_levels) | 10 mV | 7.974 mV | ff_hot | extracted layout |
-| vcm at the sampling instants after release, project row (vcm_error_wake) | 10 mV | 7.595 mV | ff_hot | extracted layout |
+| Weight error, one-unit load (dac_weight_error) | 0.15 LSB | 0.03323 LSB | ff_hot | extracted layout |
+| Worst signed sum of weight errors (dac_weight_sum) | 0.5 LSB | 0.1429 LSB | ff_hot | extracted layout |
+| Summing-node hold droop over 750 ns (dac_droop) | 0.2 LSB | 0.0002385 LSB | ff_hot | extracted layout |
+| vcm within 20 mV after release (cm_settle) | 293 ns | 94.77 ns | ss_cold | extracted layout |
+| Sampler tracking error near Nyquist (sampler_tracking) | 0.1 LSB | 0.06072 LSB | ss_cold | extracted layout |
+| SNDR of a full-scale sine near Nyquist, transistors, four segments of 16 conversions (sine_sndr) | 44 dB | 48.81 dB | ss_cold | extracted layout |
+| Model against transistor sine SNDR (model_sine_agreement) | 1.5 dB | 0.3572 dB | ss_cold | model and extracted layout |
+| Current goal, analog blocks at 1 MS/s, project row (supply_current_goal) | 16 uA | 19.85 uA, missed and pending | tt | extracted layout |
+| vcm at the sampling instants, back to back, project row (vcm_error_levels) | 10 mV | 7.85 mV | ff_hot | extracted layout |
+| vcm at the sampling instants after release, project row (vcm_error_wake) | 10 mV | 7.607 mV | ff_hot | extracted layout |
 | Comparator offset of its own layout (comparator:layout_offset) | 0.2 mV | 0.0515 mV | ss_cold | extracted layout |
-| cm_gen settling alone (cm_gen:cm_settle) | 293 ns | 94.95 ns | ss_cold | extracted layout |
+| cm_gen settling alone (cm_gen:cm_settle) | 293 ns | 94.77 ns | ss_cold | extracted layout |
 | Logic power at 1 MS/s, gate-level activity, project row (logic_power) | 30 uW | 46.36 uW, missed and pending | tt Liberty | routed netlist |
 | Logic power in power-down, project row (logic_sleep_power) | 1 uW | 0.4158 uW | tt Liberty | routed netlist |
 | Logic power in idle sleep, reported (logic_idle_power) | none | 6.951 uW | tt Liberty | routed netlist |
@@ -63,9 +63,9 @@ Figures from `bash .ci/run` on a clean clone of commit 88edcf9, which ran `signo
 | Code error with vref through 1 kOhm, project row (reference_code) | 2 LSB | 1 LSB | every corner | extracted layout |
 | vref charge per conversion, reported (reference_charge) | none | 3.86 to 4.56 pC | every corner | extracted layout |
 | Code error after the longest idle, project row (idle_code) | 2 LSB | 0 LSB | every corner | extracted layout |
-| Start to first correct code in idle sleep, project row (idle_first_code) | 1200 ns | 878.2 ns | every corner | extracted layout |
+| Start to first correct code in idle sleep, project row (idle_first_code) | 1200 ns | 877.9 ns | every corner | extracted layout |
 
-The eight codes at every corner are 8, 42, 76, 110, 145, 179, 213 and 247, equal to round(Vdiff / LSB) + 128 for the levels -120, -86, -52, -18, 17, 51, 85 and 119 LSB. The comparator noise is an estimate from .noise at the mid-integration point of a decision, because ngspice has no periodic noise analysis and its devices are silent in transient. The four planted faults (doc/faults.md) are caught in the same run. The comparator offset sigma is 0.636 mV over 30 mismatch samples of the extracted comparator (doc/mismatch.md), within the plan's budget of 0.8 mV, and every one of those samples holds the 1.56 mV line of comp_offset. At 1 MS/s and tt the whole IP draws 45.6 uA (79.5 uW), analog and logic together, which gives a Walden figure of merit of 349 fJ per conversion step (datasheet, section Power). The datasheet is doc/datasheet.md.
+The eight codes at every corner are 8, 42, 76, 110, 145, 179, 213 and 247, equal to round(Vdiff / LSB) + 128 for the levels -120, -86, -52, -18, 17, 51, 85 and 119 LSB. The comparator noise is an estimate from .noise at the mid-integration point of a decision, because ngspice has no periodic noise analysis and its devices are silent in transient. The four planted faults (doc/faults.md) are caught in the same run. The comparator offset sigma is 0.636 mV over 30 mismatch samples of the extracted comparator (doc/mismatch.md), within the plan's budget of 0.8 mV, and every one of those samples holds the 1.56 mV line of comp_offset. At 1 MS/s and tt the whole IP draws 45.6 uA (79.6 uW), analog and logic together, which gives a Walden figure of merit of 353 fJ per conversion step (datasheet, section Power). The datasheet is doc/datasheet.md.
 
 ## Blocks
 
@@ -94,7 +94,7 @@ On a fresh machine, from the repository's root:
 | Command | What it does |
 |---|---|
 | `make setup` | creates build/venv and installs requirements.txt into it, again whenever requirements.txt changes |
-| `make levels` | builds the logic and the layout and runs the whole converter at the typical corner, printing its eight codes |
+| `make levels` | builds the logic and the layout and runs the whole converter at the typical corner, printing its eight codes; it passes when every row that it prints is met or stands in signoff/pending, and names the pending ones |
 | `make test` | runs `make setup` if needed, builds the logic and runs the project's tests, as CI does |
 | `make layout` | draws fib_dac, the sampler, the comparator and cm_gen into build/gds, each by its own script |
 | `make floorplan` | draws the blocks and writes doc/floorplan.md, whose wire loads circuits/fibsar_core.sp carries |

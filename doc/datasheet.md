@@ -149,12 +149,12 @@ All figures at 1 MS/s, back to back, at tt. The analog current is the levels ben
 
 | Part | Current | Power | Run and source |
 |---|---|---|---|
-| Analog blocks, from vdd | 15.62 µA | 28.12 µW | levels bench, extracted layout |
-| Analog blocks, from vref | 4.22 µA | 5.06 µW | levels bench, extracted layout |
+| Analog blocks, from vdd | 15.63 µA | 28.13 µW | levels bench, extracted layout |
+| Analog blocks, from vref | 4.22 µA | 5.07 µW | levels bench, extracted layout |
 | Logic, from vdd | 25.76 µA | 46.36 µW | flow bench, routed netlist, tt Liberty |
-| Whole IP | 45.60 µA | 79.54 µW | sum of the above |
+| Whole IP | 45.61 µA | 79.55 µW | sum of the above |
 
-The Walden figure of merit, P / (2^ENOB · fs), is 349 fJ per conversion step, with the whole IP's 79.54 µW at tt and the ENOB of the transistor sine at its worst corner, 7.83 bits from 48.92 dB at ss_cold (ENOB = (SNDR − 1.76 dB) / 6.02 dB, sine bench, extracted layout).
+The Walden figure of merit, P / (2^ENOB · fs), is 353 fJ per conversion step, with the whole IP's 79.55 µW at tt and the ENOB of the transistor sine at its worst corner, 7.82 bits from 48.81 dB at ss_cold (ENOB = (SNDR − 1.76 dB) / 6.02 dB, the transistor sine of the model bench, extracted layout, `bash .ci/run` of commit 97da867).
 
 | Mode | Analog blocks | Logic | Run and source |
 |---|---|---|---|
@@ -165,7 +165,7 @@ The logic power at 1 MS/s misses the project's 30 µW row: 46.36 µW is the best
 
 ## Electrical characteristics
 
-Every row of the specification and of the project is listed, from signoff/fibsar.toml with its locked limits and from the configurations of the four drawn blocks (signoff/fib_dac.toml, signoff/sampler.toml, signoff/comparator.toml and signoff/cm_gen.toml). The From column says where each figure comes from: the behavioural model, a schematic, an extracted layout or the logic flow. A converter bench marked extracted layout runs all four analog blocks as their extracted netlists, with the logic as its RTL in Icarus. Worst is the value with the least margin over every corner and sample that ran. The table is printed by `python3 doc/plots.py table` from the run folders of `bash .ci/run` on a clean clone of commit 88edcf9, which ran `signoff run` on every configuration. The four block configurations ended SIGNOFF PASS. signoff/fibsar.toml ended SIGNOFF OPEN, because the rows that it misses stand in signoff/pending (logic_power and supply_current_goal, both the project's own).
+Every row of the specification and of the project is listed, from signoff/fibsar.toml with its locked limits and from the configurations of the four drawn blocks (signoff/fib_dac.toml, signoff/sampler.toml, signoff/comparator.toml and signoff/cm_gen.toml). The From column says where each figure comes from: the behavioural model, a schematic, an extracted layout or the logic flow. A converter bench marked extracted layout runs all four analog blocks as their extracted netlists, with the logic as its RTL in Icarus. Worst is the value with the least margin over every corner and sample that ran. The table is printed by `python3 doc/plots.py table` from the run folders of `bash .ci/run` on a clean clone of commit 97da867 on 8 cores, which ran `signoff run` on every configuration. The four block configurations ended SIGNOFF PASS. signoff/fibsar.toml ended SIGNOFF OPEN, because the rows that it misses stand in signoff/pending (logic_power and supply_current_goal, both the project's own).
 
 | Row | What | Limit | Worst | Corner | From | Run |
 |---|---|---|---|---|---|---|
@@ -175,11 +175,11 @@ Every row of the specification and of the project is listed, from signoff/fibsar
 | fibsar:wake_code | code error of the conversion started 200 ns after power-down release | at most 2 LSB | 0 LSB | tt | extracted layout | build/signoff/fibsar |
 | fibsar:wake_time | power-down release to the first code within 2 LSB, conversion started at 200 ns | at most 1200 ns | 1076 ns | tt | extracted layout | build/signoff/fibsar |
 | fibsar:wake_time_stretch | power-down release to the first code within 2 LSB, stretch | at most 1100 ns, stretch | 1076 ns | tt | extracted layout | build/signoff/fibsar |
-| fibsar:ladder_weights | worst weight error against its Fibonacci value | at most 0.4 LSB | 0.04919 LSB | ss_cold | extracted layout | build/signoff/fibsar |
+| fibsar:ladder_weights | worst weight error against its Fibonacci value | at most 0.4 LSB | 0.0495 LSB | ss_cold | extracted layout | build/signoff/fibsar |
 | fibsar:sndr | SNDR near Nyquist with extracted weights | at least 44 dB | 49.35 dB | ff_hot | model | build/signoff/fibsar |
 | fibsar:sndr_stretch | SNDR near Nyquist with extracted weights, stretch | at least 47 dB, stretch | 49.35 dB | ff_hot | model | build/signoff/fibsar |
 | fibsar:model_agreement | rms code difference on the 8 DC levels | at most 0.5 LSB | 0 LSB | tt | model | build/signoff/fibsar |
-| fibsar:supply_current | average current from supply and reference at 1 MS/s | at most 100 uA | 19.84 uA | tt | extracted layout | build/signoff/fibsar |
+| fibsar:supply_current | average current from supply and reference at 1 MS/s | at most 100 uA | 19.85 uA | tt | extracted layout | build/signoff/fibsar |
 | fibsar:sleep_current | power-down current of the analog blocks and switches | at most 1 uA | 0.009658 uA | ff_hot | extracted layout | build/signoff/fibsar |
 | fibsar:logic_bench | self-checking bench failures against the model | at most 0 | 0 | tt | logic | build/signoff/fibsar |
 | fibsar:logic_reset | outputs unknown after reset in Icarus | at most 0 | 0 | tt | logic | build/signoff/fibsar |
@@ -187,20 +187,20 @@ Every row of the specification and of the project is listed, from signoff/fibsar
 | fibsar:flow_slack_slow | worst setup or hold slack at the slow corner, 5% derate | at least 0 ns | 0.1672 ns | tt | logic | build/signoff/fibsar |
 | fibsar:flow_slack_fast | worst setup or hold slack at the fast corner, 5% derate | at least 0 ns | 0.1107 ns | tt | logic | build/signoff/fibsar |
 | fibsar:logic_leakage | leakage from the cell library, reported | reported, stretch | 2.412 uA | tt | logic | build/signoff/fibsar |
-| fibsar:sine_sndr | SNDR of a full-scale sine near Nyquist, whole converter | at least 44 dB | 48.92 dB | ss_cold | extracted layout | build/signoff/fibsar |
-| fibsar:model_sine_agreement | SNDR difference on the transistor sine's own input, 64 conversions near Nyquist | at most 1.5 dB | 0.2558 dB | ss_cold | model | build/signoff/fibsar |
-| fibsar:vcm_error_levels | worst distance of vcm from the divider's midpoint at the sampling instants of 8 back-to-back conversions | at most 10 mV | 7.974 mV | ff_hot | extracted layout | build/signoff/fibsar |
-| fibsar:vcm_error_wake | worst distance of vcm from the divider's midpoint at the sampling instants after power-down release | at most 10 mV | 7.595 mV | ff_hot | extracted layout | build/signoff/fibsar |
-| fibsar:supply_current_goal | average current from supply and reference at 1 MS/s, the analog current goal (records in doc/supply_current_runs) | at most 16 uA | 19.84 uA, missed | tt | extracted layout | build/signoff/fibsar |
+| fibsar:sine_sndr | SNDR of a full-scale sine near Nyquist, whole converter, 64 conversions in four segments from release | at least 44 dB | 48.81 dB | ss_cold | extracted layout | build/signoff/fibsar |
+| fibsar:model_sine_agreement | SNDR difference on the transistor sine's own input, 64 conversions near Nyquist | at most 1.5 dB | 0.3572 dB | ss_cold | model | build/signoff/fibsar |
+| fibsar:vcm_error_levels | worst distance of vcm from the divider's midpoint at the sampling instants of 8 back-to-back conversions | at most 10 mV | 7.85 mV | ff_hot | extracted layout | build/signoff/fibsar |
+| fibsar:vcm_error_wake | worst distance of vcm from the divider's midpoint at the sampling instants after power-down release | at most 10 mV | 7.607 mV | ff_hot | extracted layout | build/signoff/fibsar |
+| fibsar:supply_current_goal | average current from supply and reference at 1 MS/s, the analog current goal (records in doc/supply_current_runs) | at most 16 uA | 19.85 uA, missed | tt | extracted layout | build/signoff/fibsar |
 | fibsar:comp_decision | comparator decision time for a 0.1 LSB input | at most 10 ns | 8.106 ns | ss_cold | extracted layout | build/signoff/fibsar |
 | fibsar:comp_offset | comparator offset magnitude, worst of 5 fixed-seed mismatch samples (0.4 LSB at the summing node) | at most 1.56 mV | 1.478 mV | tt sample 1 | extracted layout | build/signoff/fibsar |
 | fibsar:comp_noise | comparator input-referred noise, estimated from .noise | at most 0.6 mV | 0.1877 mV | ff_hot | extracted layout | build/signoff/fibsar |
 | fibsar:comp_noise_ratio | .noise estimate over the integration-window estimate | 0.5 to 2 | 0.8173 | ss_cold | extracted layout | build/signoff/fibsar |
-| fibsar:dac_weight_error | worst weight error against the input gain | at most 0.15 LSB | 0.03331 LSB | ff_hot | extracted layout | build/signoff/fibsar |
-| fibsar:dac_weight_sum | worst signed sum of weight errors over all codes | at most 0.5 LSB | 0.1402 LSB | ff_hot | extracted layout | build/signoff/fibsar |
-| fibsar:dac_droop | summing-node hold droop over 750 ns, P against N | at most 0.2 LSB | 0.0002594 LSB | ff_hot | extracted layout | build/signoff/fibsar |
-| fibsar:cm_settle | vcm within 20 mV of its final level after power-down release | at most 293 ns | 94.95 ns | ss_cold | extracted layout | build/signoff/fibsar |
-| fibsar:sampler_tracking | tracking error at the sampling instant, full-scale input near Nyquist | at most 0.1 LSB | 0.0609 LSB | ss_cold | extracted layout | build/signoff/fibsar |
+| fibsar:dac_weight_error | worst weight error against the input gain | at most 0.15 LSB | 0.03323 LSB | ff_hot | extracted layout | build/signoff/fibsar |
+| fibsar:dac_weight_sum | worst signed sum of weight errors over all codes | at most 0.5 LSB | 0.1429 LSB | ff_hot | extracted layout | build/signoff/fibsar |
+| fibsar:dac_droop | summing-node hold droop over 750 ns, P against N | at most 0.2 LSB | 0.0002385 LSB | ff_hot | extracted layout | build/signoff/fibsar |
+| fibsar:cm_settle | vcm within 20 mV of its final level after power-down release | at most 293 ns | 94.77 ns | ss_cold | extracted layout | build/signoff/fibsar |
+| fibsar:sampler_tracking | tracking error at the sampling instant, full-scale input near Nyquist | at most 0.1 LSB | 0.06072 LSB | ss_cold | extracted layout | build/signoff/fibsar |
 | fibsar:logic_power | power of the routed netlist at 1 MS/s back to back, from its gate-level switching record | at most 30 uW | 46.36 uW, missed | tt | logic | build/signoff/fibsar |
 | fibsar:logic_sleep_power | power of the routed netlist in power-down with the clock running, from its gate-level switching record | at most 1 uW | 0.4158 uW | tt | logic | build/signoff/fibsar |
 | fibsar:logic_idle_power | power of the routed netlist in idle sleep with the clock running, reported | reported, stretch | 6.951 uW | tt | logic | build/signoff/fibsar |
@@ -210,12 +210,12 @@ Every row of the specification and of the project is listed, from signoff/fibsar
 | fibsar:reference_source | source resistance of vref, read back from the drop across it | at least 990 ohm | 1000 ohm | tt | extracted layout | build/signoff/fibsar |
 | fibsar:reference_charge | charge that vref delivers per conversion through 1 kohm, reported | reported, stretch | 4.56 pC | ss_cold | extracted layout | build/signoff/fibsar |
 | fibsar:idle_code | code error of the first conversion after the longest idle, from the held state | at most 2 LSB | 0 LSB | tt | extracted layout | build/signoff/fibsar |
-| fibsar:idle_first_code | start edge to the first code within 2 LSB after the longest idle, from the held state | at most 1200 ns | 878.2 ns | ss_cold | extracted layout | build/signoff/fibsar |
-| fib_dac:ladder_weights | worst weight error against the input gain | at most 0.4 LSB | 0.036 LSB | ff_hot | extracted layout | build/signoff/fib_dac |
-| sampler:tracking_error | worst tracking error at the sampling instant, full-scale input near Nyquist | at most 0.1 LSB | 0.05429 LSB | ss_cold | extracted layout | build/signoff/sampler |
+| fibsar:idle_first_code | start edge to the first code within 2 LSB after the longest idle, from the held state | at most 1200 ns | 877.9 ns | tt | extracted layout | build/signoff/fibsar |
+| fib_dac:ladder_weights | worst weight error against the input gain | at most 0.4 LSB | 0.0327 LSB | ff_hot | extracted layout | build/signoff/fib_dac |
+| sampler:tracking_error | worst tracking error at the sampling instant, full-scale input near Nyquist | at most 0.1 LSB | 0.05443 LSB | ss_cold | extracted layout | build/signoff/sampler |
 | comparator:layout_offset | offset magnitude from the imbalance of its own layout | at most 0.2 mV | 0.0515 mV | ss_cold | extracted layout | build/signoff/comparator |
 | comparator:decision | decision time for a 0.1 LSB input, with 1 ns of margin under the 10 ns of comp_decision | at most 9 ns | 8.106 ns | ss_cold | extracted layout | build/signoff/comparator |
-| cm_gen:cm_settle | vcm within 20 mV of its settled level after power-down release | at most 293 ns | 94.95 ns | ss_cold | extracted layout | build/signoff/cm_gen |
+| cm_gen:cm_settle | vcm within 20 mV of its settled level after power-down release | at most 293 ns | 94.77 ns | ss_cold | extracted layout | build/signoff/cm_gen |
 
 The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C). A row with one corner in the Corner column and no mismatch samples ran at that corner alone in its run folder.
 
