@@ -214,7 +214,7 @@ The landed converter with idle sleep, the clock-gated logic and all four blocks 
      - Test or run
    * - E1. CI on a clean clone of this machine failed after 49 minutes, because the transistor sine at tt hit its 30-minute time-out and sampler_track its 5-minute one, with bench CPU times 1.7 to 5.8 times those recorded on an idle machine. A green run on two cores took 95 minutes, with the sine at ff_hot one second inside its time-out
      - serious
-     - Every bench's time-out is at least four times its longest run in CI on a loaded 8-core machine. The model bench runs the block runs once a corner and gives the model's SNDR, the transistor sine and the model on the sine's input, so the sine bench is gone. The sine runs as four segments of 16 conversions side by side, each from its own release, and its SNDR comes from the whole 64-point record. The agreement bench leaves out the sampler run, whose lag terms are zero on held levels. The converter decks let the time step grow to 5 ns between clock edges. The moves of every figure are in CPU times.
+     - Every bench's time-out is at least four times its longest run in CI on a loaded 8-core machine. The model bench runs the block runs once a corner and gives the model's SNDR, the transistor sine and the model on the sine's input, so the sine bench is gone. The sine runs as four segments of 16 conversions side by side, each from its own release, and its SNDR comes from the whole 64-point record. The agreement bench leaves out the sampler run, whose lag terms are zero on held levels. The converter decks let the time step grow to 5 ns between clock edges, and the block decks run at reltol 1e-4 with longer steps. On two cores, side by side with the former benches, the benches of fibsar took 70.4 CPU-minutes against 131.6 (53.5 %), so the half aimed at was not reached; what was tried, what each cut saved and the moves of every figure are in CPU times.
      - .ci/run on a clean clone of 97da867 with an empty HOME, green in 14.4 minutes on 8 cores and in 42.8 minutes on 2 cores with the same figures, each time-out at least five times the bench's longest wall time on 8 cores (CPU times)
    * - E2. In idle sleep the logic's live clock keeps running, and at 10 kS/s it draws 3.9 uA against the analog blocks' 0.39 uA
      - serious

@@ -10,11 +10,11 @@ The analysis time of a run grows with what else runs on the machine, because the
 |---|---|---|---|---|---|---|
 | `bash .ci/run`, clean clone, empty HOME | 97da867 | 8 | nothing else ran; load 0.7 to 2.8 at the stage starts, about 11 during the spec check | 14.4 min (10:27:54 to 10:42:18 UTC) | 711 s | 99.2 min |
 | `bash .ci/run`, clean clone, empty HOME, `taskset -c 0,1` | 97da867 | 2 | the run of 91e308a below on two other cores; load 1.8 to 4.7 at the stage starts | 42.8 min (10:42:26 to 11:25:16 UTC) | 2319 s | 74.8 min |
-| `signoff run signoff/fibsar.toml` alone, `taskset -c 2,3` | 91e308a | 2 | beside the two-core CI run above | BEFORE_WALL | BEFORE_SPEC | BEFORE_CPU (fibsar only) |
+| `signoff run signoff/fibsar.toml` alone, `taskset -c 2,3` | 91e308a | 2 | beside the two-core CI run above | 61.3 min (10:43:37 to 11:44:55 UTC) | 3646 s | 131.6 min (fibsar only) |
 | `bash .ci/run`, clean clone, empty HOME | 54d3875 | 8 | nothing else ran | 12.6 min | 622 s | 86.7 min |
 | `signoff run signoff/fibsar.toml` alone | 91e308a | 8 | beside another job's bench runs, load 9 to 18 | 19.9 min | 1180 s | 122.7 min (fibsar only) |
 
-Commit 54d3875 has the same benches and figures as 97da867, whose only further change prints the wall times. The two 8-core CI runs differ by 15 % in bench CPU with nothing else running, which is the spread of this shared machine's speed from hour to hour. The design review (finding E1) gives the runs of 91e308a that failed CI: 49 minutes on a loaded 8-core machine with the transistor sine at tt over its 30-minute time-out, 41 minutes and 229 CPU-minutes on the same machine with nothing else running, and 95 minutes and 181 CPU-minutes on two of its cores.
+Commit 54d3875 has the same benches as 97da867, whose further changes print the wall times and raise the flow's time-out. The two 8-core CI runs gave equal figures, and their bench CPU differs by 14 % with nothing else running, so the speed of this shared machine varies by that much between runs. The design review (finding E1) gives the runs of 91e308a that failed CI: 49 minutes on a loaded 8-core machine with the transistor sine at tt over its 30-minute time-out, 41 minutes and 229 CPU-minutes on the same machine with nothing else running, and 95 minutes and 181 CPU-minutes on two of its cores.
 
 ## Time-outs
 
@@ -78,7 +78,26 @@ These were tried and not kept:
 | 50 ps steps in comp_noise | 4 times faster, but gm_mean moved by up to 0.9 %, and at 20 ps its drain-hold check stopped the deck at ff_hot (signoff/pending, comp_noise_hold_check) |
 | All four sine segments at once beside the block runs | on 8 cores about 20 runs at once, and the model bench's longest run rose to 2572 s |
 
-CUT_SUMMARY
+The two-core runs of 91e308a and 97da867 ran side by side, so their bench CPU compares directly. The benches of fibsar took 70.4 CPU-minutes against 131.6, which is 53.5 %, so the half aimed at was not reached with every row, corner, mismatch sample and transistor sine kept. With the block configurations (5.0 CPU-minutes before, from `signoff sim` of their benches at the three corners, run apart, and 3.7 after) and the faults, the CI run as a whole took 74.8 CPU-minutes against about 137, or 55 %. The transistor sine, whose 64 conversions a corner the rows need, takes 1922 of the 4224 CPU-seconds that remain in fibsar.
+
+| Bench of fibsar | 91e308a, 2 cores | 97da867, 2 cores |
+|---|---|---|
+| sine, model and agreement (model and agreement after) | 5564.9 s | 2556.6 s |
+| levels | 789.7 s | 569.7 s |
+| common_mode | 491.3 s | 423.5 s |
+| reference | 292.5 s | 219.9 s |
+| sampler_track | 293.7 s | 220.7 s |
+| dac_weights | 100.0 s | 41.9 s |
+| ladder_extracted | 93.9 s | 50.7 s |
+| wake | 90.9 s | 51.0 s |
+| cm_settle | 61.9 s | 7.6 s |
+| idle | 55.7 s | 44.9 s |
+| comp_offset | 24.1 s | 22.2 s |
+| dac_droop | 15.8 s | 2.9 s |
+| sleep | 10.7 s | 6.9 s |
+| comp_noise | 6.6 s | 5.7 s |
+| comp_delay | 4.4 s | 2.2 s |
+| all | 131.6 min | 70.4 min |
 
 ## Figures moved by the cuts
 
