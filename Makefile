@@ -34,7 +34,7 @@ $(VENV)/installed: requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-test: setup rtl
+test: setup rtl layout
 	$(PYTHON) -m pytest -q tests
 
 # passes when every row is met or stands in signoff/pending, and names the pending ones
@@ -53,10 +53,12 @@ layout: setup
 	$(PYTHON) layout/sampler.py build/gds
 	$(PYTHON) layout/cm_gen.py build/gds
 	$(PYTHON) layout/comparator.py build/gds
+	$(PYTHON) layout/fibsar_core.py build/gds
 
 .PHONY: floorplan
 
 floorplan: layout
+	signoff extract $(CONFIG) fib_dac sampler comparator cm_gen fibsar_core
 	$(PYTHON) doc/floorplan.py
 
 .PHONY: crossings mismatch

@@ -1,6 +1,7 @@
 * comparator decision time for a 0.1 LSB input
 
 .param vdd=1.8 vref=1.2
+.param output_load=5f clock_load=1f
 .include ../circuits/comparator.sp
 
 * supply
@@ -33,11 +34,11 @@ xsum_fn inn_fall 0 sky130_fd_pr__cap_mim_m3_1 w=8 l=18.5
 xrise vdd 0 inp_rise inn_rise clkc_rise outp_rise outn_rise comparator
 xfall vdd 0 inp_fall inn_fall clkc_fall outp_fall outn_fall comparator
 
-* output wire, estimated at 5 fF
-cwire_rp outp_rise 0 5f
-cwire_rn outn_rise 0 5f
-cwire_fp outp_fall 0 5f
-cwire_fn outn_fall 0 5f
+* output and clock wire, a short stub by default; the converter's row sets the drawn core's loads
+cwire_rp outp_rise 0 {output_load}
+cwire_fp outp_fall 0 {output_load}
+cwire_clock_rise clkc_rise 0 {clock_load}
+cwire_clock_fall clkc_fall 0 {clock_load}
 
 .ic v(outp_rise)=0 v(outn_rise)={vdd} v(outp_fall)={vdd} v(outn_fall)=0
 

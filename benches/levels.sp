@@ -30,11 +30,11 @@ vinput_n vinn_source 0 pwl(
 
 .control
 set num_threads=1
-save v(pd) v(rst) v(valid) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0) v(vinp_source) v(vinn_source) i(vsupply) i(vreference) v(xcore.topp) v(xcore.topn) v(xcore.vcm) v(xcore.xcm.main_top) v(xcore.xcm.main_bottom)
+save v(pd) v(rst) v(valid) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0) v(vinp_source) v(vinn_source) i(vsupply) i(vreference) v(xcore.topp) v(xcore.topn) v(xcore.vcm) v(xcore.xcm_main_top) v(xcore.xcm_main_bottom)
 tran 1n 8260n 0 5n
 set wr_singlescale
 set wr_vecnames
-wrdata levels.dat v(pd) v(rst) v(valid) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0) v(vinp_source) v(vinn_source) i(vsupply) i(vreference) v(xcore.vcm) v(xcore.xcm.main_top) v(xcore.xcm.main_bottom)
+wrdata levels.dat v(pd) v(rst) v(valid) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0) v(vinp_source) v(vinn_source) i(vsupply) i(vreference) v(xcore.vcm) v(xcore.xcm_main_top) v(xcore.xcm_main_bottom)
 meas tran top_spread pp v(xcore.topp) from=400n to=8200n
 rusage time
 .endc

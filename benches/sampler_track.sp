@@ -77,23 +77,24 @@ xcomparator vdd vss topn topp clkc cmp cmpb comparator
 ccompare cmp vss 5f
 ccompare_b cmpb vss 5f
 
-* wiring as in fibsar_core
-cwire_p7 bpp7 vss 3f
-cwire_p6 bpp6 vss 3f
-cwire_p5 bpp5 vss 3f
-cwire_p4 bpp4 vss 3f
-cwire_p3 bpp3 vss 3f
-cwire_p2 bpp2 vss 3f
-cwire_p1 bpp1 vss 3f
-cwire_p0 bpp0 vss 3f
-cwire_n7 bpn7 vss 3f
-cwire_n6 bpn6 vss 3f
-cwire_n5 bpn5 vss 3f
-cwire_n4 bpn4 vss 3f
-cwire_n3 bpn3 vss 3f
-cwire_n2 bpn2 vss 3f
-cwire_n1 bpn1 vss 3f
-cwire_n0 bpn0 vss 3f
+* the drawn routes of fibsar_core, each net's route capacitance to ground and to other nets lumped
+* to vss (Floorplan, section Nets)
+cwire_p7 bpp7 vss 52.3f
+cwire_p6 bpp6 vss 54.8f
+cwire_p5 bpp5 vss 37.9f
+cwire_p4 bpp4 vss 39.2f
+cwire_p3 bpp3 vss 49.9f
+cwire_p2 bpp2 vss 52.8f
+cwire_p1 bpp1 vss 32.0f
+cwire_p0 bpp0 vss 40.2f
+cwire_n7 bpn7 vss 59.8f
+cwire_n6 bpn6 vss 49.4f
+cwire_n5 bpn5 vss 44.1f
+cwire_n4 bpn4 vss 34.3f
+cwire_n3 bpn3 vss 57.2f
+cwire_n2 bpn2 vss 47.2f
+cwire_n1 bpn1 vss 38.8f
+cwire_n0 bpn0 vss 35.6f
 cwire_vcm vcm vss 30f
 
 * The error is read against the sampler's pins (vinp, vinn), not the sources, so the delay of the

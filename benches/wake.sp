@@ -20,11 +20,11 @@ vinput_n vinn_source 0 pwl(0 {0.6-level*lsb/2})
 * the operating point is taken in power-down, where the divider is off and vcm sits at vss
 .control
 set num_threads=1
-save v(pd) v(rst) v(valid) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0) v(vinp_source) v(vinn_source) i(vsupply) i(vreference) v(xcore.vcm) v(xcore.xcm.main_top) v(xcore.xcm.main_bottom)
+save v(pd) v(rst) v(valid) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0) v(vinp_source) v(vinn_source) i(vsupply) i(vreference) v(xcore.vcm) v(xcore.xcm_main_top) v(xcore.xcm_main_bottom)
 tran 1n 2450n 0 5n
 set wr_singlescale
 set wr_vecnames
-wrdata wake.dat v(pd) v(rst) v(valid) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0) v(vinp_source) v(vinn_source) i(vsupply) i(vreference) v(xcore.vcm) v(xcore.xcm.main_top) v(xcore.xcm.main_bottom)
+wrdata wake.dat v(pd) v(rst) v(valid) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0) v(vinp_source) v(vinn_source) i(vsupply) i(vreference) v(xcore.vcm) v(xcore.xcm_main_top) v(xcore.xcm_main_bottom)
 meas tran vcm_release find v(xcore.vcm) at=310n
 meas tran vcm_sample find v(xcore.vcm) at=604n
 rusage time

@@ -202,7 +202,46 @@ The plan beyond the specification (its steps 1 and 2, the whole analog core draw
      - Not built yet: the ten-bit study (step 3).
      - Not built yet (pending)
 
-The landed converter with idle sleep, the clock-gated logic and all four blocks drawn was reviewed again as netlists, layout, logic and benches, with its CI run on a clean clone with an empty HOME. Finding E1 is repaired. The others are not repaired yet and stand in signoff/pending.
+Steps 3 and 4 of the plan beyond the specification (weight measurement with the ten-bit study, and one drawn macro with its views) were reviewed by reading the plan and the built project, with arithmetic and a short model of the search. Step 4 is taken first, and its core, fibsar_core, is drawn and extracted whole, so findings C2 to C4 are repaired. Finding C1 belongs to step 3, which is not built yet and stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - C1. One pair of measurement conversions reads a weight only on a 2 u grid, so every weight but 55, 13 and 3 hides errors up to about 1 u
+     - serious
+     - Not built yet: the weight measurement of step 3, with a known half-unit shift from the twelfth node's switches.
+     - Not built yet (pending)
+   * - C2. Replacing the four leaf layouts by the core's would move the locked extracted rows onto schematics
+     - serious
+     - The four leaves keep their layout keys in signoff/fibsar.toml, and fibsar_core is a fifth drawn cell beside them. The block benches (ladder_extracted, dac_weights, dac_droop, sampler_track, cm_settle and the comparator benches) instance the leaves and get their extractions. The converter decks instance fibsar_core and get its flat extraction, and the model's command benches list all five cells and drop the core's schematic from their decks.
+     - signoff/fibsar.toml at every corner: the converter rows on fibsar_core's extraction and the block rows on the leaves'; tests/test_model.py (the levels deck rebuilt for a command bench holds no subcircuit of its own)
+   * - C3. The long routes to the logic would stay out of the core's extraction, and straight ones cross the summing nodes
+     - serious
+     - Every route to the logic's pin positions is drawn in fibsar_core. clkc and cmp leave the comparator's top edge and run round the left of fib_dac in a shielded channel, with pd, pre and doze outside them. The comparator's decision is timed with the drawn loads on its output (94 fF) and clock (86 fF), and the flow's constraints carry the drawn loads of every port that faces the core.
+     - comp_decision with the drawn loads at every corner; the converter rows on the flat extraction; the flow's slack with the drawn port loads (flow_slack_slow, flow_slack_fast); tests/test_core_layout.py
+   * - C4. circuits/fibsar_core.sp can't be the drawn cell's schematic, because it held 48 ideal wire loads
+     - serious
+     - circuits/fibsar_core.sp holds the four leaf instances only. The floorplan's wire loads moved to benches/core_wiring.inc, as fibsar_core_wired, for a deck that needs the core as a schematic.
+     - LVS of fibsar_core in signoff/fibsar.toml (its extraction) and in signoff/fibsar_core.toml, with DRC in KLayout and Magic
+   * - With the logic's square die under fib_dac the outline is at least 0.120 mm2
+     - minor
+     - The logic's outline is planned flat (195 um x 55 um) under the right part of fib_dac, beside the sampler, and cm_gen lies on its side beside the comparator. The core with the logic's outline is 0.1344 mm2 (Floorplan). The macro's row of 0.12 mm2 belongs to the macro, which is not built yet.
+     - make floorplan; the macro's outline row is not built yet (pending)
+   * - The planted faults of the comparator and cm_gen rebuild only their own GDS
+     - minor
+     - Their build commands rebuild fibsar_core too, so the converter decks simulate the fault.
+     - faults in signoff/fibsar.toml (cm_gen_header_polarity caught by sleep_current on the flat core)
+   * - The Liberty has no fast 85 C corner, the behavioural model lacks the tracking lag and settling, and the transistor measurement needs 22 conversions a corner
+     - minor
+     - Not built yet: the macro's views and step 3.
+     - Not built yet (pending)
+
+The landed converter with idle sleep, the clock-gated logic and all four blocks drawn was reviewed again as netlists, layout, logic and benches, with its CI run on a clean clone with an empty HOME. Findings E1 and the minor points on the floorplan, pd's release, the guard rings and cm_gen's box are repaired. E2 is not repaired yet and stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -222,20 +261,20 @@ The landed converter with idle sleep, the clock-gated logic and all four blocks 
      - Not built yet (pending)
    * - The floorplan's wire loads are to ground only, and clkc and cmp cross fib_dac
      - minor
-     - Not repaired yet. The drawn top level of the core replaces the estimate.
-     - Not built yet (pending)
+     - The drawn top level of the core replaces the estimate (finding C3). Every converter deck simulates the flat extraction of fibsar_core, with coupling between its routes and into the blocks. What the drawn routes moved against the estimate is in Drawn core.
+     - The converter rows of signoff/fibsar.toml on the flat extraction; make floorplan (every route's length and capacitance)
    * - pd is released asynchronously, so a release inside the flops' recovery window can shift the precharge by one cycle
      - minor
-     - Not repaired yet. The datasheet is to state pd's release timing against clk.
-     - Not built yet (pending)
+     - None in the logic. The power gate decides the edge that counts a release, and only the low bit of hold_off can change at it, so a release inside the window moves the precharge and the first code by one cycle and the code stays correct. The datasheet states the release timing, at least 2.10 ns before a rising clk edge at ss_n40C_1v60, from the routed netlist and the kit's Liberty tables (Input and reference interface, section Power-down release).
+     - logic bench (pd released close to a rising clk edge), tests/test_release.py
    * - Neither the comparator nor the sampler has a guard ring, and the logic will be placed beside them
      - minor
-     - Not repaired yet. Each gets a vss-tied substrate ring where the logic or its routes come near.
-     - Not built yet (pending)
+     - Each has a p+ ring tied to vss all round, 0.6 um clear of its outermost shape, strapped on li and met1 so that every port crosses it.
+     - signoff/comparator.toml and signoff/sampler.toml (DRC, LVS, rows); the converter rows on the flat core
    * - cm_gen's box is about 60 % empty, and fib_dac's switch rows are half empty
      - minor
-     - Not repaired yet. The macro's outline row covers it.
-     - Not built yet (pending)
+     - cm_gen's decoupler lies over its divider, which took its box from 17288 um2 to 11084 um2. fib_dac's switch rows are not filled yet, and the macro's outline row, which covers them, is not built yet.
+     - signoff/cm_gen.toml (DRC, LVS, cm_settle); the macro's outline row is not built yet (pending)
    * - comp_offset holds 1.478 mV against its 1.56 mV row, and a new draw of its five samples misses the row with a chance of about 8 %
      - minor
      - None. The row is met, and the 30-sample record (sigma 0.636 mV, every sample within 1.56 mV) shows that a miss after a change of the comparator's netlist can be a draw and not a broken comparator.

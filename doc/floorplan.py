@@ -1,154 +1,132 @@
-"""Writes doc/floorplan.md from the drawn blocks in build/gds (make layout) and the placement below.
+"""Writes doc/floorplan.md from the drawn core of `make layout` and the extractions of `signoff extract`.
 
-python3 doc/floorplan.py [GDS_DIR] [OUTPUT]
+python3 doc/floorplan.py [GDS_DIR] [EXTRACTED_DIR] [OUTPUT]
 """
+import re
 import sys
 from pathlib import Path
 
-import gdstk
-
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "layout"))
 
-# routed sar_ctrl of the flow bench (6_final.def, DIEAREA 103.61 um square)
-LOGIC_SIDE = 103.61
+import fibsar_core  # noqa: E402
 
-# met2 of 0.4 um over field, nominal corner of the kit's Magic extraction rules
-# (17.5 aF/um2 area, 37.76 aF/um perimeter)
-WIRE_AF_PER_UM = 0.4 * 17.5 + 2 * 37.76
+LEAVES = ("fib_dac", "sampler", "comparator", "cm_gen")
 
-GAP = 5.0
-
-# lower-left corner of each block, fib_dac at the origin
-# The comparator sits on the summing-node ports at fib_dac's top edge and cm_gen beside it over the
-# vcm spine, the sampler left of the bottom-plate ports and the logic under the control ports.
-def placement(sizes):
-    dac_width, dac_height = sizes["fib_dac"]
-    comparator_width, _ = sizes["comparator"]
-    sampler_width, sampler_height = sizes["sampler"]
-    return {
-        "fib_dac": (0.0, 0.0),
-        "comparator": (142.2 - comparator_width / 2, dac_height + GAP),
-        "cm_gen": (dac_width - sizes["cm_gen"][0] + 50.0, dac_height + GAP),
-        "sampler": (0.0, -sampler_height - GAP),
-        "logic": (sampler_width + GAP, -LOGIC_SIDE - GAP),
-    }
-
-
-# nets between blocks: (net in fibsar_core, [(block, port label), ...])
+# nets between the blocks and the logic: (net, [(block, port), ...])
 BITS = [f"{kind}{bit}" for bit in range(10, -1, -1) for kind in ("up", "dn")]
 NETS = ([("topp", [("fib_dac", "topp"), ("comparator", "inn")]),
          ("topn", [("fib_dac", "topn"), ("comparator", "inp")]),
          ("vcm", [("fib_dac", "vcm"), ("cm_gen", "vcm")])]
         + [(f"bp{side}{bit}", [("fib_dac", f"bp{side}{bit}"), ("sampler", f"bp{side}{bit}")])
-           for side in "pn" for bit in range(7, -1, -1)]
-        + [("trk", [("logic", None), ("fib_dac", "trk"), ("sampler", "trk")]),
-           ("rst", [("logic", None), ("fib_dac", "rst")]),
-           ("clkc", [("logic", None), ("comparator", "clkc")]),
-           ("cmp", [("comparator", "outp"), ("logic", None)]),
-           ("pd", [("logic", None), ("cm_gen", "pd")]),
-           ("pre", [("logic", None), ("cm_gen", "pre")]),
-           ("doze", [("logic", None), ("cm_gen", "doze")])]
-        + [(bit, [("logic", None), ("fib_dac", bit)]) for bit in BITS])
+           for bit in range(7, -1, -1) for side in "pn"]
+        + [("trk", [("fib_dac", "trk"), ("sampler", "trk")]),
+           ("rst", [("fib_dac", "rst")]),
+           ("clkc", [("comparator", "clkc")]),
+           ("cmp", [("comparator", "outp")]),
+           ("pd", [("cm_gen", "pd")]),
+           ("pre", [("cm_gen", "pre")]),
+           ("doze", [("cm_gen", "doze")])]
+        + [(bit, [("fib_dac", bit)]) for bit in BITS])
+
+SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+VALUE = re.compile(r"([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)([fpnum]?)(?:f|F)?$")
 
 
-# fib_dac labels vcm at the foot of its met3 spine, which runs up to the reset row, where cm_gen joins it
-JOIN_AT_TOP = {("fib_dac", "vcm")}
-MET3 = (70, 20)
-
-
-def read_block(name, path):
-    cell = gdstk.read_gds(str(path)).top_level()[0]
-    (x0, y0), (x1, y1) = cell.bounding_box()
-    ports = {}
-    for label in cell.labels:
-        if label.text in ports:
+def capacitances(path):
+    """Total capacitance in fF on every net of an extracted netlist, from its capacitor lines."""
+    totals = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        fields = line.split()
+        if not fields or not fields[0][0] in "cC":
             continue
-        x, y = label.origin
-        if (name, label.text) in JOIN_AT_TOP:
-            spines = [polygon for polygon in cell.polygons if (polygon.layer, polygon.datatype) == MET3
-                      and polygon.contain(label.origin)]
-            if not spines:
-                raise ValueError(f"{name}: no met3 under the {label.text} label")
-            y = max(polygon.bounding_box()[1][1] for polygon in spines)
-        ports[label.text] = (x - x0, y - y0)
-    return (x1 - x0, y1 - y0), ports
+        if len(fields) < 4:
+            raise ValueError(f"{path}:{number}: a capacitor needs two nets and a value: {line}")
+        match = VALUE.match(fields[3].lower())
+        if not match:
+            raise ValueError(f"{path}:{number}: unreadable value {fields[3]}")
+        value = float(match[1]) * SCALE[match[2]] * 1e15
+        for net in fields[1:3]:
+            totals[net] = totals.get(net, 0.0) + value
+    if not totals:
+        raise ValueError(f"{path}: no capacitor")
+    return totals
 
 
-def nearest_on_logic(origin, point):
-    x0, y0 = origin
-    return (min(max(point[0], x0), x0 + LOGIC_SIDE), min(max(point[1], y0), y0 + LOGIC_SIDE))
-
-
-def net_length(pins):
-    """Manhattan length of a chain from the first pin through the rest, nearest first."""
-    fixed = [point for point in pins if point is not None]
-    if not fixed:
-        raise ValueError("a net with no drawn port")
-    total, here, rest = 0.0, fixed[0], fixed[1:]
-    while rest:
-        step = min(rest, key=lambda point: abs(point[0] - here[0]) + abs(point[1] - here[1]))
-        total += abs(step[0] - here[0]) + abs(step[1] - here[1])
-        rest.remove(step)
-        here = step
-    return total
-
-
-def nets(blocks, origins):
-    rows = []
-    for net, members in NETS:
-        pins, logic = [], False
+def route_loads(core, leaves, nets=NETS):
+    """Capacitance of the drawn routes: the core's extraction less the blocks' own wiring on each net."""
+    loads = {}
+    for net, members in nets:
+        if net not in core:
+            raise KeyError(f"the core's extraction has no net {net}")
+        own = 0.0
         for block, port in members:
-            if block == "logic":
-                logic = True
-                continue
-            size, ports = blocks[block]
-            if port not in ports:
-                raise KeyError(f"{block} has no port label {port}")
-            x, y = ports[port]
-            pins.append((origins[block][0] + x, origins[block][1] + y))
-        if logic:
-            candidates = []
-            for pin in pins:
-                edge = nearest_on_logic(origins["logic"], pin)
-                candidates.append((abs(edge[0] - pin[0]) + abs(edge[1] - pin[1]), edge))
-            pins.insert(0, min(candidates)[1])
-        length = net_length(pins)
-        rows.append((net, [block for block, _ in members], length, length * WIRE_AF_PER_UM / 1000))
-    return rows
+            if port not in leaves[block]:
+                raise KeyError(f"the extraction of {block} has no net {port}")
+            own += leaves[block][port]
+        loads[net] = core[net] - own
+    return loads
+
+
+ESTIMATE = re.compile(r"^cwire_\w+\s+(\w+)\s+vss\s+([\d.]+)f\s*$")
+
+
+def estimates(path=ROOT / "benches" / "core_wiring.inc"):
+    """The floorplan's former wire loads in fF, as the bench include carries them."""
+    found = {}
+    for line in Path(path).read_text().splitlines():
+        match = ESTIMATE.match(line)
+        if match:
+            found[match[1]] = float(match[2])
+    return found
 
 
 def main():
     gds = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build" / "gds"
-    output = Path(sys.argv[2]) if len(sys.argv) > 2 else ROOT / "doc" / "floorplan.md"
-    blocks = {name: read_block(name, gds / f"{name}.gds") for name in ("fib_dac", "sampler", "comparator", "cm_gen")}
-    sizes = {name: size for name, (size, _) in blocks.items()}
-    origins = placement(sizes)
-    sizes["logic"] = (LOGIC_SIDE, LOGIC_SIDE)
+    extracted = Path(sys.argv[2]) if len(sys.argv) > 2 else ROOT / "build" / "extracted"
+    output = Path(sys.argv[3]) if len(sys.argv) > 3 else ROOT / "doc" / "floorplan.md"
+    core = fibsar_core.Core(str(gds))
+    core.draw()
+    loads = route_loads(capacitances(extracted / "fibsar_core.spice"),
+                        {name: capacitances(extracted / f"{name}.spice") for name in LEAVES})
+    former = estimates()
+
+    boxes = {"fib_dac": core.dac.box, "comparator": core.comparator.box, "cm_gen": core.cm_gen.box,
+             "sampler": core.sampler.box, "logic": core.logic}
+    (left, bottom), (right, top) = core.cell.bounding_box()
+    left, bottom = min(left, core.logic[0]), min(bottom, core.logic[1])
+    right, top = max(right, core.logic[2]), max(top, core.logic[3])
 
     lines = ["# Floorplan", "",
-             "This file is generated by doc/floorplan.py from the drawn blocks of `make layout` and is rewritten on every run.", "",
-             "fib_dac sits in the middle with its summing-node ports at the top edge, where the comparator is placed, "
-             "and its vcm spine at the right, under cm_gen. The sampler sits under the left part of fib_dac, below its "
-             "bottom-plate drive ports, and the routed sar_ctrl macro beside it under the control ports at fib_dac's bottom edge. Coordinates are in um, with "
-             "the lower-left corner of fib_dac at the origin.", "",
+             "This file is generated by doc/floorplan.py from the drawn core of `make layout` and the extractions "
+             "of `make floorplan`, and is rewritten on every run.", "",
+             "fib_dac sits in the middle. The comparator stands on its summing-node ports at the top edge, mirrored so "
+             "that its inputs face topp and topn in order, and cm_gen lies on its side to the right of it, over fib_dac's "
+             "vcm spine. The sampler sits under the left part of fib_dac and the logic's outline under the right part, "
+             "both below a channel of routes along fib_dac's bottom edge. clkc and cmp run round the left of fib_dac in a "
+             "shielded channel, and pd, pre and doze beside them, so that no route crosses the summing nodes. The supply "
+             "bus runs up the left edge. Coordinates are in um, with the lower-left corner of fib_dac at the origin. "
+             "The logic's outline is planned flat, and its pins face the core's pins on its top edge.", "",
              "| Block | Lower left | Width | Height |", "|---|---|---|---|"]
     for name in ("fib_dac", "comparator", "cm_gen", "sampler", "logic"):
-        (x, y), (width, height) = origins[name], sizes[name]
-        lines.append(f"| {name} | ({x:.1f}, {y:.1f}) | {width:.1f} | {height:.1f} |")
-    left = min(x for x, _ in origins.values())
-    right = max(origins[name][0] + sizes[name][0] for name in origins)
-    bottom = min(y for _, y in origins.values())
-    top = max(origins[name][1] + sizes[name][1] for name in origins)
-    lines += ["", f"The outline is {right - left:.0f} um by {top - bottom:.0f} um.", "",
+        x0, y0, x1, y1 = boxes[name]
+        lines.append(f"| {name} | ({x0:.1f}, {y0:.1f}) | {x1 - x0:.1f} | {y1 - y0:.1f} |")
+    area = (right - left) * (top - bottom) / 1e6
+    lines += ["", f"The outline of the core with the logic's is {right - left:.1f} um by {top - bottom:.1f} um "
+              f"({area:.4f} mm2).", "",
               "## Nets", "",
-              "Each length is the Manhattan length of a chain through the net's ports, from the port labels of the "
-              "drawn blocks. The logic's pins are taken at the point of its outline nearest to the other ports, because "
-              "the flow places them itself. The load is that of 0.4 um of met2 over field at the nominal corner of the "
-              f"kit's extraction rules, {WIRE_AF_PER_UM / 1000:.4f} fF/um, to ground only. circuits/fibsar_core.sp "
-              "carries these loads, and no other wire load.", "",
-              "| Net | Blocks | Length | Load |", "|---|---|---|---|"]
-    for net, members, length, load in nets(blocks, origins):
-        lines.append(f"| {net} | {', '.join(members)} | {length:.0f} um | {load:.1f} fF |")
+              "Each length is that of the drawn route in layout/fibsar_core.py, as the script prints it. The "
+              "capacitance is that of the drawn route alone: the net's total in the flat extraction of fibsar_core, "
+              "less the wiring of the same net in the blocks' own extractions, to ground and to every other net. The "
+              "former estimate is the floorplan's wire load before the core was drawn, to ground only "
+              "(benches/core_wiring.inc). trk's length includes its branch to the sampler.", "",
+              "| Net | Blocks | Length | Capacitance | Former estimate |", "|---|---|---|---|---|"]
+    for net, members in NETS:
+        length = core.lengths.get(net, 0.0) + core.lengths.get(f"{net}_branch", 0.0)
+        blocks = ", ".join(block for block, _ in members)
+        if net not in ("topp", "topn", "vcm") and not net.startswith("bp"):
+            blocks += ", logic"
+        lines.append(f"| {net} | {blocks} | {length:.1f} um | {loads[net]:.1f} fF | {former[net]:.1f} fF |")
     output.write_text("\n".join(lines) + "\n")
     print("wrote", output)
 

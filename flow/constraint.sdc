@@ -30,6 +30,15 @@ set_timing_derate -late 1.05
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
 
+# the ports that face fibsar_core drive its drawn routes, the blocks' own wiring and their input
+# gates (fibsar_core's extraction, rounded up by 5 fF for the gates)
+set_load 0.095 [get_ports clkc]
+set_load 0.075 [get_ports trk]
+set_load 0.015 [get_ports rst]
+set_load 0.195 [get_ports pre]
+set_load 0.175 [get_ports doze]
+set_load 0.045 [get_ports {up[*] dn[*]}]
+
 # inputs
 set_input_delay -clock clk -max $budget [get_ports {pd start idle}]
 set_input_delay -clock clk -min 1.0 [get_ports {pd start idle}]

@@ -162,10 +162,11 @@ def transistors(cell, y, spine):
     return y, right
 
 
-def decoupler(cell, x0, y0):
-    """Whole MIM units on one met3 sheet (vss), their top plates joined on met4 (vcm)."""
+def decoupler(cell, x1, y0):
+    """Whole MIM units on one met3 sheet (vss) that ends at x1, their top plates joined on met4 (vcm)."""
     rows = -(-DECOUPLER_UNITS // UNIT_COLUMNS)
-    sheet = (x0, y0, x0 + UNIT_COLUMNS * UNIT_PITCH + 0.5, y0 + rows * UNIT_PITCH + 0.5)
+    x0 = x1 - UNIT_COLUMNS * UNIT_PITCH - 0.5
+    sheet = (x0, y0, x1, y0 + rows * UNIT_PITCH + 0.5)
     rect(cell, "met3", *sheet)
     for index in range(DECOUPLER_UNITS):
         column, row = index % UNIT_COLUMNS, index // UNIT_COLUMNS
@@ -174,12 +175,13 @@ def decoupler(cell, x0, y0):
     for column in range(UNIT_COLUMNS):
         middle = x0 + 0.25 + column * UNIT_PITCH + 0.14 + UNIT / 2
         rect(cell, "met4", middle - 1.0, y0 + 0.39, middle + 1.0, y0 + 0.39 + (rows - 1) * UNIT_PITCH + UNIT)
+    rect(cell, "met4", x0 + 0.39, y0, x1 - 0.39, y0 + 1.0)
     return sheet
 
 
 def cm_gen(lib):
     cell = lib.new_cell("cm_gen")
-    nets = ["vcm", "main_top", "main_bottom", "pre_top", "pre_bottom", "pre_b", "pre_buf", "vdd", "pd", "pre", "doze", "vss"]
+    nets = ["vcm", "main_top", "main_bottom", "pre_top", "pre_bottom", "pre_b", "pre_buf", "vdd", "pd", "pre", "doze"]
 
     # a first pass finds the width of the rows, so that the spine can stand at their right
     probe = gdstk.Cell("probe")
@@ -187,8 +189,8 @@ def cm_gen(lib):
     _, row_right = transistors(probe, 0.0, {})
     left = max(resistor_right, row_right) + 1.5
     # vss joins the decoupler's bottom plate, so it stands clear of the other met3 lines
-    spine = {net: left + index * SPINE for index, net in enumerate(nets)}
-    spine["vss"] += PLATE_CLEARANCE
+    spine = {net: left + PLATE_CLEARANCE + index * SPINE for index, net in enumerate(nets, 1)}
+    spine["vss"] = left
 
     top, _ = resistors(cell, 0.0, spine)
     height, _ = transistors(cell, top, spine)
@@ -196,16 +198,17 @@ def cm_gen(lib):
         vline(cell, "met3", x, 0.3, height - 0.3)
     for net in ("pd", "pre", "doze", "vdd"):
         label(cell, "met3", net, spine[net], height - 0.5)
-    # vcm leaves from the bottom edge, which faces fib_dac's reset row
+    # vcm and vss leave from the bottom edge, which faces fib_dac's reset row
     label(cell, "met3", "vcm", spine["vcm"], 0.5)
-
-    # the decoupler's met3 sheet touches the vss spine line at its right
-    sheet = decoupler(cell, spine["vss"] + 0.2, 0.3)
     label(cell, "met3", "vss", spine["vss"], 0.5)
-    rect(cell, "met4", spine["vcm"] - 0.2, 0.3, sheet[0] + 0.25 + 0.14 + 2.0, 1.3)
+
+    # The decoupler lies over the resistor band, left of the spine, where only poly, met1 and met2
+    # run. Its met3 sheet touches the vss spine line, and its met4 bar crosses that line to vcm.
+    sheet = decoupler(cell, spine["vss"] - 0.2, 0.3)
+    rect(cell, "met4", sheet[2] - 0.39 - 2.0, 0.3, spine["vcm"] + 0.2, 1.3)
     box(cell, "via3", spine["vcm"], 0.8, 0.2, 0.2)
-    rect(cell, "met4", sheet[0] + 0.39, 0.3, sheet[2] - 0.39, 1.3)
-    return sheet[2], max(height, sheet[3])
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    return x1 - x0, y1 - y0
 
 
 def main():

@@ -5,7 +5,7 @@ import sys
 
 import gdstk
 
-from primitives import box, hline, label, mos_fingers, place_row, rect, row_span, tap, via12, via23, vline
+from primitives import RING, box, guard_ring, hline, label, mos_fingers, place_row, rect, row_span, snap, tap, via12, via23, vline
 
 # sizes as in circuits/comparator.sp: finger width and length, four fingers for each input
 # device and two for the tail; inverter nmos and pmos widths
@@ -27,6 +27,9 @@ ROW_GAP = 0.8
 # spines from the axis outwards on the left, no two partners side by side; the right side holds
 # the partners
 SPINES = ["latch_p", "drain_p", "latch_n", "drain_n", "outp", "inp", "outn", "inn", "vdd", "vss"]
+
+# clearance of the substrate guard ring to the outermost drawn shape
+RING_SPACE = 0.6
 
 
 def partner(net):
@@ -216,11 +219,31 @@ class Comparator:
             mirror = (partner(net) or net, -side)
             span = reached[(net, side)] + reached[mirror]
             vline(cell, "met3", x, min(span), max(span))
-        for (net, side), y in ports.items():
-            label(cell, "met3", net, spines[(net, side)], y)
         for net in ("vdd", "vss"):
             label(cell, "met3", net, spines[(net, -1)], min(reached[(net, -1)]))
-        return spines[("vss", 1)] + 0.2, top
+        return spines, ports
+
+    # The ring is symmetric about the axis and stays on tap, li and met1, so the port spines
+    # cross it on met3. It joins vss through the met1 of the tap strip on both sides.
+    def guard_ring(self, spines, ports):
+        cell = self.cell
+        (left, bottom), (right, top) = cell.bounding_box()
+        half = snap(max(-left, right) + RING_SPACE)
+        bottom, top = snap(bottom - RING_SPACE), snap(top + RING_SPACE)
+        guard_ring(cell, -half, bottom, half, top)
+
+        centre = self.strip[0]
+        for side in (-1, 1):
+            hline(cell, "met1", centre, spines[("vss", side)], side * (half + RING / 2), 0.37)
+
+        # port spines run out until their 0.4 um ends meet the outer edge, and are labelled there
+        edge = RING + 0.125 - 0.2
+        for (net, side), y in ports.items():
+            x = spines[(net, side)]
+            end = bottom - edge if y < (bottom + top) / 2 else top + edge
+            vline(cell, "met3", x, y, end)
+            label(cell, "met3", net, x, end)
+        return -half - RING - 0.125, bottom - RING - 0.125, half + RING + 0.125, top + RING + 0.125
 
 
 def comparator(lib):
@@ -239,14 +262,15 @@ def comparator(lib):
     block.centred_row([("n", CLOCK_INV[0], 0.15, "vss", "clkc", "clock_b"), ("n", CLOCK_BUF[0], 0.15, "vss", "clock_b", "clock"),
                        ("p", CLOCK_INV[1], 0.2, "vdd", "clkc", "clock_b"), ("p", CLOCK_BUF[1], 0.2, "vdd", "clock_b", "clock")],
                       ["vss", "clock", "clock_b", "vdd", "clkc"])
-    half_width, top = block.wire()
+    spines, ports = block.wire()
+    left, bottom, right, top = block.guard_ring(spines, ports)
 
     # lower left corner to the origin
     for polygon in block.cell.polygons:
-        polygon.translate(half_width, -block.bottom)
+        polygon.translate(-left, -bottom)
     for text in block.cell.labels:
-        text.origin = (text.origin[0] + half_width, text.origin[1] - block.bottom)
-    return 2 * half_width, top - block.bottom
+        text.origin = (text.origin[0] - left, text.origin[1] - bottom)
+    return right - left, top - bottom
 
 
 def main():

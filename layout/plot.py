@@ -6,7 +6,7 @@ import zlib
 import klayout.db as db
 import klayout.lay as lay
 
-CELLS = ["fib_dac", "sampler", "comparator", "cm_gen"]
+CELLS = ["fib_dac", "sampler", "comparator", "cm_gen", "fibsar_core"]
 WIDTH, HEIGHT = 900, 700
 
 

@@ -10,11 +10,11 @@ LAYER = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
     "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
     "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
-    "via3": (70, 44), "met4": (71, 20), "capm": (89, 44), "nsdm": (93, 44),
+    "via3": (70, 44), "met4": (71, 20), "via4": (71, 44), "met5": (72, 20), "capm": (89, 44), "nsdm": (93, 44),
     "psdm": (94, 20), "lvtn": (125, 44), "npc": (95, 20),
     "polyres": (66, 13), "rpm": (86, 20),
 }
-TEXT = {"met2": (69, 5), "met3": (70, 5)}
+TEXT = {"met2": (69, 5), "met3": (70, 5), "met4": (71, 5), "met5": (72, 5)}
 
 def snap(value):
     return round(value / 0.005) * 0.005
@@ -50,6 +50,12 @@ def via34(cell, x, y):
     box(cell, "via3", x, y, 0.2, 0.2)
     box(cell, "met3", x, y, 0.4, 0.4)
     box(cell, "met4", x, y, 0.4, 0.4)
+
+
+def via45(cell, x, y):
+    box(cell, "via4", x, y, 0.8, 0.8)
+    box(cell, "met4", x, y, 1.4, 1.4)
+    box(cell, "met5", x, y, 1.6, 1.6)
 
 
 def vline(cell, layer, x, y0, y1, width=0.4):
@@ -225,3 +231,33 @@ def mos_fingers(cell, x0, y0, w, l, count):
     for x in columns:
         last = diffusion_contacts(cell, x, y0, w)
     return [(x, last) for x in columns], gates
+
+
+# substrate guard ring: tap width
+RING = 0.55
+
+
+# p+ tap frame whose inner edge is the rectangle given, strapped in li and met1 over one row of contacts
+def guard_ring(cell, x0, y0, x1, y1):
+    def frame(layer, inner, outer):
+        rect(cell, layer, x0 - outer, y0 - outer, x1 + outer, y0 - inner)
+        rect(cell, layer, x0 - outer, y1 + inner, x1 + outer, y1 + outer)
+        rect(cell, layer, x0 - outer, y0 - inner, x0 - inner, y1 + inner)
+        rect(cell, layer, x1 + inner, y0 - inner, x1 + outer, y1 + inner)
+
+    middle = RING / 2
+    frame("tap", 0.0, RING)
+    frame("psdm", -0.125, RING + 0.125)
+    frame("li", middle - 0.165, middle + 0.165)
+    frame("met1", middle - 0.185, middle + 0.185)
+
+    def places(start, end):
+        count = int((end - start) / 0.52) + 1
+        return [snap(start + index * (end - start) / (count - 1)) for index in range(count)]
+
+    left, bottom, right, top = x0 - middle, y0 - middle, x1 + middle, y1 + middle
+    centres = [(x, y) for x in places(left, right) for y in (bottom, top)]
+    centres += [(x, y) for y in places(bottom, top)[1:-1] for x in (left, right)]
+    for x, y in centres:
+        box(cell, "licon", x, y, 0.17, 0.17)
+        box(cell, "mcon", x, y, 0.17, 0.17)

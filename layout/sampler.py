@@ -5,7 +5,7 @@ import sys
 
 import gdstk
 
-from primitives import box, hline, inverter, label, place_row, rect, via12, vline
+from primitives import RING, box, guard_ring, hline, inverter, label, place_row, rect, snap, via12, vline
 
 # sampler sizes as in its schematic: gate width, length and fingers, inverter nmos and pmos widths
 SAMPLER_NMOS = (8.0, 0.15, 2)
@@ -16,6 +16,9 @@ SAMPLER_DRIVER_P = (4.0, 8.0)
 
 # pitch of the met3 spine at the right
 TRACK = 0.8
+
+# clearance of the substrate guard ring to the outermost drawn shape
+RING_SPACE = 0.6
 
 
 def sampler(lib):
@@ -80,7 +83,24 @@ def sampler(lib):
         vline(cell, "met3", x, min(levels), max(levels))
         if net in ("vdd", "vss"):
             label(cell, "met3", net, x, min(levels))
-    return right + len(spine) * TRACK, y
+
+    # The ring stays on tap, li and met1, so every port can still be reached over it on met2 and
+    # above. It joins the vss spine on met1 at each vss bus.
+    (left, bottom), (right, top) = cell.bounding_box()
+    left, bottom = snap(left - RING_SPACE), snap(bottom - RING_SPACE)
+    right, top = snap(right + RING_SPACE), snap(top + RING_SPACE)
+    guard_ring(cell, left, bottom, right, top)
+    for _, levels, _ in placed:
+        via12(cell, spine["vss"], levels["vss"])
+        hline(cell, "met1", levels["vss"], spine["vss"], right + RING / 2, 0.37)
+
+    # lower left corner to the origin
+    edge = RING + 0.125
+    for polygon in cell.polygons:
+        polygon.translate(edge - left, edge - bottom)
+    for text in cell.labels:
+        text.origin = (text.origin[0] + edge - left, text.origin[1] + edge - bottom)
+    return right - left + 2 * edge, top - bottom + 2 * edge
 
 def main():
     out = sys.argv[1] if len(sys.argv) > 1 else "build/gds"

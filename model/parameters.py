@@ -21,7 +21,7 @@ import fibsar_model  # noqa: E402
 import measure  # noqa: E402
 
 BENCHES = ROOT / "benches"
-CELLS = ("sampler", "fib_dac", "comparator", "cm_gen")
+CELLS = ("sampler", "fib_dac", "comparator", "cm_gen", "fibsar_core")
 ENVIRONMENT = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VREF", "SIGNOFF_TEMP")
 
 # the settings that signoff gives its own ngspice runs

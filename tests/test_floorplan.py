@@ -1,7 +1,6 @@
 import sys
 from pathlib import Path
 
-import gdstk
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -10,58 +9,47 @@ sys.path.insert(0, str(ROOT / "doc"))
 import floorplan  # noqa: E402
 
 
-def test_chain_length_takes_the_nearest_pin_next():
-    # from (0, 0) the chain goes to (10, 0) and then to (10, 30), not back through (0, 30)
-    assert floorplan.net_length([(0.0, 0.0), (10.0, 30.0), (10.0, 0.0)]) == pytest.approx(40.0)
-    assert floorplan.net_length([(0.0, 0.0), (10.0, 0.0), (10.0, 30.0)]) == pytest.approx(40.0)
-    assert floorplan.net_length([(5.0, 5.0), (2.0, 9.0)]) == pytest.approx(7.0)
+def write(path, text):
+    path.write_text(text)
+    return path
 
 
-def test_logic_pin_on_its_outline():
-    side = floorplan.LOGIC_SIDE
-    assert floorplan.nearest_on_logic((0.0, 0.0), (50.0, side + 20.0)) == (50.0, side)
-    assert floorplan.nearest_on_logic((0.0, 0.0), (-30.0, -40.0)) == (0.0, 0.0)
+def test_capacitances_add_up_on_both_nets(tmp_path):
+    netlist = write(tmp_path / "x.spice", "* extracted\n.subckt x a b c\nX0 a b vss sky130_fd_pr__nfet_01v8 w=1 l=0.15\n"
+                    "C0 a vss 2e-15\nCw1 a b 1.5f\nc2 b c 0.003p\n.ends\n")
+    totals = floorplan.capacitances(netlist)
+    assert totals["a"] == pytest.approx(3.5)
+    assert totals["b"] == pytest.approx(4.5)
+    assert totals["c"] == pytest.approx(3.0)
+    assert totals["vss"] == pytest.approx(2.0)
 
 
-def test_wire_load_per_um():
-    # 0.4 um of met2: 7 aF/um of area and 75.5 aF/um of fringe
-    assert floorplan.WIRE_AF_PER_UM == pytest.approx(82.52)
+def test_garbled_or_missing_netlist_fails(tmp_path):
+    with pytest.raises(ValueError, match="unreadable"):
+        floorplan.capacitances(write(tmp_path / "bad.spice", "C0 a vss 2e-15x\n"))
+    with pytest.raises(ValueError, match="two nets"):
+        floorplan.capacitances(write(tmp_path / "short.spice", "C0 a 2e-15\n"))
+    with pytest.raises(ValueError, match="no capacitor"):
+        floorplan.capacitances(write(tmp_path / "empty.spice", "* nothing\n"))
+    with pytest.raises(FileNotFoundError):
+        floorplan.capacitances(tmp_path / "none.spice")
 
 
-def write_block(path, labels):
-    library = gdstk.Library(unit=1e-6, precision=5e-9)
-    cell = library.new_cell(path.stem)
-    cell.add(gdstk.rectangle((0, 0), (20, 10), layer=70, datatype=20))
-    for text, origin in labels:
-        cell.add(gdstk.Label(text, origin, layer=70, texttype=5))
-    library.write_gds(str(path))
+def test_route_load_is_the_core_less_each_block(tmp_path):
+    nets = [("topp", [("fib_dac", "topp"), ("comparator", "inn")]), ("cmp", [("comparator", "outp")])]
+    core = {"topp": 114.3, "cmp": 98.4}
+    leaves = {"fib_dac": {"topp": 96.8}, "comparator": {"inn": 15.8, "outp": 9.4}}
+    loads = floorplan.route_loads(core, leaves, nets)
+    assert loads["topp"] == pytest.approx(1.7)
+    assert loads["cmp"] == pytest.approx(89.0)
+    with pytest.raises(KeyError, match="has no net inn"):
+        floorplan.route_loads(core, {"fib_dac": {"topp": 96.8}, "comparator": {"outp": 9.4}}, nets)
+    with pytest.raises(KeyError, match="core's extraction has no net cmp"):
+        floorplan.route_loads({"topp": 114.3}, leaves, nets)
 
 
-def test_ports_read_from_labels(tmp_path):
-    path = tmp_path / "sampler.gds"
-    write_block(path, [("trk", (3, 4)), ("vdd", (19, 9))])
-    size, ports = floorplan.read_block("sampler", path)
-    assert size == pytest.approx((20, 10))
-    assert ports["trk"] == pytest.approx((3, 4))
-    assert ports["vdd"] == pytest.approx((19, 9))
-
-
-def test_spine_port_taken_at_its_top(tmp_path):
-    path = tmp_path / "fib_dac.gds"
-    write_block(path, [("vcm", (5, 0.5))])
-    assert floorplan.read_block("fib_dac", path)[1]["vcm"] == pytest.approx((5, 10))
-
-
-def test_missing_port_fails(tmp_path):
-    for name, labels in (("fib_dac", [("vcm", (5, 1))]), ("sampler", []), ("comparator", []), ("cm_gen", [])):
-        write_block(tmp_path / f"{name}.gds", labels)
-    blocks = {name: floorplan.read_block(name, tmp_path / f"{name}.gds")
-              for name in ("fib_dac", "sampler", "comparator", "cm_gen")}
-    origins = floorplan.placement({name: size for name, (size, _) in blocks.items()})
-    with pytest.raises(KeyError, match="no port label"):
-        floorplan.nets(blocks, origins)
-
-
-def test_missing_block_fails(tmp_path):
-    with pytest.raises(Exception):
-        floorplan.read_block("sampler", tmp_path / "sampler.gds")
+def test_former_estimates_read_from_the_bench_include():
+    found = floorplan.estimates()
+    assert found["clkc"] == pytest.approx(23.6)
+    assert found["bpp7"] == pytest.approx(22.9)
+    assert len(found) == len(floorplan.NETS)

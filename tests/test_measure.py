@@ -88,7 +88,7 @@ def test_vcm_error_in_the_command():
 
 def test_vcm_error_missing_divider_end_fails(tmp_path):
     lines = (CASES / "vcm_worst_first.dat").read_text().split("\n")
-    lines[1] = lines[1].replace("v(xcore.xcm.main_bottom)", "v(xcore.xcm.main_lower)")
+    lines[1] = lines[1].replace("v(xcore.xcm_main_bottom)", "v(xcore.xcm_main_lower)")
     (tmp_path / "renamed.dat").write_text("\n".join(lines))
     with pytest.raises(measure.MeasureError, match="main_bottom"):
         measure.vcm_error(measure.read_table(tmp_path / "renamed.dat"), 1.8)

@@ -238,7 +238,8 @@ def test_levels_deck_is_rebuilt_on_the_corner_netlist():
     assert lines[0].startswith("fibsar levels")
     assert lines[1:3] == [".include /run/header.spice", ".include /run/cells.spice"]
     assert not [line for line in lines if line.lower().startswith((".include", ".param vdd"))][2:]
-    assert sum(line.startswith(".subckt fibsar_core") for line in lines) == 1
+    # the drawn core comes from the corner's netlist as its flat extraction, never from its schematic
+    assert not [line for line in lines if line.lower().startswith(".subckt")]
     assert f'sim_args=["{ROOT}/build/rtl/sar_cosim.vvp"]' in "\n".join(lines)
     assert [line for line in lines if line.strip().lower() == ".end"] == [".end"]
 

@@ -160,7 +160,7 @@ def wake(columns, vdd, vref, expected=2):
 
 # vcm and the two ends of its divider, as the levels and wake decks save them
 VCM = "v(xcore.vcm)"
-DIVIDER_ENDS = ("v(xcore.xcm.main_top)", "v(xcore.xcm.main_bottom)")
+DIVIDER_ENDS = ("v(xcore.xcm_main_top)", "v(xcore.xcm_main_bottom)")
 
 
 def vcm_error(columns, vdd, after=None, lead=TRACK_LEAD):

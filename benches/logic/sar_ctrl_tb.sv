@@ -235,11 +235,71 @@ module sar_ctrl_tb;
                     valid, up, dn, pre, doze));
   endtask
 
+  // gated clocks and clkc while a release near an edge is under test: no pulse shorter than half a
+  // period, and the live clock rises only with clk
+  localparam real ShortestPulse = Period / 2 - 0.01;
+  bit armed = 1'b0;
+  real live_changed = 0.0;
+  real busy_changed = 0.0;
+  real result_changed = 0.0;
+  real clkc_changed = 0.0;
+  real group_changed[4] = '{0.0, 0.0, 0.0, 0.0};
+  real pre_fell = 0.0;
+
+  function automatic bit at_rising_edge(input real moment);
+    real offset;
+    offset = moment - Period / 2 - Period * $floor((moment - Period / 2) / Period);
+    return offset < 0.01 || offset > Period - 0.01;
+  endfunction
+
+  task automatic pulse_width(input string name, input logic level, input real changed);
+    if (armed) begin
+      check(level === 1'b0 || level === 1'b1, $sformatf("%s unknown", name));
+      check($realtime - changed >= ShortestPulse,
+            $sformatf("%s %s for %0.3f ns", name, level ? "low" : "high", $realtime - changed));
+    end
+  endtask
+
+  always @(dut.clock_live) begin
+    pulse_width("clock_live", dut.clock_live, live_changed);
+    if (armed && dut.clock_live === 1'b1)
+      check(at_rising_edge($realtime), "clock_live rose away from a rising clk edge");
+    live_changed = $realtime;
+  end
+
+  always @(dut.clock_busy) begin
+    pulse_width("clock_busy", dut.clock_busy, busy_changed);
+    busy_changed = $realtime;
+  end
+
+  always @(dut.clock_result) begin
+    pulse_width("clock_result", dut.clock_result, result_changed);
+    result_changed = $realtime;
+  end
+
+  for (genvar group = 0; group < 4; group++) begin : group_widths
+    always @(dut.clock_group[group]) begin
+      pulse_width($sformatf("clock_group[%0d]", group), dut.clock_group[group], group_changed[group]);
+      group_changed[group] = $realtime;
+    end
+  end
+
+  always @(clkc) begin
+    pulse_width("clkc", clkc, clkc_changed);
+    clkc_changed = $realtime;
+  end
+
+  always @(negedge pre) pre_fell = $realtime;
+
   real over_range[10] = '{-261.5, 261.5, -300.3, 300.3, -376.6, 376.6, -383.7, 383.7, -420.2, 420.2};
   real level;
   real released;
   real e0;
   int expected;
+  real near_edge[3] = '{-0.1, 0.0, 0.1};
+  real near_level[3] = '{97.3, -181.6, 3.4};
+  real first_edge;
+  int late;
 
   // the flops reset on the edge of pd, so pd rises from unknown rather than starting high
   initial begin
@@ -451,6 +511,46 @@ module sar_ctrl_tb;
     idle(2, "after a release in the high half");
     convert(-0.6);
     expected++;
+
+    // pd released close to a rising clk edge, 0.1 ns before it, on it and 0.1 ns after it, with start
+    // held high. The bench's gates and flops have no delay, so the release before the edge is counted
+    // there and the one after it at the next edge. These are the two outcomes of a release inside the
+    // recovery window, so pre falls on the second or the third edge and the first code moves with it.
+    foreach (near_edge[index]) begin
+      @(negedge clk) pd = 1'b1;
+      idle(3, "power-down before a release near an edge");
+      level = near_level[index];
+      vin = level;
+      start = 1'b1;
+      @(posedge clk);
+      first_edge = $realtime + 2 * Period;
+      wait_until(first_edge + near_edge[index]);
+      armed = 1'b1;
+      pd = 1'b0;
+      released = $realtime;
+      precharge(released);
+
+      late = int'($floor((pre_fell - first_edge) / Period + 0.5)) - 2;
+      check(at_rising_edge(pre_fell) && (late == 0 || late == 1),
+            $sformatf("release %0.2f ns from an edge: pre fell %0.3f ns after that edge", near_edge[index],
+                      pre_fell - first_edge));
+      if (near_edge[index] != 0.0)
+        check(late == (near_edge[index] > 0.0),
+              $sformatf("release %0.2f ns from an edge: pre fell on edge %0d", near_edge[index], late + 2));
+      $display("release %0.2f ns from an edge: pre fell on edge %0d after it", near_edge[index], late + 2);
+
+      e0 = pre_fell + Period;
+      fork
+        watch(e0, level, Cycles);
+        begin
+          wait_until(e0 + Period / 4);
+          start = 1'b0;
+        end
+      join
+      expected++;
+      idle(2, "after a release near an edge");
+      armed = 1'b0;
+    end
 
     check(conversions == expected, $sformatf("%0d conversions checked, %0d started", conversions, expected));
     $display("%0d checks over %0d conversions", checks, conversions);

@@ -10,7 +10,7 @@ LSB = 2 * 1.2 / 256
 EDGE = 1e-9
 NAMES = ["v(pd)", "v(rst)", "v(valid)", *[f"v(q{bit})" for bit in range(7, -1, -1)],
          "v(vinp_source)", "v(vinn_source)", "i(vsupply)", "i(vreference)",
-         "v(xcore.vcm)", "v(xcore.xcm.main_top)", "v(xcore.xcm.main_bottom)"]
+         "v(xcore.vcm)", "v(xcore.xcm_main_top)", "v(xcore.xcm_main_bottom)"]
 DIVIDER_TOP, DIVIDER_BOTTOM = 1.78, 0.04
 
 
@@ -45,8 +45,8 @@ def converter(levels, codes, release=100e-9, first_start=322.5e-9, supply=-10e-6
     and 25 mV below it from 0.5 ns after that instant until the resets close."""
     signals = {name: [(0.0, 0.0)] for name in NAMES}
     middle = (DIVIDER_TOP + DIVIDER_BOTTOM) / 2
-    signals["v(xcore.xcm.main_top)"] = [(0.0, DIVIDER_TOP)]
-    signals["v(xcore.xcm.main_bottom)"] = [(0.0, DIVIDER_BOTTOM)]
+    signals["v(xcore.xcm_main_top)"] = [(0.0, DIVIDER_TOP)]
+    signals["v(xcore.xcm_main_bottom)"] = [(0.0, DIVIDER_BOTTOM)]
     signals["v(xcore.vcm)"] = [(0.0, middle)]
     signals["v(pd)"] = [(0.0, VDD)]
     step(signals["v(pd)"], release, 0.0)

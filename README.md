@@ -77,9 +77,13 @@ The eight codes at every corner are 8, 42, 76, 110, 145, 179, 213 and 247, equal
 | cm_gen | circuits/cm_gen.sp, drawn by layout/cm_gen.py | gated res_high_po divider near vdd/2 of 16 equal segments (about 1 uA at tt), 40-unit MIM decoupler, switched precharge divider |
 | sar_ctrl | rtl/sar_ctrl.sv | sequencer, SAR register, Fibonacci correction adder, power-down and precharge control |
 
-circuits/fibsar_core.sp wires the four blocks and is included by the converter benches. The benches are plain ngspice decks in benches/. The logic runs in every converter bench through ngspice's d_cosim with Icarus (rtl/sar_cosim.sv, built by `make rtl`). The device sizes come from the gm/ID, switch, leakage, hold and delay tables in doc/tables, which tools/tables.py generates with ngspice on the kit. doc/design_review.rst holds the design review and doc/failures/ one note for each design failure met.
+circuits/fibsar_core.sp holds the four blocks' instances and is the schematic that the drawn core is matched against, and every converter bench simulates the core's flat extraction. The benches are plain ngspice decks in benches/. The logic runs in every converter bench through ngspice's d_cosim with Icarus (rtl/sar_cosim.sv, built by `make rtl`). The device sizes come from the gm/ID, switch, leakage, hold and delay tables in doc/tables, which tools/tables.py generates with ngspice on the kit. doc/design_review.rst holds the design review and doc/failures/ one note for each design failure met.
 
-fib_dac, the sampler, the comparator and cm_gen are drawn by their own gdstk scripts, layout/fib_dac.py, layout/sampler.py, layout/comparator.py and layout/cm_gen.py, which share the kit primitives of layout/primitives.py (`make layout`, described in layout/README.md), and are checked by `signoff run` on signoff/fib_dac.toml, signoff/sampler.toml, signoff/comparator.toml and signoff/cm_gen.toml (DRC in KLayout and Magic, LVS in netgen, extraction). signoff/fibsar.toml simulates all four as their extracted netlists in every bench. The page Analog current gives the current of each block and the sizing of cm_gen, and doc/floorplan.md places the four blocks and the logic and gives the wire load of every net between them. doc/ladder_parasitics.md gives the extracted node parasitics and the weights that the compensation pieces give.
+fib_dac, the sampler, the comparator and cm_gen are drawn by their own gdstk scripts, layout/fib_dac.py, layout/sampler.py, layout/comparator.py and layout/cm_gen.py, and layout/fibsar_core.py places them and draws the straight routes between them and to the logic's pins, with their shields and supply straps. The scripts share the kit primitives of layout/primitives.py (`make layout`, described in layout/README.md). Each block is checked by `signoff run` on its own configuration, signoff/fib_dac.toml, signoff/sampler.toml, signoff/comparator.toml and signoff/cm_gen.toml, and the core on signoff/fibsar_core.toml (DRC in KLayout and Magic, LVS in netgen, extraction). signoff/fibsar.toml lists all five drawn cells: the converter benches simulate the flat extraction of fibsar_core, with the coupling between its routes, and the block benches the four blocks' own extractions. doc/floorplan.md gives the placement and every route with its length and extracted capacitance, and Drawn core what the drawn routes moved against the former estimate. The page Analog current gives the current of each block and the sizing of cm_gen, and doc/ladder_parasitics.md the extracted node parasitics and the weights that the compensation pieces give.
+
+![fibsar_core layout](layout/fibsar_core.png)
+
+The picture is drawn by layout/plot.py from build/gds/fibsar_core.gds. The logic's planned outline is the empty area at the lower right, under fib_dac, and the core's pins for it lie along its top edge.
 
 The behavioural model is model/fibsar_model.py, and model/parameters.py takes its parameters from block simulations at the corner that it runs at. The logic has a self-checking Icarus testbench and a reset test (benches/logic/, tools/logic.py), and flow/run.sh runs the stock OpenROAD flow on sar_ctrl. doc/datasheet.md is the datasheet.
 
@@ -96,8 +100,8 @@ On a fresh machine, from the repository's root:
 | `make setup` | creates build/venv and installs requirements.txt into it, again whenever requirements.txt changes |
 | `make levels` | builds the logic and the layout and runs the whole converter at the typical corner, printing its eight codes; it passes when every row that it prints is met or stands in signoff/pending, and names the pending ones |
 | `make test` | runs `make setup` if needed, builds the logic and runs the project's tests, as CI does |
-| `make layout` | draws fib_dac, the sampler, the comparator and cm_gen into build/gds, each by its own script |
-| `make floorplan` | draws the blocks and writes doc/floorplan.md, whose wire loads circuits/fibsar_core.sp carries |
+| `make layout` | draws fib_dac, the sampler, the comparator and cm_gen into build/gds, each by its own script, and places them in fibsar_core with its routes |
+| `make floorplan` | draws the core, extracts it and its blocks, and writes doc/floorplan.md with every route's length and capacitance |
 | `make logic` | runs the logic's testbench and reset test |
 | `make flow` | runs the stock OpenROAD flow on sar_ctrl |
 | `make plots` | runs the wake and model benches and draws the datasheet's plots |

@@ -35,9 +35,9 @@ fibsar is an 8-bit, 1 MS/s differential successive-approximation ADC in SKY130 f
 
 The sampler tracks the input on the bottom plates of the ladder's own shunt capacitors at the four nodes whose weights sum to 256 half-LSB units (144, 89, 21 and 2). Each side of fib_dac holds an odd-term ladder (89, 34, 13, 5, 2, 1) with C termination and an even-term ladder (144, 55, 21, 8, 3, 1) with C||C termination, 49 units in all, summed on the summing node (topp or topn). Every ladder node carries two half-unit shunt capacitors with their own reference switches, which start at vref and at ground, so every node starts at mid-scale and the summing-node common mode holds still during the search. The residue is inverted at the summing nodes, so topn drives the comparator's positive input and cmp is 1 when the input lies above the DAC. cm_gen supplies vcm, the reset level of the ladder and summing nodes near vdd/2, from a gated res_high_po divider with a MIM decoupler and a switched precharge divider. sar_ctrl is synthesised for sky130_fd_sc_hd.
 
-All four analog blocks are drawn, each by its own script, and every converter bench runs them extracted. Their placement with the logic's routed macro, and the wire load of every net between them, are given in the Floorplan document. The drawn ladder is shown in the picture below (layout/fib_dac.png, drawn by layout/plot.py), and the comparator, cm_gen and the sampler beside it in layout/. The floorplan is described in the Layout document (section fib_dac), and the extracted node parasitics and the weights that they give in Ladder node parasitics.
+All four analog blocks are drawn, each by its own script, and layout/fibsar_core.py places them and draws every route between them and to the logic's pins, with vss shields beside the summing nodes, vcm, clkc and cmp. Every converter bench simulates the flat extraction of the drawn core, with the coupling between its routes, and the block benches the blocks' own extractions. The Floorplan document gives the placement and every route's length and capacitance, and Drawn core what the drawn routes moved against the former estimate. The drawn core is shown in the picture below (layout/fibsar_core.png, drawn by layout/plot.py), and each block in layout/. The layout is described in the Layout document, and the extracted node parasitics of the ladder and the weights that they give in Ladder node parasitics.
 
-![fib_dac layout](../layout/fib_dac.png)
+![fibsar_core layout](../layout/fibsar_core.png)
 
 ## Pins
 
@@ -96,7 +96,7 @@ The twelfth weight is never applied to the DAC, because the twelfth decision goe
 
 ## Power-down and wake
 
-While pd is high, sar_ctrl holds rst and trk high, up and dn low, valid low and data at 0. The cm_gen divider is switched off and vcm falls to vss through its lower leg, so the analog blocks draw only leakage. pd is asynchronous. A conversion in progress is abandoned when pd rises.
+While pd is high, sar_ctrl holds rst and trk high, up and dn low, valid low and data at 0. The cm_gen divider is switched off and vcm falls to vss through its lower leg, so the analog blocks draw only leakage. pd is asynchronous. A conversion in progress is abandoned when pd rises. A release is counted at a rising clk edge when it comes at least 2.10 ns before it (slow Liberty corner), and one closer to the edge moves the precharge and the first code by one cycle with the code still correct (Input and reference interface, section Power-down release).
 
 | Time after pd falls | Event |
 |---|---|

@@ -44,3 +44,36 @@ Copies of the reference deck with the source resistor at 2.2 kΩ and at 4.7 kΩ 
 ## Runs
 
 Every figure above comes from `signoff sim signoff/fibsar.toml BENCH --corner CORNER` on the decks benches/common_mode.sp and benches/reference.sp of commit 23746bb, one run per bench and corner, run outside CI. The benches are mixed: fib_dac and the sampler as extracted layouts, the comparator and cm_gen as transistor schematics, and sar_ctrl as its RTL in Icarus through d_cosim. The CPU times are ngspice's analysis times.
+
+## Power-down release
+
+pd is released asynchronously and reaches two places in sar_ctrl: the power gate (the kit's clock-gating cell sky130_fd_sc_hd__dlclkp_1, whose GATE is the inverse of pd) and the asynchronous set or reset of every flip-flop. While pd is high the gate holds the live clock low. A release is counted at the first rising clk edge that the gate passes, and pre falls on the third counted edge, two cycles later. A start held high through the release begins the first conversion on the edge after pre falls.
+
+The gate decides which edge counts a release. A release that meets the gate's setup time on GATE is counted at that edge, and one that meets its hold time is counted at the next. The flip-flops on the live clock (hold_off, busy, dozing and waking) receive their clock through the gate and its tree, so at the pins their recovery times are shorter than the gate's setup time, and their removal times never apply, because the gate has held their clock low through the edge before a counted release. The table gives these times at the pd and clk pins of sar_ctrl, before a rising clk edge.
+
+| Liberty corner | Counted at the edge if released at least | Counted at the next edge if released later than | Recovery of the live-clock flip-flops |
+|---|---|---|---|
+| ss_n40C_1v60 | 2.10 ns before it | 1.84 ns before it | 0.67 ns before it |
+| tt_025C_1v80 | 0.96 ns before it | 0.83 ns before it | 0.27 ns before it |
+| ff_100C_1v95 | 0.61 ns before it | 0.52 ns before it | 0.15 ns before it |
+
+A release must therefore come at least 2.10 ns before a rising clk edge to be counted at it, a recovery time set by the slow corner. A release inside the window is counted at that edge or at the next one. The precharge then ends on one of two edges a cycle apart, and the first code of a start held high arrives one cycle (62.5 ns) earlier or later with it. pre stays high for two to three cycles after any release.
+
+Inside the window the gate's latch can also pass a shortened clock pulse to the live clock. The only bit that such a pulse can change is the low bit of hold_off, which then settles at either value and gives the same shift of one cycle. The other flip-flops on the live clock have their reset values at their inputs while the precharge runs, and the busy gate stays closed, so no short pulse reaches clkc or the conversion registers, and the first code is correct whichever edge counted the release.
+
+The logic bench shows both outcomes in its case "pd released close to a rising clk edge" (benches/logic/sar_ctrl_tb.sv). It releases pd 0.1 ns before a rising edge, on the edge, and 0.1 ns after it, with start held high, and checks the edge on which pre falls, every control and the code and raw decisions of the first conversion, and that no gated clock or clkc pulse is shorter than half a period while the live clock rises only with clk. The bench's gates and flip-flops have no delay, so its window sits at the edge itself. The release before the edge is counted there and pre falls on the second edge after it. The release after the edge is counted at the next one and pre falls on the third. Icarus counts the release on the edge at that edge. `python3 tools/logic.py` gives failures = 0 and unknown_outputs = 0, and tests/test_release.py checks these edges and that a power gate without its latch fails the case.
+
+The kit's Liberty tables that these times come from are listed below, each as the range over the slews of its table (0.01 ns to 1.5 ns at the clock and at the constrained pin). They are the rise_constraint tables of the timing groups recovery_rising and removal_rising on RESET_B (dfrtp_1) and SET_B (dfstp_1), recovery_falling and removal_falling on RESET_B (dfrtn_1, clocked on CLK_N), and setup_rising and hold_rising on GATE (dlclkp_1), in the files sky130_fd_sc_hd__ss_n40C_1v60.lib, sky130_fd_sc_hd__tt_025C_1v80.lib and sky130_fd_sc_hd__ff_100C_1v95.lib of sky130A/libs.ref/sky130_fd_sc_hd/lib. These four cells are the only flip-flops and clock gates of the routed netlist. A negative recovery time lets the release follow the clock edge at the cell's pins.
+
+| Cell and pin | Time | ss_n40C_1v60 | tt_025C_1v80 | ff_100C_1v95 |
+|---|---|---|---|---|
+| dfrtp_1 RESET_B | recovery | −2.170 to 1.485 ns | −0.503 to 0.169 ns | −0.252 to 0.146 ns |
+| dfrtp_1 RESET_B | removal | 0.685 to 4.389 ns | 0.301 to 0.937 ns | 0.192 to 0.593 ns |
+| dfstp_1 SET_B | recovery | −1.800 to 0.595 ns | −0.375 to −0.084 ns | −0.260 to −0.090 ns |
+| dfstp_1 SET_B | removal | −0.542 to 1.815 ns | 0.105 to 0.389 ns | 0.102 to 0.274 ns |
+| dfrtn_1 RESET_B | recovery | −3.235 to 1.216 ns | −0.796 to 0.069 ns | −0.484 to 0.074 ns |
+| dfrtn_1 RESET_B | removal | 0.949 to 5.499 ns | 0.411 to 1.252 ns | 0.261 to 0.826 ns |
+| dlclkp_1 GATE rising | setup | −0.654 to 1.688 ns | 0.042 to 0.324 ns | 0.069 to 0.266 ns |
+| dlclkp_1 GATE rising | hold | −1.547 to 0.698 ns | −0.265 to −0.013 ns | −0.158 to −0.041 ns |
+
+At the routed netlist's slews the gate's setup time on a rising GATE is 0.440 ns, 0.187 ns and 0.099 ns at the three corners. The pin figures of the first table add the paths from pd and clk to these pins. They come from a run of flow/run.sh at commit b4ff7b3 (routed netlist, same figures as the flow bench) and an OpenROAD session on its 6_final.odb with the corner's Liberty, 6_final.sdc and 6_final.spef, the input delay of pd set to 0 and `report_checks -fall_from [get_ports pd]` to power_gate/GATE (max and min) and to the set and reset pins of the four live-clock flip-flops (max). The constraint file's derates and drivers are included.
