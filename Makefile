@@ -55,6 +55,25 @@ layout: setup
 	$(PYTHON) layout/comparator.py build/gds
 	$(PYTHON) layout/fibsar_core.py build/gds
 
+# the macro: the flow's routed logic beside the drawn core, its netlist for LVS and its LEF
+MACRO_FLOW := build/macro_flow
+MACRO_RESULTS := $(MACRO_FLOW)/results/sky130hd/sar_ctrl/base
+
+.PHONY: macro
+macro: layout
+	rm -rf $(MACRO_FLOW)
+	mkdir -p $(MACRO_FLOW) build/lef
+	TMPDIR=/tmp $(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(CURDIR)/$(MACRO_FLOW) NUM_CORES=2 > $(MACRO_FLOW)/flow.log 2>&1 || { tail -n 30 $(MACRO_FLOW)/flow.log; exit 1; }
+	FLOW_RESULTS=$(MACRO_RESULTS) NETLIST=$(MACRO_FLOW)/sar_ctrl.cdl openroad -no_init -no_splash -threads 1 -exit flow/netlist.tcl > $(MACRO_FLOW)/netlist.log 2>&1 || { cat $(MACRO_FLOW)/netlist.log; exit 1; }
+	$(PYTHON) layout/fibsar.py build/gds $(MACRO_RESULTS)/6_final.gds
+	cd build/lef && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc < $(CURDIR)/layout/lef.tcl > magic.log 2>&1 || { tail -n 20 magic.log; exit 1; }
+	test -s build/lef/fibsar.lef
+
+# one conversion of the whole macro with the logic as transistors, recorded in doc/macro.md
+.PHONY: macro-conversion
+macro-conversion: rtl macro
+	signoff sim tools/macro_records.toml macro_wake --corner tt --out build/macro_records
+
 .PHONY: floorplan
 
 floorplan: layout

@@ -202,7 +202,7 @@ The plan beyond the specification (its steps 1 and 2, the whole analog core draw
      - Not built yet: the ten-bit study (step 3).
      - Not built yet (pending)
 
-Steps 3 and 4 of the plan beyond the specification (weight measurement with the ten-bit study, and one drawn macro with its views) were reviewed by reading the plan and the built project, with arithmetic and a short model of the search. Step 4 is taken first, and its core, fibsar_core, is drawn and extracted whole, so findings C2 to C4 are repaired. Finding C1 belongs to step 3, which is not built yet and stands in signoff/pending.
+Steps 3 and 4 of the plan beyond the specification (weight measurement with the ten-bit study, and one drawn macro with its views) were reviewed by reading the plan and the built project, with arithmetic and a short model of the search. Step 4 is taken first. Its core, fibsar_core, is drawn and extracted whole, so findings C2 to C4 are repaired, and the macro fibsar with its LEF, leakage row and behavioural model is built on it. Finding C1 belongs to step 3, which is not built yet and stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -230,15 +230,23 @@ Steps 3 and 4 of the plan beyond the specification (weight measurement with the 
      - LVS of fibsar_core in signoff/fibsar.toml (its extraction) and in signoff/fibsar_core.toml, with DRC in KLayout and Magic
    * - With the logic's square die under fib_dac the outline is at least 0.120 mm2
      - minor
-     - The logic's outline is planned flat (195 um x 55 um) under the right part of fib_dac, beside the sampler, and cm_gen lies on its side beside the comparator. The core with the logic's outline is 0.1344 mm2 (Floorplan). The macro's row of 0.12 mm2 belongs to the macro, which is not built yet.
-     - make floorplan; the macro's outline row is not built yet (pending)
+     - The logic's die is flat (195.04 um x 55.08 um) under the right part of fib_dac, beside the sampler, and cm_gen lies on its side beside the comparator. The macro is 0.1345 mm2 against its 0.12 mm2 row, which stands in signoff/pending with no compaction attempt recorded yet.
+     - macro_outline in signoff/fibsar_macro.toml (pending); make floorplan
    * - The planted faults of the comparator and cm_gen rebuild only their own GDS
      - minor
      - Their build commands rebuild fibsar_core too, so the converter decks simulate the fault.
      - faults in signoff/fibsar.toml (cm_gen_header_polarity caught by sleep_current on the flat core)
-   * - The Liberty has no fast 85 C corner, the behavioural model lacks the tracking lag and settling, and the transistor measurement needs 22 conversions a corner
+   * - The kit has no fast 85 C Liberty, so a whole-IP leakage limit made of the analog row and the Liberty's figure would pass any Liberty figure that is too high
      - minor
-     - Not built yet: the macro's views and step 3.
+     - The macro's row is the logic's vccd current in power-down with clk held, on the extracted macro at the Liberty's own conditions (ff, 1.95 V, 100 C), over the Liberty's leakage of the same netlist. It reads 0.046 against 0.67 to 1.5: the kit's Liberty states about 25 times the leakage that its own SPICE models give, which a single inv_1 shows as well (Macro, section Checks). The row stands in signoff/pending, and the datasheet gives both figures.
+     - logic_leakage_ratio and logic_leakage in signoff/fibsar_macro.toml; tests/test_leakage.py
+   * - With noise off, the Python model still carries the tracking lag and the settling of the largest move, which a plain behavioural model lacks
+     - minor
+     - model/fibsar.sv and its test leave out both terms in both models. The 64 codes of the transistor sine's input do not change when the Python model carries them (Behavioural SystemVerilog model).
+     - tests/test_behavioural.py: the 8 levels and the 64-point sine at three corners against fibsar_model.convert and against sar_ctrl itself, with noise off, and the noise spread at a code edge
+   * - The transistor measurement of the weights needs about 22 conversions a corner
+     - minor
+     - Not built yet: step 3.
      - Not built yet (pending)
 
 The landed converter with idle sleep, the clock-gated logic and all four blocks drawn was reviewed again as netlists, layout, logic and benches, with its CI run on a clean clone with an empty HOME. Findings E1 and the minor points on the floorplan, pd's release, the guard rings and cm_gen's box are repaired. E2 is not repaired yet and stands in signoff/pending.

@@ -326,7 +326,11 @@ def wake_plot(run, path):
         logic.plot(time, columns[f"v({name})"] + 2.2 * offset, linewidth=0.8)
         logic.text(time[-1] + 20, 2.2 * offset + 0.5, name, fontsize=8)
 
-    # the deck writes vcm only as its two measures, at release and at the first sampling instant
+    if "v(xcore.vcm)" not in columns:
+        raise DataError(f"{run}: wake.dat has no v(xcore.vcm)")
+    logic.plot(time, columns["v(xcore.vcm)"] + 6.6, linewidth=0.8, color="black")
+
+    # the deck's two measures of vcm, at release and at the first sampling instant
     for instant, name in ((310, "vcm_release"), (604, "vcm_sample")):
         logic.plot(instant, printed[name] + 6.6, "o", markersize=4, color="black")
         logic.annotate(f"{printed[name]:.3f} V", (instant, printed[name] + 6.6), xytext=(6, -3),

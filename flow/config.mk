@@ -15,13 +15,22 @@ export SLOW_LIB_FILES = $(SKY130_LIB)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(SKY130_LIB)/sky130_fd_sc_hd__ff_100C_1v95.lib
 
 # floorplan
-export CORE_UTILIZATION = 35
+# The die is flat, under the right part of fib_dac, and the pins that face the core sit under the
+# core's own pins, as layout/fibsar_core.py writes them; the other pins go to the bottom edge.
+export DIE_AREA = 0 0 195.04 55.08
+export CORE_AREA = 2.76 2.72 192.28 51.68
 export PLACE_DENSITY = 0.55
+export IO_CONSTRAINTS = $(FLOW_SOURCE)/../build/gds/logic_pins.tcl
+export PLACE_PINS_ARGS = -exclude top:* -exclude left:* -exclude right:*
 
 # The stock port buffering picks the delay cell clkdlybuf4s15_1 for every port, which
 # accounted for the delay buffers of earlier netlists. The ports are timed against their
 # stated loads and delays, so no port buffer is placed.
 export DONT_BUFFER_PORTS = 1
+
+# Magic's full rules flag licon.8a inside the kit's own layout of these two cells, so the macro
+# could not pass its DRC with them.
+export DONT_USE_CELLS += sky130_fd_sc_hd__buf_16 sky130_fd_sc_hd__a2111oi_0
 
 # clock tree
 # Every gated clock net has a few sinks at most. The stock tree used clkbuf_16 at every level

@@ -6,7 +6,7 @@ import zlib
 import klayout.db as db
 import klayout.lay as lay
 
-CELLS = ["fib_dac", "sampler", "comparator", "cm_gen", "fibsar_core"]
+CELLS = ["fib_dac", "sampler", "comparator", "cm_gen", "fibsar_core", "fibsar"]
 WIDTH, HEIGHT = 900, 700
 
 

@@ -2,15 +2,19 @@
 
 fibsar is an 8-bit, 1 MS/s differential SAR ADC in SKY130 for the baseband of a duty-cycled radio receiver. Its DAC is a capacitive Fibonacci-weighted ladder in cap_mim_m3_1: an odd-term C-C ladder with C termination and an even-term ladder with C||C termination, summed on the comparator input. The DAC draws no static current and needs no bias, so the converter gives a correct first code 1076.4 ns after power-down release. Between conversions it can doze in idle sleep and give a correct code 877.9 ns after the next start. Twelve comparisons with Fibonacci step weights (144 down to 1, in half-LSB units) give every step a correctable range, and a digital adder removes early decision errors.
 
+![fibsar macro layout](layout/fibsar.png)
+
+The macro (layout/fibsar.py, `make macro`) is 345.5 um by 389.4 um: fib_dac in the middle, the comparator and cm_gen above it, the sampler and the routed logic below, and the supply bus and the shielded routes of clkc, cmp, pd, pre and doze up its left edge.
+
 ```
-                 vref 1.2 V                     vdd
+                 vref 1.2 V                     vdda
                      |                           |
  vinp --+     +------+------+   topp, topn  +----+-------+
         +---->| fib_dac     |-------------->| comparator |--- cmp ---+
  vinn --+     | two ladders |               | StrongARM, |           |
         |     | per side    |               | NAND SR    |           |
-        |     +--+------+---+               +-----+------+           |
-        |   bp   |      | vcm                     | clkc             |
+        |     +--+------+---+               +-----+------+           |         vccd
+        |   bp   |      | vcm                     | clkc             |          |
    +----+----+   |  +---+----+           +--------+----------------+ |
    | sampler |---+  | cm_gen |<-- pd --->| sar_ctrl (SystemVerilog) |<+
    | 16 TGs  |      +--------+   doze    | sequencer, SAR, adder    |<-- clk, start, idle
@@ -18,54 +22,68 @@ fibsar is an 8-bit, 1 MS/s differential SAR ADC in SKY130 for the baseband of a 
                                               trk, rst, up, dn, pre
 ```
 
+| Pin | Direction | Description |
+|---|---|---|
+| vdda, vccd, vss | supply | 1.8 V supply of the analog blocks, 1.8 V supply of the logic, one ground |
+| vref | supply | 1.2 V reference of the DAC switches |
+| vinp, vinn | input | differential input, full scale ±1.2 V, common mode 0.5 V to 0.7 V |
+| clk | input | 16 MHz clock, one conversion every 16 cycles |
+| pd | input | power-down, active high, released asynchronously (datasheet, section Power-down and wake) |
+| start, idle | input | starts a conversion; idle sleep between conversions |
+| data[7:0], valid | output | the code, and a one-cycle strobe when it is new |
+| raw[11:0] | output | the twelve decisions, step 1 in bit 11 |
+
+The datasheet's Pins section gives the core's own ports, and doc/macro.md the macro's pins with their metals and edges.
+
 ## Results
 
-Figures from `bash .ci/run` on a clean clone of commit 97da867 with an empty HOME, which ran `signoff run` on every configuration in signoff/ in 14.4 minutes of wall time on 8 cores, and with the same figures in 42.8 minutes on two cores (CPU times, doc/cpu_times.md). fib_dac, the sampler, the comparator and cm_gen ended SIGNOFF PASS, with no DRC error in KLayout or Magic and an LVS match in netgen. signoff/fibsar.toml ended SIGNOFF OPEN, because the rows that it misses (the project's logic_power and supply_current_goal) stand in signoff/pending, while every row of the specification is met. Extracted layout in the From column means a converter bench with all four analog blocks as their extracted netlists, the logic running as its RTL in Icarus. Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C).
+Figures from `bash .ci/run` on a clean clone of commit da9b1d5 with an empty HOME, which ran `signoff run` on every configuration in signoff/ in 11.8 minutes of wall time on 8 cores, and with the same figures in 34.4 minutes on two cores (CPU times, doc/cpu_times.md). fib_dac, the sampler, the comparator, cm_gen and the drawn core fibsar_core ended SIGNOFF PASS, with no DRC error in KLayout or Magic and an LVS match in netgen. signoff/fibsar.toml ended SIGNOFF OPEN, because the rows that it misses (the project's logic_power and supply_current_goal) stand in signoff/pending, while every row of the specification is met. Extracted layout in the From column means a converter bench on the flat extraction of the drawn core, or a block bench on the block's own extraction, with the logic running as its RTL in Icarus. Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C).
 
 | Row | Limit | Worst | Where | From |
 |---|---|---|---|---|
 | Code error over 8 DC levels, typical (function_typical) | 2 LSB | 0 LSB | tt | extracted layout |
 | Code error over 8 DC levels (dc_levels) | 2 LSB | 0 LSB | every corner | extracted layout |
-| Code error over 8 DC levels, 5 mismatch samples (dc_levels_mismatch) | 2 LSB | 0 LSB | tt | extracted layout |
+| Code error over 8 DC levels, 5 mismatch samples (dc_levels_mismatch) | 2 LSB | 1 LSB | tt, sample 5 | extracted layout |
 | Code error of the first conversion after release (wake_code) | 2 LSB | 0 LSB | every corner | extracted layout |
 | Release to first correct code (wake_time, stretch 1100 ns) | 1200 ns | 1076.4 ns | every corner | extracted layout |
-| Extracted ladder weight error, comparator load (ladder_weights) | 0.4 LSB | 0.0495 LSB | ss_cold | extracted layout |
+| Extracted ladder weight error, comparator load (ladder_weights) | 0.4 LSB | 0.0494 LSB | ss_cold | extracted layout |
 | Model SNDR near Nyquist (sndr, stretch 47 dB) | 44 dB | 49.35 dB | ff_hot | model |
 | Model against transistors on the 8 levels (model_agreement) | 0.5 LSB | 0 LSB | every corner | model and mixed |
-| Supply plus reference current at 1 MS/s (supply_current) | 100 uA | 19.85 uA | tt | extracted layout |
-| Power-down current of the analog blocks (sleep_current) | 1 uA | 0.009658 uA | ff_hot | extracted layout |
+| Supply plus reference current at 1 MS/s (supply_current) | 100 uA | 20.75 uA | tt | extracted layout |
+| Power-down current of the analog blocks (sleep_current) | 1 uA | 0.009655 uA | ff_hot | extracted layout |
 | Logic bench failures (logic_bench) | 0 | 0 |  | RTL in Icarus |
 | Unknown outputs after reset (logic_reset) | 0 | 0 |  | RTL in Icarus |
 | Routing violations (flow_violations) | 0 | 0 |  | stock OpenROAD flow |
-| Worst slack, slow and fast, 5 % derate (flow_slack_slow, flow_slack_fast) | 0 ns | 0.167 ns and 0.111 ns |  | stock OpenROAD flow |
-| Logic leakage, reported (logic_leakage) | none | 2.412 uA | ff_100C_1v95 | cell library |
-| Comparator decision time, 0.1 LSB input (comp_decision) | 10 ns | 8.106 ns | ss_cold | extracted layout |
-| Comparator offset, worst of 5 mismatch samples (comp_offset) | 1.56 mV | 1.478 mV | tt | extracted layout |
+| Worst slack, slow and fast, 5 % derate (flow_slack_slow, flow_slack_fast) | 0 ns | 0.237 ns and 0.125 ns |  | stock OpenROAD flow |
+| Logic leakage, reported (logic_leakage) | none | 2.618 uA | ff_100C_1v95 | cell library |
+| Comparator decision time, 0.1 LSB input, drawn output and clock loads (comp_decision) | 10 ns | 9.003 ns | ss_cold | extracted layout |
+| Comparator offset, worst of 5 mismatch samples (comp_offset) | 1.56 mV | 1.193 mV | tt | extracted layout |
 | Comparator input noise, estimated from .noise (comp_noise) | 0.6 mV | 0.1877 mV | ff_hot | extracted layout |
 | .noise over integration-window noise estimate (comp_noise_ratio) | 0.5 to 2 | 0.817 to 0.842 | every corner | extracted layout |
 | Weight error, one-unit load (dac_weight_error) | 0.15 LSB | 0.03323 LSB | ff_hot | extracted layout |
 | Worst signed sum of weight errors (dac_weight_sum) | 0.5 LSB | 0.1429 LSB | ff_hot | extracted layout |
-| Summing-node hold droop over 750 ns (dac_droop) | 0.2 LSB | 0.0002385 LSB | ff_hot | extracted layout |
-| vcm within 20 mV after release (cm_settle) | 293 ns | 94.77 ns | ss_cold | extracted layout |
-| Sampler tracking error near Nyquist (sampler_tracking) | 0.1 LSB | 0.06072 LSB | ss_cold | extracted layout |
-| SNDR of a full-scale sine near Nyquist, transistors, four segments of 16 conversions (sine_sndr) | 44 dB | 48.81 dB | ss_cold | extracted layout |
-| Model against transistor sine SNDR (model_sine_agreement) | 1.5 dB | 0.3572 dB | ss_cold | model and extracted layout |
-| Current goal, analog blocks at 1 MS/s, project row (supply_current_goal) | 16 uA | 19.85 uA, missed and pending | tt | extracted layout |
-| vcm at the sampling instants, back to back, project row (vcm_error_levels) | 10 mV | 7.85 mV | ff_hot | extracted layout |
-| vcm at the sampling instants after release, project row (vcm_error_wake) | 10 mV | 7.607 mV | ff_hot | extracted layout |
-| Comparator offset of its own layout (comparator:layout_offset) | 0.2 mV | 0.0515 mV | ss_cold | extracted layout |
-| cm_gen settling alone (cm_gen:cm_settle) | 293 ns | 94.77 ns | ss_cold | extracted layout |
-| Logic power at 1 MS/s, gate-level activity, project row (logic_power) | 30 uW | 46.36 uW, missed and pending | tt Liberty | routed netlist |
-| Logic power in power-down, project row (logic_sleep_power) | 1 uW | 0.4158 uW | tt Liberty | routed netlist |
-| Logic power in idle sleep, reported (logic_idle_power) | none | 6.951 uW | tt Liberty | routed netlist |
+| Summing-node hold droop over 750 ns (dac_droop) | 0.2 LSB | 0.0002398 LSB | ff_hot | extracted layout |
+| vcm within 20 mV after release (cm_settle) | 293 ns | 94.74 ns | ss_cold | extracted layout |
+| Sampler tracking error near Nyquist, drawn route loads (sampler_tracking) | 0.1 LSB | 0.07376 LSB | ss_cold | extracted layout |
+| SNDR of a full-scale sine near Nyquist, transistors, four segments of 16 conversions (sine_sndr) | 44 dB | 48.94 dB | ss_cold | extracted layout |
+| Model against transistor sine SNDR (model_sine_agreement) | 1.5 dB | 0.3129 dB | ff_hot | model and extracted layout |
+| Current goal, analog blocks at 1 MS/s, project row (supply_current_goal) | 16 uA | 20.75 uA, missed and pending | tt | extracted layout |
+| vcm at the sampling instants, back to back, project row (vcm_error_levels) | 10 mV | 7.473 mV | ff_hot | extracted layout |
+| vcm at the sampling instants after release, project row (vcm_error_wake) | 10 mV | 8.248 mV | ss_cold | extracted layout |
+| Comparator offset of its own layout (comparator:layout_offset) | 0.2 mV | 0.0516 mV | ss_cold | extracted layout |
+| Power-down current of the drawn core alone (fibsar_core:pd_current) | 1 uA | 0.009655 uA | ff_hot | extracted layout |
+| cm_gen settling alone (cm_gen:cm_settle) | 293 ns | 94.74 ns | ss_cold | extracted layout |
+| Logic power at 1 MS/s, gate-level activity, drawn port loads, project row (logic_power) | 30 uW | 51.62 uW, missed and pending | tt Liberty | routed netlist |
+| Logic power in power-down, project row (logic_sleep_power) | 1 uW | 0.4147 uW | tt Liberty | routed netlist |
+| Logic power in idle sleep, reported (logic_idle_power) | none | 6.9 uW | tt Liberty | routed netlist |
 | Pins annotated by the activity, project row (logic_activity_annotated) | 90 % | 100 % | tt Liberty | routed netlist |
 | Code error at input common modes of 0.5 V and 0.7 V, project row (common_mode_code) | 2 LSB | 1 LSB | every corner | extracted layout |
 | Code error with vref through 1 kOhm, project row (reference_code) | 2 LSB | 1 LSB | every corner | extracted layout |
-| vref charge per conversion, reported (reference_charge) | none | 3.86 to 4.56 pC | every corner | extracted layout |
+| vref charge per conversion, reported (reference_charge) | none | 4.18 to 4.88 pC | every corner | extracted layout |
 | Code error after the longest idle, project row (idle_code) | 2 LSB | 0 LSB | every corner | extracted layout |
 | Start to first correct code in idle sleep, project row (idle_first_code) | 1200 ns | 877.9 ns | every corner | extracted layout |
 
-The eight codes at every corner are 8, 42, 76, 110, 145, 179, 213 and 247, equal to round(Vdiff / LSB) + 128 for the levels -120, -86, -52, -18, 17, 51, 85 and 119 LSB. The comparator noise is an estimate from .noise at the mid-integration point of a decision, because ngspice has no periodic noise analysis and its devices are silent in transient. The four planted faults (doc/faults.md) are caught in the same run. The comparator offset sigma is 0.636 mV over 30 mismatch samples of the extracted comparator (doc/mismatch.md), within the plan's budget of 0.8 mV, and every one of those samples holds the 1.56 mV line of comp_offset. At 1 MS/s and tt the whole IP draws 45.6 uA (79.6 uW), analog and logic together, which gives a Walden figure of merit of 353 fJ per conversion step (datasheet, section Power). The datasheet is doc/datasheet.md.
+The eight codes at every corner are 8, 42, 76, 110, 145, 179, 213 and 247, equal to round(Vdiff / LSB) + 128 for the levels -120, -86, -52, -18, 17, 51, 85 and 119 LSB. In the fifth mismatch sample two of them read one code higher (180 and 248). The comparator noise is an estimate from .noise at the mid-integration point of a decision, because ngspice has no periodic noise analysis and its devices are silent in transient. The four planted faults (doc/faults.md) are caught in the same run. The comparator offset sigma is 0.636 mV over 30 mismatch samples of the extracted comparator (doc/mismatch.md, a run made before the guard ring changed the order of the comparator's extracted devices and with it the fixed-seed draws), within the plan's budget of 0.8 mV, and every one of those samples holds the 1.56 mV line of comp_offset. At 1 MS/s and tt the whole IP draws 49.4 uA (86.2 uW), analog and logic together, which gives a Walden figure of merit of 377 fJ per conversion step (datasheet, section Power). The datasheet is doc/datasheet.md.
 
 ## Blocks
 
@@ -103,6 +121,7 @@ On a fresh machine, from the repository's root:
 | `make layout` | draws fib_dac, the sampler, the comparator and cm_gen into build/gds, each by its own script, and places them in fibsar_core with its routes |
 | `make floorplan` | draws the core, extracts it and its blocks, and writes doc/floorplan.md with every route's length and capacitance |
 | `make logic` | runs the logic's testbench and reset test |
+| `build/venv/bin/python model/behavioural.py FOLDER --run RUN` | writes the corner table of the behavioural SystemVerilog model model/fibsar.sv from the model bench's CORNER/command.log files in FOLDER (doc/behavioural_model.md) |
 | `make flow` | runs the stock OpenROAD flow on sar_ctrl |
 | `make plots` | runs the wake and model benches and draws the datasheet's plots |
 | `make crossings`, `make mismatch`, `make records` | the long runs outside CI, recorded in doc/crossings.md, doc/mismatch.md and doc/model_records.md |

@@ -16,6 +16,30 @@ The analysis time of a run grows with what else runs on the machine, because the
 
 Commit 54d3875 has the same benches as 97da867, whose further changes print the wall times and raise the flow's time-out. The two 8-core CI runs gave equal figures, and their bench CPU differs by 14 % with nothing else running, so the speed of this shared machine varies by that much between runs. The design review (finding E1) gives the runs of 91e308a that failed CI: 49 minutes on a loaded 8-core machine with the transistor sine at tt over its 30-minute time-out, 41 minutes and 229 CPU-minutes on the same machine with nothing else running, and 95 minutes and 181 CPU-minutes on two of its cores.
 
+## The drawn core
+
+From commit da9b1d5 every converter bench simulates the flat extraction of the drawn core in place of the four blocks with the floorplan's wire loads. `signoff extract` of fibsar_core, with its LVS match, takes about 6 s of wall time, and the pex check of signoff/fibsar_core.toml took 3 s in the 8-core run below. The flat core adds no CPU time that the spread between runs would show: all benches took 84.3 CPU-minutes in the 8-core CI run of da9b1d5 (81.2 of them in fibsar) against 99.2 in the run of 97da867, and the longest runs of the converter benches lie within the 14 % spread between runs of the former ones.
+
+| Run | Commit | Cores | Load while it ran | Wall time | Spec check of fibsar | Bench CPU |
+|---|---|---|---|---|---|---|
+| `bash .ci/run`, clean clone, empty HOME | da9b1d5 | 8 | a helper's Python and Icarus runs and one short ngspice run beside it; load 1.6 to 4.0 at the stage starts | 11.8 min (13:04:52 to 13:16:38 UTC) | 576 s | 84.3 min |
+| `bash .ci/run`, clean clone, empty HOME, `taskset -c 0,1` | da9b1d5 | 2 | the macro flow, a helper's Icarus runs and one transistor-level run on other cores; load 1.5 to 2.7 at the stage starts | 34.4 min (13:17:20 to 13:51:41 UTC) | 1859 s | 58.7 min |
+
+| Configuration | Bench | Longest analysis, 8 cores | Longest wall, 8 cores | Longest wall, 2 cores | Time-out (over the 8-core wall) |
+|---|---|---|---|---|---|
+| fibsar | agreement | 132 s | 139 s | 108 s | 20 min (9 times) |
+| fibsar | common_mode | 158 s | 161 s | 110 s | 30 min (11 times) |
+| fibsar | levels | 74 s | 75 s | 69 s | 20 min (16 times) |
+| fibsar | model | 875 s | 493 s | 621 s | 60 min (7 times) |
+| fibsar | reference | 91 s | 92 s | 51 s | 15 min (10 times) |
+| fibsar | sampler_track | 140 s | 143 s | 66 s | 20 min (8 times) |
+| fibsar | wake | 23 s | 24 s | 18 s | 10 min (25 times) |
+| fibsar | idle | 15 s | 17 s | 25 s | 10 min (36 times) |
+| fibsar | flow | no deck | 264 s | 255 s | 30 min (7 times) |
+| fibsar_core | sleep | 7 s | 8 s | 11 s | 10 min (77 times) |
+
+The two runs gave the same figures. Every other bench's longest run moved by less than the spread between runs, and its time-out in the table of the next section holds it at least four times over.
+
 ## Time-outs
 
 Every bench's time-out is at least four times its longest run in the 8-core CI run, and the model bench's also covers the two-core run, where it runs its decks one after another. signoff's default time-out is 30 minutes for a bench that gives none. The tools of the four block configurations (DRC, LVS and extraction) took at most 5 s a run on 8 cores, against signoff's own time-outs of several minutes.

@@ -8,7 +8,7 @@ fibsar is an 8-bit, 1 MS/s differential successive-approximation ADC in SKY130 f
 | Sample rate | 1 MS/s with a 16 MHz clock, 16 cycles a conversion |
 | Full scale | ±1.2 V differential (vref = 1.2 V), one LSB is 9.375 mV |
 | Input common mode | 0.5 V to 0.7 V, nominal 0.6 V (vref/2) |
-| Reference | 1.2 V, 3.86 pC to 4.56 pC per conversion, source up to 1 kΩ |
+| Reference | 1.2 V, 4.18 pC to 4.88 pC per conversion, source up to 1 kΩ |
 | Supply | 1.62 V to 1.98 V |
 | Temperature | -40 C to 85 C |
 | Trim | none |
@@ -40,6 +40,8 @@ All four analog blocks are drawn, each by its own script, and layout/fibsar_core
 ![fibsar_core layout](../layout/fibsar_core.png)
 
 ## Pins
+
+The macro's own pins (vdda and vccd for the analog blocks and the logic, one vss) are listed in Macro (section Pins). The core's and the logic's ports are below.
 
 ### Converter core (fibsar_core)
 
@@ -106,7 +108,7 @@ While pd is high, sar_ctrl holds rst and trk high, up and dn low, valid low and 
 | 293.75 ns | first sampling instant, vcm settled |
 | 1076.4 ns | valid with the first code |
 
-The wake time is set by the clock, as 200 ns to the start edge plus 14 cycles plus the logic delay. The DAC needs no settling of its own after release, and vcm is within 20 mV of its final level long before the first sampling instant (cm_settle row). The wake bench (`signoff sim signoff/fibsar.toml wake --corner tt --out build/datasheet/wake`, commit 835c244, extracted fib_dac and sampler with the comparator and cm_gen as schematics) gave vcm = 0.009 V at release and 0.881 V at the first sampling instant, and a first code of 230 against an ideal 230 for an input of +102 LSB (code error 0 LSB, first code 1076.4 ns after release). The picture below is drawn from the waveforms that this run wrote. The deck writes vcm only as its two measures, which are shown as points.
+The wake time is set by the clock, as 200 ns to the start edge plus 14 cycles plus the logic delay. The DAC needs no settling of its own after release, and vcm is within 20 mV of its final level long before the first sampling instant (cm_settle row). The wake run of `bash .ci/run` on a clean clone of commit da9b1d5 (tt, the drawn core's flat extraction with the logic as its RTL) gave vcm = 0.009 V at release and 0.891 V at the first sampling instant, and a first code of 230 against an ideal 230 for an input of +102 LSB (code error 0 LSB, first code 1076.4 ns after release). The wake time and code are the same at ss_cold and ff_hot. The picture below is drawn from the waveforms that this run wrote (`python3 doc/plots.py wake --wake build/signoff/fibsar/spec/wake/tt`), with vcm's trace and the deck's two measures of it as points.
 
 ![wake sequence](plots/wake.png)
 
@@ -141,81 +143,82 @@ The idle bench starts in doze from the held state that the leakage leaves after 
 
 The input common mode may lie from 0.5 V to 0.7 V. The common_mode bench converts six levels that cover both ends of full scale and two code edges at 0.5 V and at 0.7 V, with each input fed through 200 Ω, and the worst code error is 1 LSB at every corner (row common_mode_code).
 
-vref draws no static current, only the charge that the 48 reference switches move in each conversion, as pulses of up to a few hundred µA. The reference bench feeds vref through 1 kΩ with no decoupling capacitor and holds every code within 1 LSB at every corner, although vref dipped by up to 249 mV at the switching instants in the runs of the Input and reference interface page, made before the core was drawn, because the redundant steps absorb the early decisions' settling. The charge per conversion is 4.22 pC at tt, 4.57 pC at ss_cold and 3.85 pC at ff_hot (row reference_charge), an average of 3.85 µA to 4.57 µA at 1 MS/s, so 1 kΩ lowers the mean vref by at most 4.6 mV, a gain error of 0.49 LSB at full scale. A source of up to 1 kΩ is stated; higher values were run only outside CI (Input and reference interface).
+vref draws no static current, only the charge that the 48 reference switches move in each conversion, as pulses of up to a few hundred µA. The reference bench feeds vref through 1 kΩ with no decoupling capacitor and holds every code within 1 LSB at every corner, although vref dips by up to 245 mV at the switching instants (Input and reference interface), because the redundant steps absorb the early decisions' settling. The charge per conversion is 4.54 pC at tt, 4.88 pC at ss_cold and 4.18 pC at ff_hot (row reference_charge, drawn core, `bash .ci/run` of commit da9b1d5), an average of 4.18 µA to 4.88 µA at 1 MS/s, so 1 kΩ lowers the mean vref by at most 4.9 mV, a gain error of 0.52 LSB at full scale. A source of up to 1 kΩ is stated; higher values were run only outside CI (Input and reference interface).
 
 ## Power
 
-All figures at 1 MS/s, back to back, at tt. The analog current is the levels bench's (vdd at 1.8 V, vref at 1.2 V), which gives 13.19 µA and 4.55 µA (26.83 µW) at ss_cold and 18.09 µA and 3.96 µA (40.57 µW) at ff_hot; the logic power is the flow bench's, from the gate-level switching record of the routed netlist at the typical Liberty, with every pin of the netlist annotated.
+All figures at 1 MS/s, back to back, at tt. The analog current is the levels bench's (vdd at 1.8 V, vref at 1.2 V), which gives 13.69 µA and 4.86 µA (28.01 µW) at ss_cold and 18.69 µA and 4.26 µA (42.11 µW) at ff_hot; the logic power is the flow bench's, from the gate-level switching record of the routed netlist at the typical Liberty, with every pin of the netlist annotated.
 
 | Part | Current | Power | Run and source |
 |---|---|---|---|
-| Analog blocks, from vdd | 15.63 µA | 28.13 µW | levels bench, extracted layout |
-| Analog blocks, from vref | 4.22 µA | 5.07 µW | levels bench, extracted layout |
-| Logic, from vdd | 25.76 µA | 46.36 µW | flow bench, routed netlist, tt Liberty |
-| Whole IP | 45.61 µA | 79.55 µW | sum of the above |
+| Analog blocks, from vdd | 16.20 µA | 29.16 µW | levels bench, extracted layout |
+| Analog blocks, from vref | 4.55 µA | 5.46 µW | levels bench, extracted layout |
+| Logic, from vdd | 28.68 µA | 51.62 µW | flow bench, routed netlist, tt Liberty |
+| Whole IP | 49.43 µA | 86.24 µW | sum of the above |
 
-The Walden figure of merit, P / (2^ENOB · fs), is 353 fJ per conversion step, with the whole IP's 79.55 µW at tt and the ENOB of the transistor sine at its worst corner, 7.82 bits from 48.81 dB at ss_cold (ENOB = (SNDR − 1.76 dB) / 6.02 dB, the transistor sine of the model bench, extracted layout, `bash .ci/run` of commit 97da867).
+The Walden figure of merit, P / (2^ENOB · fs), is 377 fJ per conversion step, with the whole IP's 86.24 µW at tt and the ENOB of the transistor sine at its worst corner, 7.84 bits from 48.94 dB at ss_cold (ENOB = (SNDR − 1.76 dB) / 6.02 dB, the transistor sine of the model bench on the drawn core's extraction, `bash .ci/run` of commit da9b1d5).
 
 | Mode | Analog blocks | Logic | Run and source |
 |---|---|---|---|
-| Power-down | 0.0097 µA at ff_hot (row sleep_current) | 0.416 µW, 0.23 µA at tt (row logic_sleep_power) | sleep bench, extracted layout; flow bench, routed netlist |
-| Idle sleep | 0.47 nA at tt, 6.6 nA at ff_hot | 6.95 µW, 3.9 µA at tt (row logic_idle_power) | idle bench, extracted layout; flow bench, routed netlist |
+| Power-down | 0.0097 µA at ff_hot (row sleep_current) | 0.415 µW, 0.23 µA at tt (row logic_sleep_power) | sleep bench, extracted layout; flow bench, routed netlist |
+| Idle sleep | 0.47 nA at tt, 6.6 nA at ff_hot | 6.90 µW, 3.8 µA at tt (row logic_idle_power) | idle bench, extracted layout; flow bench, routed netlist |
 
-The logic power at 1 MS/s misses the project's 30 µW row: 46.36 µW is the best figure kept after the attempts recorded in Logic power (section Attempts on logic_power), and the row stands in signoff/pending. In power-down only the clock pin of the power gate and the clk net switch. The logic leakage is 2.41 µA from the fast hot Liberty of the cell library (row logic_leakage), and the typical Liberty's leakage is included in the figures above.
+The logic power at 1 MS/s misses the project's 30 µW row and stands in signoff/pending. It is 51.62 µW with the drawn core's loads on the ports that face the core (95 fF on clkc and up to 195 fF on pre and doze), against 46.36 µW with 10 fF on every port, the best figure kept after the attempts recorded in Logic power (section Attempts on logic_power). In power-down only the clock pin of the power gate and the clk net switch. The logic leakage is 2.62 µA from the fast hot Liberty of the cell library (row logic_leakage), and the typical Liberty's leakage is included in the figures above. On the extracted macro at the Liberty's own conditions (ff, 1.95 V, 100 C) the logic draws 0.121 µA from vccd in power-down with clk held, where the Liberty gives 2.61 µA for the same netlist. The kit's Liberty states about 25 times the leakage of its own transistor models, so the row that holds the two together stands in signoff/pending (Macro, section Checks). The whole IP draws 0.33 µA in power-down at ff_hot with clk running, 0.324 µA of it from vccd, where the power gate's clock pin and the clk net still switch (row macro_pd_current, extracted macro with the logic as transistors).
 
 ## Electrical characteristics
 
-Every row of the specification and of the project is listed, from signoff/fibsar.toml with its locked limits and from the configurations of the four drawn blocks (signoff/fib_dac.toml, signoff/sampler.toml, signoff/comparator.toml and signoff/cm_gen.toml). The From column says where each figure comes from: the behavioural model, a schematic, an extracted layout or the logic flow. A converter bench marked extracted layout runs all four analog blocks as their extracted netlists, with the logic as its RTL in Icarus. Worst is the value with the least margin over every corner and sample that ran. The table is printed by `python3 doc/plots.py table` from the run folders of `bash .ci/run` on a clean clone of commit 97da867 on 8 cores, which ran `signoff run` on every configuration. The four block configurations ended SIGNOFF PASS. signoff/fibsar.toml ended SIGNOFF OPEN, because the rows that it misses stand in signoff/pending (logic_power and supply_current_goal, both the project's own).
+Every row of the specification and of the project is listed, from signoff/fibsar.toml with its locked limits and from the configurations of the four drawn blocks and the drawn core (signoff/fib_dac.toml, signoff/sampler.toml, signoff/comparator.toml, signoff/cm_gen.toml and signoff/fibsar_core.toml). The From column says where each figure comes from: the behavioural model, a schematic, an extracted layout or the logic flow. A converter bench marked extracted layout runs the flat extraction of the drawn core, with the logic as its RTL in Icarus, and a block bench the block's own extraction. Worst is the value with the least margin over every corner and sample that ran. The table is printed by `python3 doc/plots.py table` from the run folders of `bash .ci/run` on a clean clone of commit da9b1d5 on 8 cores, which ran `signoff run` on every configuration. The four block configurations and the core's ended SIGNOFF PASS. signoff/fibsar.toml ended SIGNOFF OPEN, because the rows that it misses stand in signoff/pending (logic_power and supply_current_goal, both the project's own).
 
 | Row | What | Limit | Worst | Corner | From | Run |
 |---|---|---|---|---|---|---|
 | fibsar:function_typical | worst code error over 8 DC levels, typical corner | at most 2 LSB | 0 LSB | tt | extracted layout | build/signoff/fibsar |
 | fibsar:dc_levels | worst code error over 8 DC levels across full scale | at most 2 LSB | 0 LSB | tt | extracted layout | build/signoff/fibsar |
-| fibsar:dc_levels_mismatch | worst code error over 8 DC levels, fixed-seed mismatch samples | at most 2 LSB | 0 LSB | tt sample 1 | extracted layout | build/signoff/fibsar |
+| fibsar:dc_levels_mismatch | worst code error over 8 DC levels, fixed-seed mismatch samples | at most 2 LSB | 1 LSB | tt sample 5 | extracted layout | build/signoff/fibsar |
 | fibsar:wake_code | code error of the conversion started 200 ns after power-down release | at most 2 LSB | 0 LSB | tt | extracted layout | build/signoff/fibsar |
 | fibsar:wake_time | power-down release to the first code within 2 LSB, conversion started at 200 ns | at most 1200 ns | 1076 ns | tt | extracted layout | build/signoff/fibsar |
 | fibsar:wake_time_stretch | power-down release to the first code within 2 LSB, stretch | at most 1100 ns, stretch | 1076 ns | tt | extracted layout | build/signoff/fibsar |
-| fibsar:ladder_weights | worst weight error against its Fibonacci value | at most 0.4 LSB | 0.0495 LSB | ss_cold | extracted layout | build/signoff/fibsar |
+| fibsar:ladder_weights | worst weight error against its Fibonacci value | at most 0.4 LSB | 0.04943 LSB | ss_cold | extracted layout | build/signoff/fibsar |
 | fibsar:sndr | SNDR near Nyquist with extracted weights | at least 44 dB | 49.35 dB | ff_hot | model | build/signoff/fibsar |
 | fibsar:sndr_stretch | SNDR near Nyquist with extracted weights, stretch | at least 47 dB, stretch | 49.35 dB | ff_hot | model | build/signoff/fibsar |
 | fibsar:model_agreement | rms code difference on the 8 DC levels | at most 0.5 LSB | 0 LSB | tt | model | build/signoff/fibsar |
-| fibsar:supply_current | average current from supply and reference at 1 MS/s | at most 100 uA | 19.85 uA | tt | extracted layout | build/signoff/fibsar |
-| fibsar:sleep_current | power-down current of the analog blocks and switches | at most 1 uA | 0.009658 uA | ff_hot | extracted layout | build/signoff/fibsar |
+| fibsar:supply_current | average current from supply and reference at 1 MS/s | at most 100 uA | 20.75 uA | tt | extracted layout | build/signoff/fibsar |
+| fibsar:sleep_current | power-down current of the analog blocks and switches | at most 1 uA | 0.009655 uA | ff_hot | extracted layout | build/signoff/fibsar |
 | fibsar:logic_bench | self-checking bench failures against the model | at most 0 | 0 | tt | logic | build/signoff/fibsar |
 | fibsar:logic_reset | outputs unknown after reset in Icarus | at most 0 | 0 | tt | logic | build/signoff/fibsar |
 | fibsar:flow_violations | routing violations after the stock OpenROAD flow | at most 0 | 0 | tt | logic | build/signoff/fibsar |
-| fibsar:flow_slack_slow | worst setup or hold slack at the slow corner, 5% derate | at least 0 ns | 0.1672 ns | tt | logic | build/signoff/fibsar |
-| fibsar:flow_slack_fast | worst setup or hold slack at the fast corner, 5% derate | at least 0 ns | 0.1107 ns | tt | logic | build/signoff/fibsar |
-| fibsar:logic_leakage | leakage from the cell library, reported | reported, stretch | 2.412 uA | tt | logic | build/signoff/fibsar |
-| fibsar:sine_sndr | SNDR of a full-scale sine near Nyquist, whole converter, 64 conversions in four segments from release | at least 44 dB | 48.81 dB | ss_cold | extracted layout | build/signoff/fibsar |
-| fibsar:model_sine_agreement | SNDR difference on the transistor sine's own input, 64 conversions near Nyquist | at most 1.5 dB | 0.3572 dB | ss_cold | model | build/signoff/fibsar |
-| fibsar:vcm_error_levels | worst distance of vcm from the divider's midpoint at the sampling instants of 8 back-to-back conversions | at most 10 mV | 7.85 mV | ff_hot | extracted layout | build/signoff/fibsar |
-| fibsar:vcm_error_wake | worst distance of vcm from the divider's midpoint at the sampling instants after power-down release | at most 10 mV | 7.607 mV | ff_hot | extracted layout | build/signoff/fibsar |
-| fibsar:supply_current_goal | average current from supply and reference at 1 MS/s, the analog current goal (records in doc/supply_current_runs) | at most 16 uA | 19.85 uA, missed | tt | extracted layout | build/signoff/fibsar |
-| fibsar:comp_decision | comparator decision time for a 0.1 LSB input | at most 10 ns | 8.106 ns | ss_cold | extracted layout | build/signoff/fibsar |
-| fibsar:comp_offset | comparator offset magnitude, worst of 5 fixed-seed mismatch samples (0.4 LSB at the summing node) | at most 1.56 mV | 1.478 mV | tt sample 1 | extracted layout | build/signoff/fibsar |
-| fibsar:comp_noise | comparator input-referred noise, estimated from .noise | at most 0.6 mV | 0.1877 mV | ff_hot | extracted layout | build/signoff/fibsar |
+| fibsar:flow_slack_slow | worst setup or hold slack at the slow corner, 5% derate | at least 0 ns | 0.2367 ns | tt | logic | build/signoff/fibsar |
+| fibsar:flow_slack_fast | worst setup or hold slack at the fast corner, 5% derate | at least 0 ns | 0.1253 ns | tt | logic | build/signoff/fibsar |
+| fibsar:logic_leakage | leakage from the cell library, reported | reported, stretch | 2.618 uA | tt | logic | build/signoff/fibsar |
+| fibsar:sine_sndr | SNDR of a full-scale sine near Nyquist, whole converter, 64 conversions in four segments from release | at least 44 dB | 48.94 dB | ss_cold | extracted layout | build/signoff/fibsar |
+| fibsar:model_sine_agreement | SNDR difference on the transistor sine's own input, 64 conversions near Nyquist | at most 1.5 dB | 0.3129 dB | ff_hot | model | build/signoff/fibsar |
+| fibsar:vcm_error_levels | worst distance of vcm from the divider's midpoint at the sampling instants of 8 back-to-back conversions | at most 10 mV | 7.473 mV | ff_hot | extracted layout | build/signoff/fibsar |
+| fibsar:vcm_error_wake | worst distance of vcm from the divider's midpoint at the sampling instants after power-down release | at most 10 mV | 8.248 mV | ss_cold | extracted layout | build/signoff/fibsar |
+| fibsar:supply_current_goal | average current from supply and reference at 1 MS/s, the analog current goal (records in doc/supply_current_runs) | at most 16 uA | 20.75 uA, missed | tt | extracted layout | build/signoff/fibsar |
+| fibsar:comp_decision | decision time for a 0.1 LSB input | at most 10 ns | 9.003 ns | ss_cold clock_load=86f output_load=94f | extracted layout | build/signoff/fibsar |
+| fibsar:comp_offset | offset magnitude, worst of 5 fixed-seed mismatch samples (0.4 LSB at the summing node) | at most 1.56 mV | 1.193 mV | tt sample 4 | extracted layout | build/signoff/fibsar |
+| fibsar:comp_noise | input-referred noise, estimated from .noise | at most 0.6 mV | 0.1877 mV | ff_hot | extracted layout | build/signoff/fibsar |
 | fibsar:comp_noise_ratio | .noise estimate over the integration-window estimate | 0.5 to 2 | 0.8173 | ss_cold | extracted layout | build/signoff/fibsar |
 | fibsar:dac_weight_error | worst weight error against the input gain | at most 0.15 LSB | 0.03323 LSB | ff_hot | extracted layout | build/signoff/fibsar |
 | fibsar:dac_weight_sum | worst signed sum of weight errors over all codes | at most 0.5 LSB | 0.1429 LSB | ff_hot | extracted layout | build/signoff/fibsar |
-| fibsar:dac_droop | summing-node hold droop over 750 ns, P against N | at most 0.2 LSB | 0.0002385 LSB | ff_hot | extracted layout | build/signoff/fibsar |
-| fibsar:cm_settle | vcm within 20 mV of its final level after power-down release | at most 293 ns | 94.77 ns | ss_cold | extracted layout | build/signoff/fibsar |
-| fibsar:sampler_tracking | tracking error at the sampling instant, full-scale input near Nyquist | at most 0.1 LSB | 0.06072 LSB | ss_cold | extracted layout | build/signoff/fibsar |
-| fibsar:logic_power | power of the routed netlist at 1 MS/s back to back, from its gate-level switching record | at most 30 uW | 46.36 uW, missed | tt | logic | build/signoff/fibsar |
-| fibsar:logic_sleep_power | power of the routed netlist in power-down with the clock running, from its gate-level switching record | at most 1 uW | 0.4158 uW | tt | logic | build/signoff/fibsar |
-| fibsar:logic_idle_power | power of the routed netlist in idle sleep with the clock running, reported | reported, stretch | 6.951 uW | tt | logic | build/signoff/fibsar |
+| fibsar:dac_droop | summing-node hold droop over 750 ns, P against N | at most 0.2 LSB | 0.0002398 LSB | ff_hot | extracted layout | build/signoff/fibsar |
+| fibsar:cm_settle | vcm within 20 mV of its final level after power-down release | at most 293 ns | 94.74 ns | ss_cold | extracted layout | build/signoff/fibsar |
+| fibsar:sampler_tracking | tracking error at the sampling instant, full-scale input near Nyquist | at most 0.1 LSB | 0.07376 LSB | ss_cold | extracted layout | build/signoff/fibsar |
+| fibsar:logic_power | power of the routed netlist at 1 MS/s back to back, from its gate-level switching record | at most 30 uW | 51.62 uW, missed | tt | logic | build/signoff/fibsar |
+| fibsar:logic_sleep_power | power of the routed netlist in power-down with the clock running, from its gate-level switching record | at most 1 uW | 0.4147 uW | tt | logic | build/signoff/fibsar |
+| fibsar:logic_idle_power | power of the routed netlist in idle sleep with the clock running, reported | reported, stretch | 6.9 uW | tt | logic | build/signoff/fibsar |
 | fibsar:logic_activity_annotated | pins annotated from the gate-level switching record | at least 90 %, stretch | 100 % | tt | logic | build/signoff/fibsar |
 | fibsar:common_mode_code | worst code error over 6 DC levels at input common modes of 0.5 V and 0.7 V | at most 2 LSB | 1 LSB | tt | extracted layout | build/signoff/fibsar |
 | fibsar:reference_code | worst code error over 6 DC levels with vref fed through 1 kohm and no decoupling | at most 2 LSB | 1 LSB | tt | extracted layout | build/signoff/fibsar |
 | fibsar:reference_source | source resistance of vref, read back from the drop across it | at least 990 ohm | 1000 ohm | tt | extracted layout | build/signoff/fibsar |
-| fibsar:reference_charge | charge that vref delivers per conversion through 1 kohm, reported | reported, stretch | 4.56 pC | ss_cold | extracted layout | build/signoff/fibsar |
+| fibsar:reference_charge | charge that vref delivers per conversion through 1 kohm, reported | reported, stretch | 4.878 pC | ss_cold | extracted layout | build/signoff/fibsar |
 | fibsar:idle_code | code error of the first conversion after the longest idle, from the held state | at most 2 LSB | 0 LSB | tt | extracted layout | build/signoff/fibsar |
 | fibsar:idle_first_code | start edge to the first code within 2 LSB after the longest idle, from the held state | at most 1200 ns | 877.9 ns | tt | extracted layout | build/signoff/fibsar |
 | fib_dac:ladder_weights | worst weight error against the input gain | at most 0.4 LSB | 0.0327 LSB | ff_hot | extracted layout | build/signoff/fib_dac |
-| sampler:tracking_error | worst tracking error at the sampling instant, full-scale input near Nyquist | at most 0.1 LSB | 0.05443 LSB | ss_cold | extracted layout | build/signoff/sampler |
-| comparator:layout_offset | offset magnitude from the imbalance of its own layout | at most 0.2 mV | 0.0515 mV | ss_cold | extracted layout | build/signoff/comparator |
-| comparator:decision | decision time for a 0.1 LSB input, with 1 ns of margin under the 10 ns of comp_decision | at most 9 ns | 8.106 ns | ss_cold | extracted layout | build/signoff/comparator |
-| cm_gen:cm_settle | vcm within 20 mV of its settled level after power-down release | at most 293 ns | 94.77 ns | ss_cold | extracted layout | build/signoff/cm_gen |
+| sampler:tracking_error | worst tracking error at the sampling instant, full-scale input near Nyquist | at most 0.1 LSB | 0.06698 LSB | ss_cold | extracted layout | build/signoff/sampler |
+| comparator:layout_offset | offset magnitude from the imbalance of its own layout | at most 0.2 mV | 0.05159 mV | ss_cold | extracted layout | build/signoff/comparator |
+| comparator:decision | decision time for a 0.1 LSB input, with 1 ns of margin under the 10 ns of comp_decision | at most 9 ns | 8.044 ns | ss_cold | extracted layout | build/signoff/comparator |
+| cm_gen:cm_settle | vcm within 20 mV of its settled level after power-down release | at most 293 ns | 94.74 ns | ss_cold | extracted layout | build/signoff/cm_gen |
+| fibsar_core:pd_current | power-down current of the analog blocks, its routes and switches | at most 1 uA | 0.009655 uA | ff_hot | extracted layout | build/signoff/fibsar_core |
 
 The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C). A row with one corner in the Corner column and no mismatch samples ran at that corner alone in its run folder.
 
@@ -227,12 +230,12 @@ No block contains a feedback amplifier or a self-biased start-up circuit, so no 
 
 ## Linearity and SNDR
 
-The plots below come from the behavioural model (model/fibsar_model.py) with the parameters that its model bench takes from the block runs at each corner: the extracted ladder weights and gain, the comparator offset and .noise estimate, kT/C, the settling of the largest move and the extracted sampler's tracking lag. The parameters come from `signoff sim signoff/fibsar.toml model --corner tt,ss_cold,ff_hot -j 2 --out build/datasheet/model` (`make plots`) on the circuits of commit 88edcf9, with all four blocks extracted (about 4 CPU-minutes a corner). The transfer curve is a ramp of 256 inputs per LSB from -130 to +130 LSB at tt. DNL comes from the code histogram, and INL is the mean input of each code against the ideal transfer, so it includes offset and gain. The SNDR plot uses coherent sines of 4096 conversions at -0.4 dBFS, from 7.6 kHz to 498 kHz.
+The plots below come from the behavioural model (model/fibsar_model.py) with the parameters that its model bench takes from the block runs at each corner: the extracted ladder weights and gain, the comparator offset and .noise estimate, kT/C, the settling of the largest move and the extracted sampler's tracking lag. The parameters come from the model bench's runs at the three corners in `bash .ci/run` on a clean clone of commit da9b1d5, with all four blocks extracted, and the plots were drawn from them by `python3 doc/plots.py transfer sndr` (`make plots` runs the same bench into build/datasheet). The transfer curve is a ramp of 256 inputs per LSB from -130 to +130 LSB at tt. DNL comes from the code histogram, and INL is the mean input of each code against the ideal transfer, so it includes offset and gain. The SNDR plot uses coherent sines of 4096 conversions at -0.4 dBFS, from 7.6 kHz to 498 kHz.
 
 | Figure | Value | Corner | Source |
 |---|---|---|---|
-| DNL, worst of codes 1 to 254 | 0.0625 LSB | tt | model |
-| INL, worst of codes 1 to 254 | 0.112 LSB | tt | model |
+| DNL, worst of codes 1 to 254 | 0.0664 LSB | tt | model |
+| INL, worst of codes 1 to 254 | 0.119 LSB | tt | model |
 | SNDR, worst over the eight input frequencies | 49.3 dB | ff_hot | model |
 | SNDR near Nyquist (484 kHz), model bench | 49.35 dB | ff_hot | model |
 

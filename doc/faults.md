@@ -5,8 +5,8 @@ Each planted fault is a patch in tests/faults/ that signoff applies to a copy of
 | Fault | Patch | Configuration | Caught by |
 |---|---|---|---|
 | the series capacitor from e1 to e2, next to the even ladder output, drawn as 1 u | ladder_series_one_unit.patch (layout/fib_dac.py, GDS rebuilt) | signoff/fib_dac.toml | lvs |
-| the cm_gen divider header driven from the inverted sleep signal (pd or doze), in the schematic and the layout alike, so LVS still matches | cm_gen_header_polarity.patch (circuits/cm_gen.sp and layout/cm_gen.py, GDS rebuilt) | signoff/fibsar.toml | sleep_current at ff_hot (1.31 uA against 1 uA in a run of the patched copy, with cm_gen extracted) |
-| the comparator input pair drawn at a tenth of its width | comparator_pair_tenth.patch (circuits/comparator.sp and layout/comparator.py, GDS rebuilt) | signoff/fibsar.toml | comp_offset (1.68 to 4.63 mV over the 5 samples of the extracted comparator against 1.56 mV in a run of the patched copy, with LVS matching) |
+| the cm_gen divider header driven from the inverted sleep signal (pd or doze), in the schematic and the layout alike, so LVS still matches | cm_gen_header_polarity.patch (circuits/cm_gen.sp and layout/cm_gen.py, cm_gen's and fibsar_core's GDS rebuilt) | signoff/fibsar.toml | sleep_current at ff_hot on the drawn core's flat extraction (1.31 uA against 1 uA in a run of the patched copy of commit da9b1d5's tree) |
+| the comparator input pair drawn at a tenth of its width | comparator_pair_tenth.patch (circuits/comparator.sp and layout/comparator.py, the comparator's and fibsar_core's GDS rebuilt) | signoff/fibsar.toml | comp_offset (0.54 to 2.89 mV over the 5 samples of the extracted comparator with its guard ring, 3 of them over 1.56 mV, in a run of the patched copy, with LVS matching) |
 | the adder constant 60 written as 59 | adder_constant.patch | signoff/fibsar.toml | logic_bench (6136 failures in a run of the patched copy) |
 
 ## Comparator fault in the model

@@ -7,8 +7,8 @@ The input is sampled on the bottom plates of the ladder's own shunt capacitors, 
 | vinp, vinn | input common mode | 0.5 V to 0.7 V, nominal 0.6 V (vref/2) |
 | vinp, vinn | full-scale differential input | ±1.2 V (±0.6 V on each pin about the common mode) |
 | vref | level | 1.2 V |
-| vref | charge per conversion | 3.72 pC to 4.42 pC (4.07 pC at tt) |
-| vref | average current at 1 MS/s | 3.72 µA to 4.42 µA |
+| vref | charge per conversion | 4.18 pC to 4.88 pC (4.54 pC at tt) |
+| vref | average current at 1 MS/s | 4.18 µA to 4.88 µA |
 | vref | source resistance | up to 1 kΩ, with no decoupling capacitor |
 
 ## Input common mode
@@ -19,9 +19,9 @@ tools/measure.py assigns each conversion to its end by the common mode of the in
 
 | Corner | Worst error at 0.5 V | Worst error at 0.7 V | CPU time |
 |---|---|---|---|
-| tt | 1 LSB | 0 LSB | 110 s |
-| ss_cold | 1 LSB | 1 LSB | 109 s |
-| ff_hot | 0 LSB | 1 LSB | 120 s |
+| tt | 1 LSB | 0 LSB | 129 s |
+| ss_cold | 1 LSB | 1 LSB | 158 s |
+| ff_hot | 0 LSB | 1 LSB | 132 s |
 
 Every error of 1 LSB falls on the level at -63.5 LSB, which lies on a code edge, or on the lowest level at ss_cold, where the code is 1 in place of 2.
 
@@ -31,19 +31,19 @@ The reference bench converts the same six levels at a common mode of vref/2 with
 
 | Corner | Worst code error | Charge per conversion | Average current | Lowest vref below 1.2 V | CPU time |
 |---|---|---|---|---|---|
-| tt | 1 LSB | 4.07 pC | 4.07 µA | 197 mV | 54 s |
-| ss_cold | 1 LSB | 4.42 pC | 4.42 µA | 118 mV | 75 s |
-| ff_hot | 1 LSB | 3.72 pC | 3.72 µA | 249 mV | 78 s |
+| tt | 1 LSB | 4.54 pC | 4.54 µA | 202 mV | 79 s |
+| ss_cold | 1 LSB | 4.88 pC | 4.88 µA | 117 mV | 89 s |
+| ff_hot | 1 LSB | 4.18 pC | 4.18 µA | 245 mV | 91 s |
 
-vref dips by up to about 250 mV at the switching instants, yet the codes hold, because the redundant Fibonacci steps absorb the incomplete settling of the early decisions. The error of 1 LSB falls on the lowest level (code 1 in place of 2) at every corner. The row reference_code holds the worst code error to 2 LSB at every corner, and reference_charge reports the charge with no limit.
+vref dips by up to about 250 mV at the switching instants, yet the codes hold, because the redundant Fibonacci steps absorb the incomplete settling of the early decisions. The error of 1 LSB falls on the lowest level (code 1 in place of 2) at every corner, and on the highest (255 in place of 254) at tt and ff_hot. The row reference_code holds the worst code error to 2 LSB at every corner, and reference_charge reports the charge with no limit.
 
-The mean current also drops the average vref by the source resistance times 4.4 µA at most, which is a gain error. At 1 kΩ that is 4.4 mV, or 0.47 LSB at full scale.
+The mean current also drops the average vref by the source resistance times 4.9 µA at most, which is a gain error. At 1 kΩ that is 4.9 mV, or 0.52 LSB at full scale.
 
 Copies of the reference deck with the source resistor at 2.2 kΩ and at 4.7 kΩ were run once outside CI at ss_cold and ff_hot. The worst code error stayed at 1 LSB in all four runs. At 4.7 kΩ the lowest vref was 326 mV below 1.2 V at ff_hot, and the highest level gave 255 in place of 254 at both corners, as the gain error grows. These runs are not rows, so the source resistance stated for the converter stays at 1 kΩ. A decoupling capacitor at vref was not simulated.
 
 ## Runs
 
-Every figure above comes from `signoff sim signoff/fibsar.toml BENCH --corner CORNER` on the decks benches/common_mode.sp and benches/reference.sp of commit 23746bb, one run per bench and corner, run outside CI. The benches are mixed: fib_dac and the sampler as extracted layouts, the comparator and cm_gen as transistor schematics, and sar_ctrl as its RTL in Icarus through d_cosim. The CPU times are ngspice's analysis times.
+Every figure above, except those of the copies with a larger source resistor, comes from the common_mode and reference runs of `bash .ci/run` on a clean clone of commit da9b1d5 on 8 cores, one run per bench and corner. The benches run the drawn core's flat extraction, with sar_ctrl as its RTL in Icarus through d_cosim. The codes of each conversion were read from the runs' waveform files with tools/measure.py. The copies with 2.2 kΩ and 4.7 kΩ were run on commit 23746bb, with fib_dac and the sampler extracted and the comparator and cm_gen as schematics, and were not run again on the drawn core. The CPU times are ngspice's analysis times.
 
 ## Power-down release
 
