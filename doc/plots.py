@@ -18,7 +18,7 @@ import fibsar_model  # noqa: E402
 import parameters  # noqa: E402
 
 CONFIGS = ("signoff/fibsar.toml", "signoff/fib_dac.toml", "signoff/sampler.toml", "signoff/comparator.toml",
-           "signoff/cm_gen.toml", "signoff/fibsar_core.toml")
+           "signoff/cm_gen.toml", "signoff/fibsar_core.toml", "signoff/fibsar_macro.toml")
 RUNS = ROOT / "build" / "signoff"
 PLOTS = ROOT / "doc" / "plots"
 WAKE_RUN = ROOT / "build" / "datasheet" / "wake" / "spec" / "wake" / "tt"

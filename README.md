@@ -37,7 +37,7 @@ The datasheet's Pins section gives the core's own ports, and doc/macro.md the ma
 
 ## Results
 
-Figures from `bash .ci/run` on a clean clone of commit da9b1d5 with an empty HOME, which ran `signoff run` on every configuration in signoff/ in 11.8 minutes of wall time on 8 cores, and with the same figures in 34.4 minutes on two cores (CPU times, doc/cpu_times.md). fib_dac, the sampler, the comparator, cm_gen and the drawn core fibsar_core ended SIGNOFF PASS, with no DRC error in KLayout or Magic and an LVS match in netgen. signoff/fibsar.toml ended SIGNOFF OPEN, because the rows that it misses (the project's logic_power and supply_current_goal) stand in signoff/pending, while every row of the specification is met. Extracted layout in the From column means a converter bench on the flat extraction of the drawn core, or a block bench on the block's own extraction, with the logic running as its RTL in Icarus. Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C).
+Figures from `bash .ci/run` on a clean clone of commit 364b45d with an empty HOME, which ran `signoff run` on every configuration in signoff/ in 22.0 minutes of wall time on 8 cores, and with the same figures in TWO_CORE_FINAL minutes on two cores (CPU times, doc/cpu_times.md). fib_dac, the sampler, the comparator, cm_gen and the drawn core fibsar_core ended SIGNOFF PASS, with no DRC error in KLayout or Magic and an LVS match in netgen. signoff/fibsar.toml ended SIGNOFF OPEN, because the rows that it misses (the project's logic_power and supply_current_goal) stand in signoff/pending, while every row of the specification is met. signoff/fibsar_macro.toml, the macro with no DRC error, an LVS match of the core and the routed logic together and its LEF checked, ended SIGNOFF OPEN on its leakage ratio and its outline, both in signoff/pending (doc/macro.md). Extracted layout in the From column means a converter bench on the flat extraction of the drawn core, or a block bench on the block's own extraction, with the logic running as its RTL in Icarus. Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C).
 
 | Row | Limit | Worst | Where | From |
 |---|---|---|---|---|
@@ -49,13 +49,13 @@ Figures from `bash .ci/run` on a clean clone of commit da9b1d5 with an empty HOM
 | Extracted ladder weight error, comparator load (ladder_weights) | 0.4 LSB | 0.0494 LSB | ss_cold | extracted layout |
 | Model SNDR near Nyquist (sndr, stretch 47 dB) | 44 dB | 49.35 dB | ff_hot | model |
 | Model against transistors on the 8 levels (model_agreement) | 0.5 LSB | 0 LSB | every corner | model and mixed |
-| Supply plus reference current at 1 MS/s (supply_current) | 100 uA | 20.75 uA | tt | extracted layout |
+| Supply plus reference current at 1 MS/s (supply_current) | 100 uA | 20.73 uA | tt | extracted layout |
 | Power-down current of the analog blocks (sleep_current) | 1 uA | 0.009655 uA | ff_hot | extracted layout |
 | Logic bench failures (logic_bench) | 0 | 0 |  | RTL in Icarus |
 | Unknown outputs after reset (logic_reset) | 0 | 0 |  | RTL in Icarus |
 | Routing violations (flow_violations) | 0 | 0 |  | stock OpenROAD flow |
-| Worst slack, slow and fast, 5 % derate (flow_slack_slow, flow_slack_fast) | 0 ns | 0.237 ns and 0.125 ns |  | stock OpenROAD flow |
-| Logic leakage, reported (logic_leakage) | none | 2.618 uA | ff_100C_1v95 | cell library |
+| Worst slack, slow and fast, 5 % derate (flow_slack_slow, flow_slack_fast) | 0 ns | 0.157 ns and 0.119 ns |  | stock OpenROAD flow |
+| Logic leakage, reported (logic_leakage) | none | 2.631 uA | ff_100C_1v95 | cell library |
 | Comparator decision time, 0.1 LSB input, drawn output and clock loads (comp_decision) | 10 ns | 9.003 ns | ss_cold | extracted layout |
 | Comparator offset, worst of 5 mismatch samples (comp_offset) | 1.56 mV | 1.193 mV | tt | extracted layout |
 | Comparator input noise, estimated from .noise (comp_noise) | 0.6 mV | 0.1877 mV | ff_hot | extracted layout |
@@ -65,17 +65,20 @@ Figures from `bash .ci/run` on a clean clone of commit da9b1d5 with an empty HOM
 | Summing-node hold droop over 750 ns (dac_droop) | 0.2 LSB | 0.0002398 LSB | ff_hot | extracted layout |
 | vcm within 20 mV after release (cm_settle) | 293 ns | 94.74 ns | ss_cold | extracted layout |
 | Sampler tracking error near Nyquist, drawn route loads (sampler_tracking) | 0.1 LSB | 0.07376 LSB | ss_cold | extracted layout |
-| SNDR of a full-scale sine near Nyquist, transistors, four segments of 16 conversions (sine_sndr) | 44 dB | 48.94 dB | ss_cold | extracted layout |
+| SNDR of a full-scale sine near Nyquist, transistors, four segments of 16 conversions (sine_sndr) | 44 dB | 49.03 dB | ss_cold | extracted layout |
 | Model against transistor sine SNDR (model_sine_agreement) | 1.5 dB | 0.3129 dB | ff_hot | model and extracted layout |
-| Current goal, analog blocks at 1 MS/s, project row (supply_current_goal) | 16 uA | 20.75 uA, missed and pending | tt | extracted layout |
-| vcm at the sampling instants, back to back, project row (vcm_error_levels) | 10 mV | 7.473 mV | ff_hot | extracted layout |
-| vcm at the sampling instants after release, project row (vcm_error_wake) | 10 mV | 8.248 mV | ss_cold | extracted layout |
+| Current goal, analog blocks at 1 MS/s, project row (supply_current_goal) | 16 uA | 20.73 uA, missed and pending | tt | extracted layout |
+| vcm at the sampling instants, back to back, project row (vcm_error_levels) | 10 mV | 7.475 mV | ff_hot | extracted layout |
+| vcm at the sampling instants after release, project row (vcm_error_wake) | 10 mV | 8.253 mV | ss_cold | extracted layout |
 | Comparator offset of its own layout (comparator:layout_offset) | 0.2 mV | 0.0516 mV | ss_cold | extracted layout |
 | Power-down current of the drawn core alone (fibsar_core:pd_current) | 1 uA | 0.009655 uA | ff_hot | extracted layout |
+| Logic's vccd current in power-down over the Liberty's leakage, macro row (fibsar_macro:logic_leakage_ratio) | 0.67 to 1.5 | 0.046, missed and pending | ff, 1.95 V, 100 C | extracted macro |
+| Whole IP in power-down with clk running, reported (fibsar_macro:macro_pd_current) | none | 0.3305 uA | ff_hot | extracted macro |
+| Macro outline, project row (fibsar_macro:macro_outline) | 120000 um2 | 134528 um2, missed and pending | | layout |
 | cm_gen settling alone (cm_gen:cm_settle) | 293 ns | 94.74 ns | ss_cold | extracted layout |
-| Logic power at 1 MS/s, gate-level activity, drawn port loads, project row (logic_power) | 30 uW | 51.62 uW, missed and pending | tt Liberty | routed netlist |
-| Logic power in power-down, project row (logic_sleep_power) | 1 uW | 0.4147 uW | tt Liberty | routed netlist |
-| Logic power in idle sleep, reported (logic_idle_power) | none | 6.9 uW | tt Liberty | routed netlist |
+| Logic power at 1 MS/s, gate-level activity, flat die, drawn port loads, project row (logic_power) | 30 uW | 55.7 uW, missed and pending | tt Liberty | routed netlist |
+| Logic power in power-down, project row (logic_sleep_power) | 1 uW | 0.4131 uW | tt Liberty | routed netlist |
+| Logic power in idle sleep, reported (logic_idle_power) | none | 7.022 uW | tt Liberty | routed netlist |
 | Pins annotated by the activity, project row (logic_activity_annotated) | 90 % | 100 % | tt Liberty | routed netlist |
 | Code error at input common modes of 0.5 V and 0.7 V, project row (common_mode_code) | 2 LSB | 1 LSB | every corner | extracted layout |
 | Code error with vref through 1 kOhm, project row (reference_code) | 2 LSB | 1 LSB | every corner | extracted layout |
@@ -83,7 +86,7 @@ Figures from `bash .ci/run` on a clean clone of commit da9b1d5 with an empty HOM
 | Code error after the longest idle, project row (idle_code) | 2 LSB | 0 LSB | every corner | extracted layout |
 | Start to first correct code in idle sleep, project row (idle_first_code) | 1200 ns | 877.9 ns | every corner | extracted layout |
 
-The eight codes at every corner are 8, 42, 76, 110, 145, 179, 213 and 247, equal to round(Vdiff / LSB) + 128 for the levels -120, -86, -52, -18, 17, 51, 85 and 119 LSB. In the fifth mismatch sample two of them read one code higher (180 and 248). The comparator noise is an estimate from .noise at the mid-integration point of a decision, because ngspice has no periodic noise analysis and its devices are silent in transient. The four planted faults (doc/faults.md) are caught in the same run. The comparator offset sigma is 0.636 mV over 30 mismatch samples of the extracted comparator (doc/mismatch.md, a run made before the guard ring changed the order of the comparator's extracted devices and with it the fixed-seed draws), within the plan's budget of 0.8 mV, and every one of those samples holds the 1.56 mV line of comp_offset. At 1 MS/s and tt the whole IP draws 49.4 uA (86.2 uW), analog and logic together, which gives a Walden figure of merit of 377 fJ per conversion step (datasheet, section Power). The datasheet is doc/datasheet.md.
+The eight codes at every corner are 8, 42, 76, 110, 145, 179, 213 and 247, equal to round(Vdiff / LSB) + 128 for the levels -120, -86, -52, -18, 17, 51, 85 and 119 LSB. In the fifth mismatch sample two of them read one code higher (180 and 248). The comparator noise is an estimate from .noise at the mid-integration point of a decision, because ngspice has no periodic noise analysis and its devices are silent in transient. The four planted faults (doc/faults.md) are caught in the same run. The comparator offset sigma is 0.636 mV over 30 mismatch samples of the extracted comparator (doc/mismatch.md, a run made before the guard ring changed the order of the comparator's extracted devices and with it the fixed-seed draws), within the plan's budget of 0.8 mV, and every one of those samples holds the 1.56 mV line of comp_offset. At 1 MS/s and tt the whole IP draws 51.7 uA (90.3 uW), analog and logic together, which gives a Walden figure of merit of 391 fJ per conversion step (datasheet, section Power). The datasheet is doc/datasheet.md.
 
 ## Blocks
 
@@ -119,6 +122,8 @@ On a fresh machine, from the repository's root:
 | `make levels` | builds the logic and the layout and runs the whole converter at the typical corner, printing its eight codes; it passes when every row that it prints is met or stands in signoff/pending, and names the pending ones |
 | `make test` | runs `make setup` if needed, builds the logic and runs the project's tests, as CI does |
 | `make layout` | draws fib_dac, the sampler, the comparator and cm_gen into build/gds, each by its own script, and places them in fibsar_core with its routes |
+| `make macro` | runs the flow on the logic's flat die into build/macro_flow, writes its netlist for LVS, and draws the macro build/gds/fibsar.gds and its LEF build/lef/fibsar.lef, as CI does before the sign-off |
+| `make macro-conversion` | one conversion of the whole macro at tt with the logic as transistors, outside CI (doc/macro.md) |
 | `make floorplan` | draws the core, extracts it and its blocks, and writes doc/floorplan.md with every route's length and capacitance |
 | `make logic` | runs the logic's testbench and reset test |
 | `build/venv/bin/python model/behavioural.py FOLDER --run RUN` | writes the corner table of the behavioural SystemVerilog model model/fibsar.sv from the model bench's CORNER/command.log files in FOLDER (doc/behavioural_model.md) |

@@ -40,6 +40,23 @@ From commit da9b1d5 every converter bench simulates the flat extraction of the d
 
 The two runs gave the same figures. Every other bench's longest run moved by less than the spread between runs, and its time-out in the table of the next section holds it at least four times over.
 
+## The macro
+
+From commit 364b45d CI also builds the macro (`make macro`: the flow on the logic's flat die, its netlist, the macro's GDS and LEF) before the sign-off, and runs signoff/fibsar_macro.toml. The build stage with the macro took 2.9 minutes on 8 cores. The macro's extraction, with its LVS match of about 4,600 logic transistors beside the core, took 16 s in the pex check. Its two benches simulate the whole macro flat, with the logic as transistors, so they are the longest single runs after the model bench.
+
+| Run | Commit | Cores | Load while it ran | Wall time | Spec check of fibsar | Bench CPU |
+|---|---|---|---|---|---|---|
+| `bash .ci/run`, clean clone, empty HOME | 364b45d | 8 | nothing else ran; load 0.2 to 4.0 at the stage starts | 22.0 min (14:01:54 to 14:23:53 UTC) | 567 s | 90.1 min |
+| `bash .ci/run`, clean clone, empty HOME, `taskset -c 0,1` | 364b45d | 2 | FINAL2_LOAD | FINAL2_WALL | FINAL2_SPEC | FINAL2_CPU |
+
+| Configuration | Bench | Runs | Longest analysis, 8 cores | Longest wall, 8 cores | Longest wall, 2 cores | Time-out (over the 8-core wall) |
+|---|---|---|---|---|---|---|
+| fibsar_macro | macro_leakage | ff_liberty | 65 s | 81 s | FINAL2_leak | 20 min (15 times) |
+| fibsar_macro | macro_sleep | ff_hot | 419 s | 434 s | FINAL2_sleep | 30 min (4.1 times) |
+| fibsar | flow | tt | no deck | 302 s | FINAL2_flow | 30 min (6 times) |
+
+The conversion of the whole macro with the logic as transistors (`make macro-conversion`, outside CI) took 408 s of analysis for one conversion at tt, against 18 s for the wake bench's two conversions with the RTL.
+
 ## Time-outs
 
 Every bench's time-out is at least four times its longest run in the 8-core CI run, and the model bench's also covers the two-core run, where it runs its decks one after another. signoff's default time-out is 30 minutes for a bench that gives none. The tools of the four block configurations (DRC, LVS and extraction) took at most 5 s a run on 8 cores, against signoff's own time-outs of several minutes.

@@ -108,7 +108,7 @@ While pd is high, sar_ctrl holds rst and trk high, up and dn low, valid low and 
 | 293.75 ns | first sampling instant, vcm settled |
 | 1076.4 ns | valid with the first code |
 
-The wake time is set by the clock, as 200 ns to the start edge plus 14 cycles plus the logic delay. The DAC needs no settling of its own after release, and vcm is within 20 mV of its final level long before the first sampling instant (cm_settle row). The wake run of `bash .ci/run` on a clean clone of commit da9b1d5 (tt, the drawn core's flat extraction with the logic as its RTL) gave vcm = 0.009 V at release and 0.891 V at the first sampling instant, and a first code of 230 against an ideal 230 for an input of +102 LSB (code error 0 LSB, first code 1076.4 ns after release). The wake time and code are the same at ss_cold and ff_hot. The picture below is drawn from the waveforms that this run wrote (`python3 doc/plots.py wake --wake build/signoff/fibsar/spec/wake/tt`), with vcm's trace and the deck's two measures of it as points.
+The wake time is set by the clock, as 200 ns to the start edge plus 14 cycles plus the logic delay. The DAC needs no settling of its own after release, and vcm is within 20 mV of its final level long before the first sampling instant (cm_settle row). The wake run of `bash .ci/run` on a clean clone of commit 364b45d (tt, the drawn core's flat extraction with the logic as its RTL) gave vcm = 0.009 V at release and 0.891 V at the first sampling instant, and a first code of 230 against an ideal 230 for an input of +102 LSB (code error 0 LSB, first code 1076.4 ns after release). The wake time and code are the same at ss_cold and ff_hot. The picture below is drawn from the waveforms that this run wrote (`python3 doc/plots.py wake --wake build/signoff/fibsar/spec/wake/tt`), with vcm's trace and the deck's two measures of it as points.
 
 ![wake sequence](plots/wake.png)
 
@@ -147,27 +147,27 @@ vref draws no static current, only the charge that the 48 reference switches mov
 
 ## Power
 
-All figures at 1 MS/s, back to back, at tt. The analog current is the levels bench's (vdd at 1.8 V, vref at 1.2 V), which gives 13.69 µA and 4.86 µA (28.01 µW) at ss_cold and 18.69 µA and 4.26 µA (42.11 µW) at ff_hot; the logic power is the flow bench's, from the gate-level switching record of the routed netlist at the typical Liberty, with every pin of the netlist annotated.
+All figures at 1 MS/s, back to back, at tt. The analog current is the levels bench's (vdd at 1.8 V, vref at 1.2 V), which gives 13.69 µA and 4.86 µA (28.01 µW) at ss_cold and 18.68 µA and 4.26 µA (42.10 µW) at ff_hot; the logic power is the flow bench's, from the gate-level switching record of the routed netlist at the typical Liberty, with every pin of the netlist annotated.
 
 | Part | Current | Power | Run and source |
 |---|---|---|---|
-| Analog blocks, from vdd | 16.20 µA | 29.16 µW | levels bench, extracted layout |
-| Analog blocks, from vref | 4.55 µA | 5.46 µW | levels bench, extracted layout |
-| Logic, from vdd | 28.68 µA | 51.62 µW | flow bench, routed netlist, tt Liberty |
-| Whole IP | 49.43 µA | 86.24 µW | sum of the above |
+| Analog blocks, from vdda | 16.20 µA | 29.16 µW | levels bench, extracted layout |
+| Analog blocks, from vref | 4.53 µA | 5.43 µW | levels bench, extracted layout |
+| Logic, from vccd | 30.94 µA | 55.70 µW | flow bench, routed netlist, tt Liberty |
+| Whole IP | 51.67 µA | 90.30 µW | sum of the above |
 
-The Walden figure of merit, P / (2^ENOB · fs), is 377 fJ per conversion step, with the whole IP's 86.24 µW at tt and the ENOB of the transistor sine at its worst corner, 7.84 bits from 48.94 dB at ss_cold (ENOB = (SNDR − 1.76 dB) / 6.02 dB, the transistor sine of the model bench on the drawn core's extraction, `bash .ci/run` of commit da9b1d5).
+The Walden figure of merit, P / (2^ENOB · fs), is 391 fJ per conversion step, with the whole IP's 90.30 µW at tt and the ENOB of the transistor sine at its worst corner, 7.85 bits from 49.03 dB at ss_cold (ENOB = (SNDR − 1.76 dB) / 6.02 dB, the transistor sine of the model bench on the drawn core's extraction, `bash .ci/run` of commit 364b45d).
 
 | Mode | Analog blocks | Logic | Run and source |
 |---|---|---|---|
-| Power-down | 0.0097 µA at ff_hot (row sleep_current) | 0.415 µW, 0.23 µA at tt (row logic_sleep_power) | sleep bench, extracted layout; flow bench, routed netlist |
-| Idle sleep | 0.47 nA at tt, 6.6 nA at ff_hot | 6.90 µW, 3.8 µA at tt (row logic_idle_power) | idle bench, extracted layout; flow bench, routed netlist |
+| Power-down | 0.0097 µA at ff_hot (row sleep_current) | 0.413 µW, 0.23 µA at tt (row logic_sleep_power) | sleep bench, extracted layout; flow bench, routed netlist |
+| Idle sleep | 0.47 nA at tt, 6.6 nA at ff_hot | 7.02 µW, 3.9 µA at tt (row logic_idle_power) | idle bench, extracted layout; flow bench, routed netlist |
 
-The logic power at 1 MS/s misses the project's 30 µW row and stands in signoff/pending. It is 51.62 µW with the drawn core's loads on the ports that face the core (95 fF on clkc and up to 195 fF on pre and doze), against 46.36 µW with 10 fF on every port, the best figure kept after the attempts recorded in Logic power (section Attempts on logic_power). In power-down only the clock pin of the power gate and the clk net switch. The logic leakage is 2.62 µA from the fast hot Liberty of the cell library (row logic_leakage), and the typical Liberty's leakage is included in the figures above. On the extracted macro at the Liberty's own conditions (ff, 1.95 V, 100 C) the logic draws 0.121 µA from vccd in power-down with clk held, where the Liberty gives 2.61 µA for the same netlist. The kit's Liberty states about 25 times the leakage of its own transistor models, so the row that holds the two together stands in signoff/pending (Macro, section Checks). The whole IP draws 0.33 µA in power-down at ff_hot with clk running, 0.324 µA of it from vccd, where the power gate's clock pin and the clk net still switch (row macro_pd_current, extracted macro with the logic as transistors).
+The logic power at 1 MS/s misses the project's 30 µW row and stands in signoff/pending. It is 55.70 µW on the flat die beside the core with the drawn core's loads on the ports that face it (95 fF on clkc and up to 195 fF on pre and doze), 51.62 µW on the former square die with those loads, and 46.36 µW with 10 fF on every port, the best figure kept after the attempts recorded in Logic power (section Attempts on logic_power). In power-down only the clock pin of the power gate and the clk net switch. The logic leakage is 2.63 µA from the fast hot Liberty of the cell library (row logic_leakage), and the typical Liberty's leakage is included in the figures above. On the extracted macro at the Liberty's own conditions (ff, 1.95 V, 100 C) the logic draws 0.121 µA from vccd in power-down with clk held, where the Liberty gives 2.61 µA for the same netlist. The kit's Liberty states about 25 times the leakage of its own transistor models, so the row that holds the two together stands in signoff/pending (Macro, section Checks). The whole IP draws 0.33 µA in power-down at ff_hot with clk running, 0.324 µA of it from vccd, where the power gate's clock pin and the clk net still switch (row macro_pd_current, extracted macro with the logic as transistors).
 
 ## Electrical characteristics
 
-Every row of the specification and of the project is listed, from signoff/fibsar.toml with its locked limits and from the configurations of the four drawn blocks and the drawn core (signoff/fib_dac.toml, signoff/sampler.toml, signoff/comparator.toml, signoff/cm_gen.toml and signoff/fibsar_core.toml). The From column says where each figure comes from: the behavioural model, a schematic, an extracted layout or the logic flow. A converter bench marked extracted layout runs the flat extraction of the drawn core, with the logic as its RTL in Icarus, and a block bench the block's own extraction. Worst is the value with the least margin over every corner and sample that ran. The table is printed by `python3 doc/plots.py table` from the run folders of `bash .ci/run` on a clean clone of commit da9b1d5 on 8 cores, which ran `signoff run` on every configuration. The four block configurations and the core's ended SIGNOFF PASS. signoff/fibsar.toml ended SIGNOFF OPEN, because the rows that it misses stand in signoff/pending (logic_power and supply_current_goal, both the project's own).
+Every row of the specification and of the project is listed, from signoff/fibsar.toml with its locked limits and from the configurations of the four drawn blocks, the drawn core and the macro (signoff/fib_dac.toml, signoff/sampler.toml, signoff/comparator.toml, signoff/cm_gen.toml, signoff/fibsar_core.toml and signoff/fibsar_macro.toml). The From column says where each figure comes from: the behavioural model, a schematic, an extracted layout or the logic flow. A converter bench marked extracted layout runs the flat extraction of the drawn core, with the logic as its RTL in Icarus, and a block bench the block's own extraction. Worst is the value with the least margin over every corner and sample that ran. The table is printed by `python3 doc/plots.py table` from the run folders of `bash .ci/run` on a clean clone of commit 364b45d on 8 cores, which ran `signoff run` on every configuration. The four block configurations and the core's ended SIGNOFF PASS. signoff/fibsar.toml ended SIGNOFF OPEN, because the rows that it misses stand in signoff/pending (logic_power and supply_current_goal, both the project's own), and so did signoff/fibsar_macro.toml (logic_leakage_ratio and macro_outline, Macro).
 
 | Row | What | Limit | Worst | Corner | From | Run |
 |---|---|---|---|---|---|---|
@@ -181,19 +181,19 @@ Every row of the specification and of the project is listed, from signoff/fibsar
 | fibsar:sndr | SNDR near Nyquist with extracted weights | at least 44 dB | 49.35 dB | ff_hot | model | build/signoff/fibsar |
 | fibsar:sndr_stretch | SNDR near Nyquist with extracted weights, stretch | at least 47 dB, stretch | 49.35 dB | ff_hot | model | build/signoff/fibsar |
 | fibsar:model_agreement | rms code difference on the 8 DC levels | at most 0.5 LSB | 0 LSB | tt | model | build/signoff/fibsar |
-| fibsar:supply_current | average current from supply and reference at 1 MS/s | at most 100 uA | 20.75 uA | tt | extracted layout | build/signoff/fibsar |
+| fibsar:supply_current | average current from supply and reference at 1 MS/s | at most 100 uA | 20.73 uA | tt | extracted layout | build/signoff/fibsar |
 | fibsar:sleep_current | power-down current of the analog blocks and switches | at most 1 uA | 0.009655 uA | ff_hot | extracted layout | build/signoff/fibsar |
 | fibsar:logic_bench | self-checking bench failures against the model | at most 0 | 0 | tt | logic | build/signoff/fibsar |
 | fibsar:logic_reset | outputs unknown after reset in Icarus | at most 0 | 0 | tt | logic | build/signoff/fibsar |
 | fibsar:flow_violations | routing violations after the stock OpenROAD flow | at most 0 | 0 | tt | logic | build/signoff/fibsar |
-| fibsar:flow_slack_slow | worst setup or hold slack at the slow corner, 5% derate | at least 0 ns | 0.2367 ns | tt | logic | build/signoff/fibsar |
-| fibsar:flow_slack_fast | worst setup or hold slack at the fast corner, 5% derate | at least 0 ns | 0.1253 ns | tt | logic | build/signoff/fibsar |
-| fibsar:logic_leakage | leakage from the cell library, reported | reported, stretch | 2.618 uA | tt | logic | build/signoff/fibsar |
-| fibsar:sine_sndr | SNDR of a full-scale sine near Nyquist, whole converter, 64 conversions in four segments from release | at least 44 dB | 48.94 dB | ss_cold | extracted layout | build/signoff/fibsar |
+| fibsar:flow_slack_slow | worst setup or hold slack at the slow corner, 5% derate | at least 0 ns | 0.1565 ns | tt | logic | build/signoff/fibsar |
+| fibsar:flow_slack_fast | worst setup or hold slack at the fast corner, 5% derate | at least 0 ns | 0.1185 ns | tt | logic | build/signoff/fibsar |
+| fibsar:logic_leakage | leakage from the cell library, reported | reported, stretch | 2.631 uA | tt | logic | build/signoff/fibsar |
+| fibsar:sine_sndr | SNDR of a full-scale sine near Nyquist, whole converter, 64 conversions in four segments from release | at least 44 dB | 49.03 dB | ss_cold | extracted layout | build/signoff/fibsar |
 | fibsar:model_sine_agreement | SNDR difference on the transistor sine's own input, 64 conversions near Nyquist | at most 1.5 dB | 0.3129 dB | ff_hot | model | build/signoff/fibsar |
-| fibsar:vcm_error_levels | worst distance of vcm from the divider's midpoint at the sampling instants of 8 back-to-back conversions | at most 10 mV | 7.473 mV | ff_hot | extracted layout | build/signoff/fibsar |
-| fibsar:vcm_error_wake | worst distance of vcm from the divider's midpoint at the sampling instants after power-down release | at most 10 mV | 8.248 mV | ss_cold | extracted layout | build/signoff/fibsar |
-| fibsar:supply_current_goal | average current from supply and reference at 1 MS/s, the analog current goal (records in doc/supply_current_runs) | at most 16 uA | 20.75 uA, missed | tt | extracted layout | build/signoff/fibsar |
+| fibsar:vcm_error_levels | worst distance of vcm from the divider's midpoint at the sampling instants of 8 back-to-back conversions | at most 10 mV | 7.475 mV | ff_hot | extracted layout | build/signoff/fibsar |
+| fibsar:vcm_error_wake | worst distance of vcm from the divider's midpoint at the sampling instants after power-down release | at most 10 mV | 8.253 mV | ss_cold | extracted layout | build/signoff/fibsar |
+| fibsar:supply_current_goal | average current from supply and reference at 1 MS/s, the analog current goal (records in doc/supply_current_runs) | at most 16 uA | 20.73 uA, missed | tt | extracted layout | build/signoff/fibsar |
 | fibsar:comp_decision | decision time for a 0.1 LSB input | at most 10 ns | 9.003 ns | ss_cold clock_load=86f output_load=94f | extracted layout | build/signoff/fibsar |
 | fibsar:comp_offset | offset magnitude, worst of 5 fixed-seed mismatch samples (0.4 LSB at the summing node) | at most 1.56 mV | 1.193 mV | tt sample 4 | extracted layout | build/signoff/fibsar |
 | fibsar:comp_noise | input-referred noise, estimated from .noise | at most 0.6 mV | 0.1877 mV | ff_hot | extracted layout | build/signoff/fibsar |
@@ -203,9 +203,9 @@ Every row of the specification and of the project is listed, from signoff/fibsar
 | fibsar:dac_droop | summing-node hold droop over 750 ns, P against N | at most 0.2 LSB | 0.0002398 LSB | ff_hot | extracted layout | build/signoff/fibsar |
 | fibsar:cm_settle | vcm within 20 mV of its final level after power-down release | at most 293 ns | 94.74 ns | ss_cold | extracted layout | build/signoff/fibsar |
 | fibsar:sampler_tracking | tracking error at the sampling instant, full-scale input near Nyquist | at most 0.1 LSB | 0.07376 LSB | ss_cold | extracted layout | build/signoff/fibsar |
-| fibsar:logic_power | power of the routed netlist at 1 MS/s back to back, from its gate-level switching record | at most 30 uW | 51.62 uW, missed | tt | logic | build/signoff/fibsar |
-| fibsar:logic_sleep_power | power of the routed netlist in power-down with the clock running, from its gate-level switching record | at most 1 uW | 0.4147 uW | tt | logic | build/signoff/fibsar |
-| fibsar:logic_idle_power | power of the routed netlist in idle sleep with the clock running, reported | reported, stretch | 6.9 uW | tt | logic | build/signoff/fibsar |
+| fibsar:logic_power | power of the routed netlist at 1 MS/s back to back, from its gate-level switching record | at most 30 uW | 55.7 uW, missed | tt | logic | build/signoff/fibsar |
+| fibsar:logic_sleep_power | power of the routed netlist in power-down with the clock running, from its gate-level switching record | at most 1 uW | 0.4131 uW | tt | logic | build/signoff/fibsar |
+| fibsar:logic_idle_power | power of the routed netlist in idle sleep with the clock running, reported | reported, stretch | 7.022 uW | tt | logic | build/signoff/fibsar |
 | fibsar:logic_activity_annotated | pins annotated from the gate-level switching record | at least 90 %, stretch | 100 % | tt | logic | build/signoff/fibsar |
 | fibsar:common_mode_code | worst code error over 6 DC levels at input common modes of 0.5 V and 0.7 V | at most 2 LSB | 1 LSB | tt | extracted layout | build/signoff/fibsar |
 | fibsar:reference_code | worst code error over 6 DC levels with vref fed through 1 kohm and no decoupling | at most 2 LSB | 1 LSB | tt | extracted layout | build/signoff/fibsar |
@@ -219,6 +219,10 @@ Every row of the specification and of the project is listed, from signoff/fibsar
 | comparator:decision | decision time for a 0.1 LSB input, with 1 ns of margin under the 10 ns of comp_decision | at most 9 ns | 8.044 ns | ss_cold | extracted layout | build/signoff/comparator |
 | cm_gen:cm_settle | vcm within 20 mV of its settled level after power-down release | at most 293 ns | 94.74 ns | ss_cold | extracted layout | build/signoff/cm_gen |
 | fibsar_core:pd_current | power-down current of the analog blocks, its routes and switches | at most 1 uA | 0.009655 uA | ff_hot | extracted layout | build/signoff/fibsar_core |
+| fibsar_macro:logic_leakage_ratio | vccd's current in power-down with clk held, over the Liberty's leakage of the same netlist | 0.67 to 1.5 | 0.04629, missed | ff_liberty | extracted layout | build/signoff/fibsar_macro |
+| fibsar_macro:logic_leakage | vccd's current in power-down with clk held, reported | reported, stretch | 0.121 uA | ff_liberty | extracted layout | build/signoff/fibsar_macro |
+| fibsar_macro:macro_outline | area of the macro's outline, core and logic together | at most 120000 um2 | 1.345e+05 um2, missed | the bounding box of fibsar | extracted layout | build/signoff/fibsar_macro |
+| fibsar_macro:macro_pd_current | current of the whole IP from vdda, vccd and vref in power-down with clk running, reported | reported, stretch | 0.3305 uA | ff_hot | extracted layout | build/signoff/fibsar_macro |
 
 The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C). A row with one corner in the Corner column and no mismatch samples ran at that corner alone in its run folder.
 
@@ -230,7 +234,7 @@ No block contains a feedback amplifier or a self-biased start-up circuit, so no 
 
 ## Linearity and SNDR
 
-The plots below come from the behavioural model (model/fibsar_model.py) with the parameters that its model bench takes from the block runs at each corner: the extracted ladder weights and gain, the comparator offset and .noise estimate, kT/C, the settling of the largest move and the extracted sampler's tracking lag. The parameters come from the model bench's runs at the three corners in `bash .ci/run` on a clean clone of commit da9b1d5, with all four blocks extracted, and the plots were drawn from them by `python3 doc/plots.py transfer sndr` (`make plots` runs the same bench into build/datasheet). The transfer curve is a ramp of 256 inputs per LSB from -130 to +130 LSB at tt. DNL comes from the code histogram, and INL is the mean input of each code against the ideal transfer, so it includes offset and gain. The SNDR plot uses coherent sines of 4096 conversions at -0.4 dBFS, from 7.6 kHz to 498 kHz.
+The plots below come from the behavioural model (model/fibsar_model.py) with the parameters that its model bench takes from the block runs at each corner: the extracted ladder weights and gain, the comparator offset and .noise estimate, kT/C, the settling of the largest move and the extracted sampler's tracking lag. The parameters come from the model bench's runs at the three corners in `bash .ci/run` on a clean clone of commit 364b45d, with all four blocks extracted, and the plots were drawn from them by `python3 doc/plots.py transfer sndr` (`make plots` runs the same bench into build/datasheet). The transfer curve is a ramp of 256 inputs per LSB from -130 to +130 LSB at tt. DNL comes from the code histogram, and INL is the mean input of each code against the ideal transfer, so it includes offset and gain. The SNDR plot uses coherent sines of 4096 conversions at -0.4 dBFS, from 7.6 kHz to 498 kHz.
 
 | Figure | Value | Corner | Source |
 |---|---|---|---|

@@ -40,7 +40,7 @@ The leakage bench (benches/macro_leakage.sp) holds pd high and clk low, feeds vd
 
 ## Conversion with the logic as transistors
 
-`make macro-conversion` runs benches/macro_wake.sp on the macro's flat extraction at tt: the wake bench's release at 310 ns, start seen at 510 ns and an input of +102 LSB, with the logic as its transistors from the routed layout in place of its RTL. MACRO_CONVERSION_RESULT
+`make macro-conversion` runs benches/macro_wake.sp on the macro's flat extraction at tt: the wake bench's release at 310 ns, start seen at 510 ns and an input of +102 LSB, with the logic as its transistors from the routed layout in place of its RTL. The run on the tree of commit 364b45d (`make macro-conversion`, 7.3 minutes of wall time, 408 s of ngspice analysis on one thread, outside CI) gave a first code of 230 against an ideal 230, 1076.5 ns after release, where the same conversion with the RTL in the wake bench gives 230 at 1076.4 ns. The 0.1 ns is the routed logic's own delay from the clock edge to valid. The run is not a CI row because of its CPU time, which is about 20 times that of the wake bench's conversion with the RTL.
 
 ## Behavioural model
 
