@@ -106,14 +106,15 @@ def main():
              "both below a channel of routes along fib_dac's bottom edge. clkc and cmp run round the left of fib_dac in a "
              "shielded channel, and pd, pre and doze beside them, so that no route crosses the summing nodes. The supply "
              "bus runs up the left edge. Coordinates are in um, with the lower-left corner of fib_dac at the origin. "
-             "The logic's outline is planned flat, and its pins face the core's pins on its top edge.", "",
+             "The logic's die is flat, and its pins face the core's pins on its top edge, where the macro (layout/fibsar.py) "
+             "abuts the flow's routed logic to the core.", "",
              "| Block | Lower left | Width | Height |", "|---|---|---|---|"]
     for name in ("fib_dac", "comparator", "cm_gen", "sampler", "logic"):
         x0, y0, x1, y1 = boxes[name]
         lines.append(f"| {name} | ({x0:.1f}, {y0:.1f}) | {x1 - x0:.1f} | {y1 - y0:.1f} |")
     area = (right - left) * (top - bottom) / 1e6
-    lines += ["", f"The outline of the core with the logic's is {right - left:.1f} um by {top - bottom:.1f} um "
-              f"({area:.4f} mm2).", "",
+    lines += ["", f"The outline of the core with the logic's, which is the macro's, is {right - left:.1f} um by "
+              f"{top - bottom:.1f} um ({area:.4f} mm2).", "",
               "## Nets", "",
               "Each length is that of the drawn route in layout/fibsar_core.py, as the script prints it. The "
               "capacitance is that of the drawn route alone: the net's total in the flat extraction of fibsar_core, "

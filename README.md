@@ -37,7 +37,7 @@ The datasheet's Pins section gives the core's own ports, and doc/macro.md the ma
 
 ## Results
 
-Figures from `bash .ci/run` on a clean clone of commit 364b45d with an empty HOME, which ran `signoff run` on every configuration in signoff/ in 22.0 minutes of wall time on 8 cores, and with the same figures in TWO_CORE_FINAL minutes on two cores (CPU times, doc/cpu_times.md). fib_dac, the sampler, the comparator, cm_gen and the drawn core fibsar_core ended SIGNOFF PASS, with no DRC error in KLayout or Magic and an LVS match in netgen. signoff/fibsar.toml ended SIGNOFF OPEN, because the rows that it misses (the project's logic_power and supply_current_goal) stand in signoff/pending, while every row of the specification is met. signoff/fibsar_macro.toml, the macro with no DRC error, an LVS match of the core and the routed logic together and its LEF checked, ended SIGNOFF OPEN on its leakage ratio and its outline, both in signoff/pending (doc/macro.md). Extracted layout in the From column means a converter bench on the flat extraction of the drawn core, or a block bench on the block's own extraction, with the logic running as its RTL in Icarus. Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C).
+Figures from `bash .ci/run` on a clean clone of commit 364b45d with an empty HOME, which ran `signoff run` on every configuration in signoff/ in 22.0 minutes of wall time on 8 cores, and with the same figures in 44.7 minutes on two cores (CPU times, doc/cpu_times.md). fib_dac, the sampler, the comparator, cm_gen and the drawn core fibsar_core ended SIGNOFF PASS, with no DRC error in KLayout or Magic and an LVS match in netgen. signoff/fibsar.toml ended SIGNOFF OPEN, because the rows that it misses (the project's logic_power and supply_current_goal) stand in signoff/pending, while every row of the specification is met. signoff/fibsar_macro.toml, the macro with no DRC error, an LVS match of the core and the routed logic together and its LEF checked, ended SIGNOFF OPEN on its leakage ratio and its outline, both in signoff/pending (doc/macro.md). Extracted layout in the From column means a converter bench on the flat extraction of the drawn core, or a block bench on the block's own extraction, with the logic running as its RTL in Icarus. Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C).
 
 | Row | Limit | Worst | Where | From |
 |---|---|---|---|---|
@@ -106,7 +106,7 @@ fib_dac, the sampler, the comparator and cm_gen are drawn by their own gdstk scr
 
 The picture is drawn by layout/plot.py from build/gds/fibsar_core.gds. The logic's planned outline is the empty area at the lower right, under fib_dac, and the core's pins for it lie along its top edge.
 
-The behavioural model is model/fibsar_model.py, and model/parameters.py takes its parameters from block simulations at the corner that it runs at. The logic has a self-checking Icarus testbench and a reset test (benches/logic/, tools/logic.py), and flow/run.sh runs the stock OpenROAD flow on sar_ctrl. doc/datasheet.md is the datasheet.
+The behavioural model is model/fibsar_model.py, and model/parameters.py takes its parameters from block simulations at the corner that it runs at. model/fibsar.sv is the behavioural SystemVerilog view of the whole macro for an integrator's system simulation, with the same codes at each corner (doc/behavioural_model.md). The logic has a self-checking Icarus testbench and a reset test (benches/logic/, tools/logic.py), and flow/run.sh runs the stock OpenROAD flow on sar_ctrl. doc/datasheet.md is the datasheet.
 
 ## Tools
 

@@ -47,15 +47,15 @@ From commit 364b45d CI also builds the macro (`make macro`: the flow on the logi
 | Run | Commit | Cores | Load while it ran | Wall time | Spec check of fibsar | Bench CPU |
 |---|---|---|---|---|---|---|
 | `bash .ci/run`, clean clone, empty HOME | 364b45d | 8 | nothing else ran; load 0.2 to 4.0 at the stage starts | 22.0 min (14:01:54 to 14:23:53 UTC) | 567 s | 90.1 min |
-| `bash .ci/run`, clean clone, empty HOME, `taskset -c 0,1` | 364b45d | 2 | FINAL2_LOAD | FINAL2_WALL | FINAL2_SPEC | FINAL2_CPU |
+| `bash .ci/run`, clean clone, empty HOME, `taskset -c 0,1` | 364b45d | 2 | one short extraction and layout build on other cores; load 0.9 to 1.7 at the stage starts | 44.7 min (14:24:41 to 15:09:24 UTC) | 1831 s | 65.0 min |
 
 | Configuration | Bench | Runs | Longest analysis, 8 cores | Longest wall, 8 cores | Longest wall, 2 cores | Time-out (over the 8-core wall) |
 |---|---|---|---|---|---|---|
-| fibsar_macro | macro_leakage | ff_liberty | 65 s | 81 s | FINAL2_leak | 20 min (15 times) |
-| fibsar_macro | macro_sleep | ff_hot | 419 s | 434 s | FINAL2_sleep | 30 min (4.1 times) |
-| fibsar | flow | tt | no deck | 302 s | FINAL2_flow | 30 min (6 times) |
+| fibsar_macro | macro_leakage | ff_liberty | 65 s | 81 s | 89 s | 20 min (15 times) |
+| fibsar_macro | macro_sleep | ff_hot | 419 s | 434 s | 440 s | 30 min (4.1 times) |
+| fibsar | flow | tt | no deck | 302 s | 336 s | 30 min (6 times) |
 
-The conversion of the whole macro with the logic as transistors (`make macro-conversion`, outside CI) took 408 s of analysis for one conversion at tt, against 18 s for the wake bench's two conversions with the RTL.
+The two runs gave the same figures. The build stage with the macro took 3.0 minutes on 2 cores. The conversion of the whole macro with the logic as transistors (`make macro-conversion`, outside CI) took 408 s of analysis for one conversion at tt, against 18 s for the wake bench's two conversions with the RTL.
 
 ## Time-outs
 

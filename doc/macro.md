@@ -27,6 +27,8 @@ signoff/fibsar_macro.toml is of kind analog and holds the macro alone. Its DRC r
 
 Magic's full rules flag licon.8a inside the kit's own layout of sky130_fd_sc_hd__buf_16 and sky130_fd_sc_hd__a2111oi_0, which the flow had placed, so the flow does not use these two cells (flow/config.mk, failure note Kit cells flagged by Magic in the macro).
 
+The rows' values come from `bash .ci/run` on a clean clone of commit 364b45d on 8 cores.
+
 | Row | Limit | Value | Corner | Source |
 |---|---|---|---|---|
 | logic_leakage_ratio | 0.67 to 1.5 | 0.046, missed and pending | ff, 1.95 V, 100 C | extracted macro against the Liberty |
@@ -34,9 +36,9 @@ Magic's full rules flag licon.8a inside the kit's own layout of sky130_fd_sc_hd_
 | macro_pd_current, reported | none | 0.330 uA (vccd 0.324 uA, vdda 0.0061 uA, vref 0.0002 uA) | ff_hot | extracted macro |
 | macro_outline, project row | 120000 um2 | 134528 um2, missed and pending | | layout |
 
-The power-down bench (benches/macro_sleep.sp) runs the clock at 16 MHz with pd high and averages the three supplies' currents over four clock periods and more. Nearly all of it is the logic's, where the power gate's clock pin and the clk net still switch.
+The power-down bench (benches/macro_sleep.sp) runs the clock at 16 MHz with pd high and averages the three supplies' currents over four clock periods, from 200 ns to 450 ns. Nearly all of it is the logic's, where the power gate's clock pin and the clk net still switch.
 
-The leakage bench (benches/macro_leakage.sp) holds pd high and clk low, feeds vdda, vccd and vref each through its own source resistance, and reads vccd's current at the end of 300 ns. tools/leakage.py sums the kit Liberty's cell_leakage_power over every cell of the same routed netlist at the Liberty's own conditions (sky130_fd_sc_hd__ff_100C_1v95, 2.61 uA), because the kit has no fast 85 C library. The ratio misses its window by a factor of 14, and the kit itself accounts for it: a single sky130_fd_sc_hd__inv_1 from the kit's SPICE netlist, run in ngspice with the kit's combined ff models at 100 C and 1.95 V, draws 0.29 nA over its two input states, where the Liberty gives 7.8 nA. The Liberty's leakage is about 25 times what the transistors draw, so the logic's leakage in the Power section of the datasheet is stated from both, and the row stands in signoff/pending.
+The leakage bench (benches/macro_leakage.sp) holds pd high and clk low, feeds vdda, vccd and vref each through its own source resistance, and averages vccd's current over the last 100 ns of 300 ns. tools/leakage.py sums the kit Liberty's cell_leakage_power over every cell of the same routed netlist at the Liberty's own conditions (sky130_fd_sc_hd__ff_100C_1v95, 2.61 uA), because the kit has no fast 85 C library. The ratio misses its window by a factor of 14, and the kit itself accounts for it: a single sky130_fd_sc_hd__inv_1 from the kit's SPICE netlist, run in ngspice with the kit's combined ff models at 100 C and 1.95 V, draws 0.29 nA over its two input states, where the Liberty gives 7.8 nA. The Liberty's leakage is about 25 times what the transistors draw, so the logic's leakage in the Power section of the datasheet is stated from both, and the row stands in signoff/pending.
 
 ## Conversion with the logic as transistors
 
