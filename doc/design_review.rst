@@ -230,7 +230,7 @@ Steps 3 and 4 of the plan beyond the specification (weight measurement with the 
      - LVS of fibsar_core in signoff/fibsar.toml (its extraction) and in signoff/fibsar_core.toml, with DRC in KLayout and Magic
    * - With the logic's square die under fib_dac the outline is at least 0.120 mm2
      - minor
-     - The logic's die is flat (195.04 um x 55.08 um) under the right part of fib_dac, beside the sampler, and cm_gen lies on its side beside the comparator. The macro is 0.1345 mm2 against its 0.12 mm2 row, which stands in signoff/pending with no compaction attempt recorded yet.
+     - The logic's die is flat (195.04 um x 55.08 um) under the right part of fib_dac, beside the sampler, and cm_gen lies on its side beside the comparator. The macro is 0.1345 mm2 against its 0.12 mm2 row, which stands in signoff/pending. Two recorded attempts (a lower logic die and a narrower channel and bus) reached 0.1302 mm2 and 0.1283 mm2 and were not kept (Macro, section Checks).
      - macro_outline in signoff/fibsar_macro.toml (pending); make floorplan
    * - The planted faults of the comparator and cm_gen rebuild only their own GDS
      - minor

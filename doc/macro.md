@@ -40,6 +40,8 @@ The power-down bench (benches/macro_sleep.sp) runs the clock at 16 MHz with pd h
 
 The leakage bench (benches/macro_leakage.sp) holds pd high and clk low, feeds vdda, vccd and vref each through its own source resistance, and averages vccd's current over the last 100 ns of 300 ns. tools/leakage.py sums the kit Liberty's cell_leakage_power over every cell of the same routed netlist at the Liberty's own conditions (sky130_fd_sc_hd__ff_100C_1v95, 2.61 uA), because the kit has no fast 85 C library. The ratio misses its window by a factor of 14, and the kit itself accounts for it: a single sky130_fd_sc_hd__inv_1 from the kit's SPICE netlist, run in ngspice with the kit's combined ff models at 100 C and 1.95 V, draws 0.29 nA over its two input states, where the Liberty gives 7.8 nA. The Liberty's leakage is about 25 times what the transistors draw, so the logic's leakage in the Power section of the datasheet is stated from both, and the row stands in signoff/pending.
 
+Two attempts on the outline were drawn and checked but not kept, each recorded in doc/outline_runs with its diff and commands. A logic die of 43.52 um in place of 55.08 um, with the channel's empty tracks beside clkc and cmp taken out, gave 130180 um2, with the flow still free of violations and the logic's power down to 52.82 uW. A supply bus of narrower lines and the side channel at one pitch as well gave 128300 um2. Both pass DRC, LVS and the LEF check, and both are still over the row. They also bring clkc and cmp to one pitch from their shields, which would raise the loads that comp_decision holds with. What is left is set by the blocks: fib_dac with its half-empty switch rows, the 69 um band of the comparator and cm_gen, and the channel of routes under fib_dac.
+
 ## Conversion with the logic as transistors
 
 `make macro-conversion` runs benches/macro_wake.sp on the macro's flat extraction at tt: the wake bench's release at 310 ns, start seen at 510 ns and an input of +102 LSB, with the logic as its transistors from the routed layout in place of its RTL. The run on the tree of commit 364b45d (`make macro-conversion`, 7.3 minutes of wall time, 408 s of ngspice analysis on one thread, outside CI) gave a first code of 230 against an ideal 230, 1076.5 ns after release, where the same conversion with the RTL in the wake bench gives 230 at 1076.4 ns. The 0.1 ns is the routed logic's own delay from the clock edge to valid. The run is not a CI row because of its CPU time, which is about 20 times that of the wake bench's conversion with the RTL.
