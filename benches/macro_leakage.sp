@@ -2,14 +2,6 @@ fibsar macro leakage: the logic's vccd current in power-down with clk held low
 .include ../circuits/fibsar.sp
 .param vdd=1.8 vref=1.2
 
-* each supply through its own source resistance
-vanalog vdda_source 0 {vdd}
-ranalog vdda_source vdda 1
-vlogic vccd_source 0 {vdd}
-rlogic vccd_source vccd 1
-vreference vref_source 0 {vref}
-rreference vref_source vref 10
-
 * power-down held, clock and inputs still, input at mid-scale
 vpower pd 0 {vdd}
 vclock clk 0 0
@@ -18,9 +10,7 @@ vidle idle 0 0
 vinput_p vinp 0 {vref/2}
 vinput_n vinn 0 {vref/2}
 
-xmacro vdda vccd 0 vref vinp vinn clk pd start idle
-+ data7 data6 data5 data4 data3 data2 data1 data0 valid
-+ raw11 raw10 raw9 raw8 raw7 raw6 raw5 raw4 raw3 raw2 raw1 raw0 fibsar
+.include macro.inc
 
 * The operating point of the resets is taken from a transient, because a failed operating point
 * would leave latches undecided.

@@ -5,14 +5,6 @@ fibsar macro wake: the wake bench's release and first conversion, with the logic
 .param level=102
 .option klu
 
-* each supply through its own source resistance
-vanalog vdda_source 0 {vdd}
-ranalog vdda_source vdda 1
-vlogic vccd_source 0 {vdd}
-rlogic vccd_source vccd 1
-vreference vref_source 0 {vref}
-rreference vref_source vref 10
-
 * clock edges at 10 ns + n * 62.5 ns; pd released at 310 ns, start seen at 510 ns
 vclock clk 0 pulse(0 {vdd} 9.5n 0.1n 0.1n 31.15n 62.5n)
 vpower pd 0 pwl(0 {vdd} 309.5n {vdd} 310.5n 0)
@@ -23,9 +15,7 @@ vinput_n vinn_source 0 {0.6-level*lsb/2}
 rinput_p vinp_source vinp 200
 rinput_n vinn_source vinn 200
 
-xmacro vdda vccd 0 vref vinp vinn clk pd start idle
-+ data7 data6 data5 data4 data3 data2 data1 data0 valid
-+ raw11 raw10 raw9 raw8 raw7 raw6 raw5 raw4 raw3 raw2 raw1 raw0 fibsar
+.include macro.inc
 
 .control
 set num_threads=1

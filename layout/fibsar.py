@@ -10,13 +10,21 @@ import gdstk
 from fibsar_core import LOGIC_LEFT, Core
 from primitives import hline, label, rect, via34, via45
 
-# the logic's own supply stripes, as the flow's power grid draws them in its own coordinates
-LOGIC_VDD_STRIPE = 29.92
-LOGIC_VSS_STRIPE = 16.32
-LOGIC_STRIPE_LEFT, LOGIC_STRIPE_RIGHT = 2.76, 192.28
-
 # pins of the logic that reach the macro's boundary at the logic's bottom edge
 BOTTOM = re.compile(r"^(clk|start|idle|valid|data\[\d+\]|raw\[\d+\])$")
+
+
+def stripe(logic, net):
+    """The met5 supply stripe of the logic under the flow's label of a net, as (x0, y0, x1, y1)."""
+    labels = [text.origin for text in logic.labels if text.text == net and text.layer == 72]
+    if len(labels) != 1:
+        raise SystemExit(f"the logic has {len(labels)} met5 labels {net}, not 1")
+    x, y = labels[0]
+    for polygon in logic.polygons:
+        (a, b), (c, d) = polygon.bounding_box()
+        if polygon.layer == 72 and a <= x <= c and b <= y <= d:
+            return a, b, c, d
+    raise SystemExit(f"no met5 stripe under the logic's {net} label")
 
 
 def macro(folder, logic_gds):
@@ -56,11 +64,13 @@ def macro(folder, logic_gds):
 
     # the logic's supply: vccd from its vdd stripe to the right edge, and its ground stripe to the
     # core's vss bus over the sampler
-    y = y0 + LOGIC_VDD_STRIPE
-    rect(cell, "met5", x0 + LOGIC_STRIPE_RIGHT - 1.0, y - 0.8, right, y + 0.8)
+    a, b, c, d = stripe(logic[0], "VDD")
+    y = y0 + (b + d) / 2
+    rect(cell, "met5", x0 + c - 1.0, y - 0.8, right, y + 0.8)
     label(cell, "met5", "vccd", right - 0.8, y)
-    y = y0 + LOGIC_VSS_STRIPE
-    rect(cell, "met5", core.bus["vss"] - 0.8, y - 0.8, x0 + LOGIC_STRIPE_LEFT + 1.0, y + 0.8)
+    a, b, c, d = stripe(logic[0], "VSS")
+    y = y0 + (b + d) / 2
+    rect(cell, "met5", core.bus["vss"] - 0.8, y - 0.8, x0 + a + 1.0, y + 0.8)
     via45(cell, core.bus["vss"], y)
 
     # pd reaches the logic through the core's route round fib_dac, which passes the left edge
